@@ -1,0 +1,69 @@
+import math
+from dataclasses import dataclass
+
+LSB = 1.5625e-3
+FULL_SCALE = 0.8
+CODE_MAX = 1023
+MID_CODE = 511.5
+RESIDUE_RANGE = 0.4
+
+
+@dataclass(frozen=True)
+class Linearity:
+    slope: float
+    intercept: float
+    inl_lsb: float
+    worst_index: int
+    offset_lsb: float
+    gain_error_pct: float
+
+
+def ideal_code(vin):
+    code = math.floor((vin + FULL_SCALE) / LSB)
+    return min(CODE_MAX, max(0, code))
+
+
+def fit_line(vins, codes):
+    if len(vins) != len(codes):
+        raise ValueError(f"{len(vins)} inputs against {len(codes)} codes")
+    if len(vins) < 2:
+        raise ValueError("a straight line needs two points or more")
+    if not all(math.isfinite(value) for value in [*vins, *codes]):
+        raise ValueError("an input or code is not finite")
+
+    count = len(vins)
+    vin_mean = sum(vins) / count
+    code_mean = sum(codes) / count
+    spread = sum((vin - vin_mean) ** 2 for vin in vins)
+    if spread == 0:
+        raise ValueError("every input is the same, so the slope is undefined")
+    covariance = sum((vin - vin_mean) * (code - code_mean) for vin, code in zip(vins, codes))
+    slope = covariance / spread
+    return slope, code_mean - slope * vin_mean
+
+
+def linearity(vins, codes):
+    slope, intercept = fit_line(vins, codes)
+
+    worst_index = 0
+    inl = -1.0
+    for index, (vin, code) in enumerate(zip(vins, codes)):
+        distance = abs(code - (slope * vin + intercept))
+        if distance > inl:
+            worst_index, inl = index, distance
+
+    # ideal code centres lie on (vin + 0.8 V) / LSB - 0.5, which is 511.5 at vin = 0
+    return Linearity(
+        slope=slope,
+        intercept=intercept,
+        inl_lsb=inl,
+        worst_index=worst_index,
+        offset_lsb=intercept - MID_CODE,
+        gain_error_pct=(slope * LSB - 1) * 100,
+    )
+
+
+def overrange(residues):
+    if not all(math.isfinite(value) for value in residues):
+        raise ValueError("a residue is not finite")
+    return sum(1 for value in residues if abs(value) > RESIDUE_RANGE)

@@ -1,0 +1,55 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from .linearity import ideal_code, linearity, overrange
+from .record import measured, parse
+
+
+def _figure(value):
+    # adding zero turns a rounded -0.0 into 0.0
+    return f"{round(value, 4) + 0.0:.4f}"
+
+
+def report(text):
+    conversions = measured(parse(text))
+    vins = [record.vin for record in conversions]
+    codes = [record.code for record in conversions]
+    result = linearity(vins, codes)
+    count = overrange([record.vres for record in conversions])
+
+    lines = [f"code {vin:.6f} {code} {ideal_code(vin)}" for vin, code in zip(vins, codes)]
+    lines += [
+        f"inl_lsb = {_figure(result.inl_lsb)}",
+        f"overrange = {count}",
+        f"offset_lsb = {_figure(result.offset_lsb)}",
+        f"gain_error_pct = {_figure(result.gain_error_pct)}",
+    ]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dorsap.post")
+    parser.add_argument("deck", nargs="?", default="dorsap.post", help="deck that wrote the log, named in errors")
+    deck = parser.parse_args(argv).deck
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{deck}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    log = Path(folder) / "run.log"
+
+    # every figure is computed before any is printed, so a bad log prints none
+    try:
+        lines = report(log.read_text(errors="replace"))
+    except (OSError, ValueError) as error:
+        print(f"{deck}: {log}: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

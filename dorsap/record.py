@@ -1,0 +1,119 @@
+import math
+from dataclasses import dataclass
+
+CODE_MAX = 1023
+
+
+class RecordError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Record:
+    index: int
+    vin: float
+    code: int | None
+    valid: int
+    ovr: int
+    vres: float
+    warmup: bool
+
+
+def _number(text, name, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"line {line}: {name} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"line {line}: {name} is {text}")
+    return value
+
+
+def _integer(text, name, line):
+    value = _number(text, name, line)
+    if not value.is_integer():
+        raise RecordError(f"line {line}: {name} '{text}' is not an integer")
+    return int(value)
+
+
+def _flag(text, name, line):
+    value = _integer(text, name, line)
+    if value not in (0, 1):
+        raise RecordError(f"line {line}: {name} '{text}' is neither 0 nor 1")
+    return value
+
+
+def _count(fields, line, previous):
+    if len(fields) != 2:
+        raise RecordError(f"line {line}: expected '{fields[0]} <count>'")
+    value = _integer(fields[1], fields[0], line)
+    if value < 0:
+        raise RecordError(f"line {line}: {fields[0]} is negative")
+    if previous is not None and previous != value:
+        raise RecordError(f"line {line}: {fields[0]} given twice with different counts")
+    return value
+
+
+def parse(text):
+    inputs = None
+    warmup = None
+    rows = []
+
+    for line, content in enumerate(text.splitlines(), start=1):
+        fields = content.split()
+        if not fields:
+            continue
+        if fields[0] == "inputs":
+            inputs = _count(fields, line, inputs)
+        elif fields[0] == "warmup":
+            warmup = _count(fields, line, warmup)
+        elif fields[0] == "record":
+            if len(fields) != 7:
+                raise RecordError(f"line {line}: a record has 6 fields, found {len(fields) - 1}")
+            rows.append((line, fields[1:]))
+
+    if inputs is None:
+        raise RecordError("no 'inputs' line, so the number of measured conversions is unknown")
+    if warmup is None:
+        raise RecordError("no 'warmup' line, so the warm-up conversions are unknown")
+    if len(rows) < warmup + inputs:
+        measured_count = max(0, len(rows) - warmup)
+        raise RecordError(f"truncated log: {measured_count} of {inputs} measured conversions")
+    if len(rows) > warmup + inputs:
+        raise RecordError(f"{len(rows)} records, expected {warmup} warm-up and {inputs} measured")
+
+    records = []
+    for position, (line, fields) in enumerate(rows):
+        index = _integer(fields[0], "index", line)
+        if index != position:
+            raise RecordError(f"line {line}: record index {index}, expected {position}")
+        is_warmup = index < warmup
+
+        # a warm-up conversion may come before the first readable code
+        if is_warmup and fields[2].lower() == "nan":
+            code = None
+        else:
+            code = _integer(fields[2], "code", line)
+            if not 0 <= code <= CODE_MAX:
+                raise RecordError(f"line {line}: code {code} is outside 0..{CODE_MAX}")
+
+        valid = _flag(fields[3], "valid", line)
+        if not is_warmup and not valid:
+            raise RecordError(f"line {line}: measured conversion {index} is not valid")
+
+        records.append(
+            Record(
+                index=index,
+                vin=_number(fields[1], "vin", line),
+                code=code,
+                valid=valid,
+                ovr=_flag(fields[4], "ovr", line),
+                vres=_number(fields[5], "vres", line),
+                warmup=is_warmup,
+            )
+        )
+    return records
+
+
+def measured(records):
+    return [record for record in records if not record.warmup]

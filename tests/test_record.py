@@ -1,0 +1,169 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dorsap.record import RecordError, measured, parse
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def run_post(tmp_path, name):
+    (tmp_path / "run.log").write_text(case(name))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run(
+        [sys.executable, "-m", "dorsap.post", "benches/converter.sp"],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
+    return values
+
+
+# parsing
+
+def test_ideal_log_parses():
+    records = parse(case("converter_ideal.log"))
+    assert len(records) == 10
+    assert [record.warmup for record in records] == [True] * 2 + [False] * 8
+    assert records[0].code is None
+    assert [record.code for record in measured(records)] == [64, 216, 328, 464, 607, 708, 852, 972]
+    assert all(record.valid == 1 for record in measured(records))
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("converter_truncated.log", "7 of 8"),
+        ("converter_nan.log", "nan"),
+        ("converter_no_inputs.log", "inputs"),
+        ("converter_invalid.log", "not valid"),
+        ("converter_garbled.log", "6 fields"),
+    ],
+)
+def test_bad_log_raises(name, message):
+    with pytest.raises(RecordError, match=message):
+        parse(case(name))
+
+
+def test_record_error_is_value_error():
+    assert issubclass(RecordError, ValueError)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("record 4 -2.867187e-01 328", "record 4 -2.867187e-01 1024"),
+        ("record 4 -2.867187e-01 328", "record 4 -2.867187e-01 -1"),
+        ("record 4 -2.867187e-01 328", "record 4 -2.867187e-01 328.5"),
+        ("record 4 -2.867187e-01", "record 4 nan"),
+        ("record 4 -2.867187e-01", "record 4 x"),
+        ("0 -9.375000e-02", "0 nan"),
+        ("0 -9.375000e-02", "0 inf"),
+        ("record 4 ", "record 5 "),
+        ("warmup 2", ""),
+    ],
+)
+def test_bad_field_raises(old, new):
+    text = case("converter_ideal.log")
+    assert old in text
+    with pytest.raises(RecordError):
+        parse(text.replace(old, new, 1))
+
+
+def test_extra_record_raises():
+    text = case("converter_ideal.log") + "record 10 0.0 512 1 0 0.0\n"
+    with pytest.raises(RecordError):
+        parse(text)
+
+
+def test_warmup_may_be_invalid():
+    records = parse(case("converter_ideal.log"))
+    assert records[0].warmup and records[0].valid == 0
+
+
+# post-processing
+
+def test_post_prints_figures(tmp_path):
+    result = run_post(tmp_path, "converter_ideal.log")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert set(values) == {"inl_lsb", "overrange", "offset_lsb", "gain_error_pct"}
+    assert values["inl_lsb"] < 0.6
+    assert values["overrange"] == 0
+    assert abs(values["offset_lsb"]) < 0.1
+    assert abs(values["gain_error_pct"]) < 0.1
+
+    codes = [line.split() for line in result.stdout.splitlines() if line.startswith("code ")]
+    assert len(codes) == 8
+    assert all(len(fields) == 4 and fields[2] == fields[3] for fields in codes)
+
+
+def test_post_counts_overrange(tmp_path):
+    result = run_post(tmp_path, "converter_overrange.log")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["overrange"] == 1
+
+
+@pytest.mark.parametrize(
+    "name",
+    [
+        "converter_garbled.log",
+        "converter_truncated.log",
+        "converter_nan.log",
+        "converter_no_inputs.log",
+        "converter_invalid.log",
+    ],
+)
+def test_post_fails_on_bad_log(tmp_path, name):
+    result = run_post(tmp_path, name)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
+
+
+def test_post_fails_without_log(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run(
+        [sys.executable, "-m", "dorsap.post", "benches/converter.sp"],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "run.log" in result.stderr
+
+
+def test_post_fails_without_signoff_dir():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run(
+        [sys.executable, "-m", "dorsap.post", "benches/converter.sp"],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR" in result.stderr
