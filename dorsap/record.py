@@ -60,6 +60,9 @@ def parse(text):
     rows = []
 
     for line, content in enumerate(text.splitlines(), start=1):
+        # ngspice falls back silently to a transient operating point when the dc one fails
+        if "transient op" in content.lower():
+            raise RecordError(f"line {line}: the operating point fell back to a transient one")
         fields = content.split()
         if not fields:
             continue

@@ -11,21 +11,21 @@ XMB5 bnc bp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps
 XMB6 bnc bnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x density, vbnc near vth + 2 vov
 
 * input pair in an isolated p-well, body on the tail node
-XM1 fp topp tail tail sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ lvt with body on source leaves 0.24 V for the tail at ss_cold; 1.7 mV pair sigma
-XM2 fn topn tail tail sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ matched to xm1
-XM3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=8.7 as=8.7 pd=61.2 ps=61.2 $ 300 uA tail, 15x the reference
+XM1 fp topp tail tail sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=7.25 as=7.25 pd=51.2 ps=51.2 $ lvt with body on source leaves 0.2 V for the tail at ss_cold; 1.5 mV pair sigma
+XM2 fn topn tail tail sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=7.25 as=7.25 pd=51.2 ps=51.2 $ matched to xm1
+XM3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=11.6 as=11.6 pd=81.2 ps=81.2 $ 400 uA tail, 20x the reference, for settling at ss_cold where the reference is 35 % low
 
 * folded branches: pmos sources, pmos cascodes
-XM4 fp bp vdd vdd sky130_fd_pr__pfet_01v8 w=135 l=1 ad=19.6 as=19.6 pd=137.6 ps=137.6 $ 225 uA, half the tail plus the 75 uA branch; wide for a 0.2 V vdsat
-XM5 fn bp vdd vdd sky130_fd_pr__pfet_01v8 w=135 l=1 ad=19.6 as=19.6 pd=137.6 ps=137.6 $ matched to xm4
+XM4 fp bp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ 300 uA, half the tail plus the branch; wide for a 0.2 V vdsat
+XM5 fn bp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ matched to xm4
 XM6 outp bpc fp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.8 ad=8.7 as=8.7 pd=61.2 ps=61.2 $ cascode, l = 0.8 for gm ro above 100
 XM7 outn bpc fn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.8 ad=8.7 as=8.7 pd=61.2 ps=61.2 $ matched to xm6
 
 * nmos cascoded sinks, gates from the cmfb
-XM8 outp bnc sp vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=2.2 as=2.2 pd=16.2 ps=16.2 $ cascode, 55 uA
-XM9 outn bnc sn vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=2.2 as=2.2 pd=16.2 ps=16.2 $ matched to xm8
-XM10 sp cmg vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=1.6 as=1.6 pd=12.6 ps=12.6 $ 55 uA sink, the branch current left by the sources, so cmg settles near vbn
-XM11 sn cmg vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=1.6 as=1.6 pd=12.6 ps=12.6 $ matched to xm10
+XM8 outp bnc sp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ cascode, 75 uA
+XM9 outn bnc sn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matched to xm8
+XM10 sp cmg vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=2.2 as=2.2 pd=16.2 ps=16.2 $ 75 uA sink, the branch current the sources leave, so cmg settles near vbn
+XM11 sn cmg vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=2.2 as=2.2 pd=16.2 ps=16.2 $ matched to xm10
 
 * sc cmfb: sense caps charged to vcm - vbn during reset
 XCC1 cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, twice the sink gate load
@@ -34,10 +34,10 @@ XCC2 cms outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched to xcc1
 * control buffers
 XSB1 shb sh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, light load on the bridge
 XSB2 shb sh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSB3 shp shb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four 20 um gates
-XSB4 shp shb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSB5 shn shp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ complement for the pmos gates
-XSB6 shn shp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSB3 shp shb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives 48 um of gate in 0.3 ns
+XSB4 shp shb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSB5 shn shp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ complement for the pmos gates
+XSB6 shn shp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRB1 rsb rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, light load on the bridge
 XRB2 rsb rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRB3 rsp rsb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset gates, amplify pmos gates
@@ -46,10 +46,10 @@ XRB5 rsn rsp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XRB6 rsn rsp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * summing nodes to vcm while tracking
-XS1 topp shp vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ lvt gate conducts at 0.9 V at ss_cold
-XS2 topp shn vcm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ lvt pmos needs l >= 0.35
-XS3 topn shp vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matched to xs1
-XS4 topn shn vcm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ matched to xs2
+XS1 topp shp vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=7 as=7 pd=48.6 ps=48.6 $ lvt gate conducts at 0.9 V at ss_cold; 0.5 kohm there keeps the tracking tau under 3.9 ns
+XS2 topp shn vcm vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.9 as=13.9 pd=96.6 ps=96.6 $ lvt pmos needs l >= 0.35
+XS3 topn shp vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=7 as=7 pd=48.6 ps=48.6 $ matched to xs1
+XS4 topn shn vcm vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.9 as=13.9 pd=96.6 ps=96.6 $ matched to xs2
 
 * reset: outputs and cf outer plates to vcm, cmfb sense to vbn
 XR1 outp rsp vcm vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ holds the output while the ota is overdriven during the sar

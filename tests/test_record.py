@@ -167,3 +167,8 @@ def test_post_fails_without_signoff_dir():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_transient_operating_point_fails():
+    with pytest.raises(RecordError, match="transient"):
+        parse(case("converter_transient_op.log"))
