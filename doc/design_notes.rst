@@ -55,6 +55,13 @@ Phase margin above 90 degrees at the slow corners
    frequency and puts a zero near the crossover. The loop gain falls at about
    14 dB a decade there (read from the loop gain at ss_cold).
 
+Settling figure against the solver tolerance
+   ``settling`` sets reltol = 1e-5 because the default accepts about 0.9 mV
+   against a 0.4 mV limit. Its run at ss_cold was repeated with reltol = 1e-6
+   from the same deck and gave 0.01155 % against 0.0116 % at 1e-5, so the
+   figure does not rest on the tolerance. After the switch resizing below,
+   ss_cold settles to 0.0116 %, down from 0.033 %.
+
 Switches
 --------
 

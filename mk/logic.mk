@@ -13,7 +13,7 @@ LOGIC_WRAPPER := rtl/dorsap_cosim.v
 LOGIC_LIBRARY := $(LOGIC_BUILD)/dorsap_cosim.so
 LOGIC_BENCH   := tests/logic/tb_dorsap_ctrl.sv
 
-.PHONY: logic logic-check logic-lint logic-smoke logic-clean
+.PHONY: logic logic-check logic-reset logic-lint logic-smoke logic-clean
 
 logic: $(LOGIC_LIBRARY)
 
@@ -33,6 +33,13 @@ $(LOGIC_BUILD)/tb_dorsap_ctrl.vvp: $(LOGIC_BENCH) $(LOGIC_RTL)
 	$(IVERILOG) -g2012 -o $@ $(LOGIC_BENCH) $(LOGIC_RTL)
 
 logic-check: $(LOGIC_BUILD)/tb_dorsap_ctrl.vvp
+	$(VVP) -n $<
+
+$(LOGIC_BUILD)/tb_dorsap_reset.vvp: tests/logic/tb_dorsap_reset.sv $(LOGIC_RTL)
+	mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -o $@ tests/logic/tb_dorsap_reset.sv $(LOGIC_RTL)
+
+logic-reset: $(LOGIC_BUILD)/tb_dorsap_reset.vvp
 	$(VVP) -n $<
 
 logic-lint:
