@@ -2,6 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and its fix.
+Runs recorded outside CI come last.
 Figures name the bench and corner that gave them (``signoff sim
 signoff/dorsap.toml BENCH --corner CORNER`` on the schematic).
 
@@ -85,3 +86,79 @@ Input list through .csparam
    ngspice accepts only a single value in ``.csparam``, and skipped the input
    list with a warning. Each input is now its own parameter, and the list is
    composed in the control section after the transient.
+
+Comparator
+----------
+
+Hysteresis from the SR latch load
+   With the NAND latch inputs on the StrongARM's latch nodes, their load
+   depended on the decision held, and ``comp_offset`` showed 1 to 2.5 mV of
+   hysteresis. Two inverters on each side now isolate the latch nodes. The
+   remaining 0.36 mV is the 0.2 mV-a-clock ramp step of the bench.
+
+False crossing on a metastable decision
+   A metastable decision briefly set both SR outputs high, which the offset
+   bench read as a crossing. The bench now takes the last crossing of each
+   ramp half and reads the input at the clock edge that made the flip.
+
+Input pair noise
+   A 6/1 um pair gave about 450 uV of input noise in the ``noise`` estimate.
+   A 24/0.25 um pair of the same area gave about 320 uV at ss_hot, and the
+   offset sigma moved from 2.44 to 2.66 mV (``comp_offset``, 50 samples at
+   tt), inside the 3.5 mV row.
+
+Bias reference
+--------------
+
+No start-up headroom at ss_cold
+   A standard-Vt PMOS mirror needed about 1.3 V of gate drive at tt and
+   settled at 0.16 uA at ss_cold. The mirror and output are low-Vt PMOS, and
+   ``startup`` settles at every corner (0.38 us at ss_cold, the slowest).
+
+Start-up left on passed the bench
+   With the start-up device held on, the bench still passed while the
+   reference delivered 36.9 uA at tt. The bench now fails when the start-up
+   sense node is not below 0.3 V at the end.
+
+Supply sensitivity
+   The first core gave 6 % change from 1.62 to 1.98 V. Core devices of
+   L = 4 um brought it to 3.5 %.
+
+Controller
+----------
+
+Old stage-1 code for half of c4
+   b1 showed the previous D1 for half a cycle, because the mask opened at c4
+   rise while the register was reloaded at c4 fall. The register is now
+   cleared at c1 fall while the mask still holds b1 at 0 (``make
+   logic-check``).
+
+vlnggen reports success on a failed build
+   ``ngspice vlnggen`` exits 0 when Verilator fails. The make rule deletes
+   the library first and fails when it is missing afterwards.
+
+Noise estimates
+---------------
+
+Sampling noise from one leg overstated
+   Taking the noise across the 16-unit leg and scaling it by the array ratio
+   gave about 122 uV at tt, because each leg's own input gate sets its own
+   kT/C. ``noise`` now forms the charge frozen on each top plate from every
+   leg, Cf, the half unit and the parasitic, and gives 76.8 uV at tt.
+
+Comparator integration window
+   The first end of the window was a PMOS threshold that the latch nodes
+   never reach at ss_cold, and a later one tripped on clock feedthrough. The
+   window now ends at the slope peak of the latch-node difference, searched
+   only after the difference reaches half its maximum.
+
+Recorded runs
+-------------
+
+Converter with mismatch
+   ``make mismatch`` ran the converter at tt with 5 fixed-seed mismatch
+   samples (``signoff sim signoff/dorsap.toml converter --corner tt --samples
+   5``, 7 min 52 s on 8 cores). Every sample converted with no overrange. The
+   best-fit distance ranged from 0.0003 to 0.55 LSB, the untrimmed offset
+   from -1.63 to +1.00 LSB and the gain error from -0.13 to 0 %. Five samples
+   show that the redundancy holds with the drawn offsets, not its yield.
