@@ -5,16 +5,7 @@
 vdd vdd 0 {vdd}
 xbias vdd 0 ibias bias
 
-* references: 10 ohm, 100 pF at each pin
-vrp rpx 0 1.3
-rrp rpx vrefp 10
-crp vrefp 0 100p
-vrn rnx 0 0.5
-rrn rnx vrefn 10
-crn vrefn 0 100p
-vcmsrc cmx 0 0.9
-rcm cmx vcm 10
-ccm vcm 0 100p
+.include benches/references.inc
 
 * input driver, 100 ohm per side
 vsp sp 0 {0.9+vin/2}

@@ -8,16 +8,7 @@ vdvdd dvdd 0 {dvdd}
 vhigh high 0 {dvdd}
 vlow low 0 0
 
-* references: 10 ohm, 100 pF at each pin
-vrp rpx 0 1.3
-rrp rpx vrefp 10
-crp vrefp 0 100p
-vrn rnx 0 0.5
-rrn rnx vrefn 10
-crn vrefn 0 100p
-vcmsrc cmx 0 0.9
-rcm cmx vcm 10
-ccm vcm 0 100p
+.include benches/references.inc
 
 * stage 1 tracking the input through its 100 ohm driver
 vsp sp 0 0.9 ac 1

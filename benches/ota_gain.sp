@@ -2,10 +2,7 @@ residue amplifier open-loop gain
 vdd vdd 0 {vdd}
 xbias vdd 0 ibias bias
 
-* vcm pin: 10 ohm, 100 pF
-vcmsrc vcmx 0 0.9
-rcm vcmx vcm 10
-ccm vcm 0 100p
+.include benches/references.inc
 
 * amplify phase
 vsh sh 0 0

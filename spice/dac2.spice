@@ -3,23 +3,23 @@
 
 * p side
 XCp32 topp bp32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=32 mult=32 $ smallest drawn mim, 9.25 fF; mult keeps the group's mismatch right
-XCp16 topp bp16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16
-XCp8 topp bp8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-XCp4 topp bp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4
-XCp2 topp bp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
-XCp1 topp bp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCpt topp bpt sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCp16 topp bp16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16 $ unit group
+XCp8 topp bp8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8 $ unit group
+XCp4 topp bp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4 $ unit group
+XCp2 topp bp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2 $ unit group
+XCp1 topp bp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit
+XCpt topp bpt sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ termination, one unit
 XCpc topp bpc sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=64 mult=64 $ the unswitched half, so a unit step is half the reference
 
 * n side
-XCn32 topn bn32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=32 mult=32
-XCn16 topn bn16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16
-XCn8 topn bn8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-XCn4 topn bn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4
-XCn2 topn bn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
-XCn1 topn bn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCnt topn bnt sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCnc topn bnc sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=64 mult=64
+XCn32 topn bn32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=32 mult=32 $ as xcp32
+XCn16 topn bn16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16 $ as xcp16
+XCn8 topn bn8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8 $ as xcp8
+XCn4 topn bn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4 $ as xcp4
+XCn2 topn bn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2 $ as xcp2
+XCn1 topn bn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit
+XCnt topn bnt sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ termination, one unit
+XCnc topn bnc sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=64 mult=64 $ as xcpc
 
 * estimated wire loads: top-plate routing, bottom plates to substrate
 CWTP topp vss 20f

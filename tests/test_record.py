@@ -15,9 +15,7 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def run_post(tmp_path, name):
-    (tmp_path / "run.log").write_text(case(name))
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+def post(environment):
     return subprocess.run(
         [sys.executable, "-m", "dorsap.post", "benches/converter.sp"],
         cwd=ROOT,
@@ -26,6 +24,11 @@ def run_post(tmp_path, name):
         text=True,
         timeout=60,
     )
+
+
+def run_post(tmp_path, name):
+    (tmp_path / "run.log").write_text(case(name))
+    return post(dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
 
 
 def figures(output):
@@ -140,30 +143,14 @@ def test_post_fails_on_bad_log(tmp_path, name):
 
 
 def test_post_fails_without_log(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run(
-        [sys.executable, "-m", "dorsap.post", "benches/converter.sp"],
-        cwd=ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    result = post(dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode != 0
     assert result.stdout == ""
     assert "run.log" in result.stderr
 
 
 def test_post_fails_without_signoff_dir():
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run(
-        [sys.executable, "-m", "dorsap.post", "benches/converter.sp"],
-        cwd=ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
+    result = post({key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"})
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
