@@ -110,12 +110,23 @@ let k = 0
 while k < 10
   let tcode = t0 + (k+1)*tconv + 7.5*tclk
   let tres = t0 + (k+1)*tconv + 0.3n
+  let tsample = t0 + k*tconv + 4*tclk
+
+  * a failed measure keeps its old value, so each starts from a sentinel
+  let rcode = -1
+  let rvalid = -1
+  let rovr = -1
+  let rres = 99
+  let vin = 99
   meas tran rcode find code at=$&tcode
   meas tran rvalid find vld at=$&tcode
   meas tran rovr find ovf at=$&tcode
   meas tran rres find res at=$&tres
-  let tsample = t0 + k*tconv + 4*tclk
   meas tran vin find din at=$&tsample
+  if (rcode < 0) | (rvalid < 0) | (rovr < 0) | (rres > 98) | (vin > 98)
+    echo "record $&k: a measure failed"
+    quit 1
+  end
   echo "record $&k $&vin $&rcode $&rvalid $&rovr $&rres"
   let k = k + 1
 end
