@@ -40,10 +40,11 @@ def test_conversion_equations_give_ideal_codes():
 
 
 def test_ideal_codes_are_linear():
+    # mid-step inputs put the ideal codes exactly on a line
     result = linearity(VINS, IDEAL)
-    assert result.inl_lsb < 0.6
-    assert abs(result.offset_lsb) < 0.1
-    assert abs(result.gain_error_pct) < 0.1
+    assert result.inl_lsb < 1e-6
+    assert abs(result.offset_lsb) < 1e-6
+    assert abs(result.gain_error_pct) < 1e-6
     assert overrange([convert(vin)[1] for vin in VINS]) == 0
 
 
