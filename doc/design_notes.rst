@@ -50,8 +50,9 @@ Settling at ss_cold close to the limit
    and the DC gain stayed at 69.6 dB at ss_hot.
 
 Phase margin above 90 degrees at the slow corners
-   ``ota_loop`` reports 101 to 115 degrees at ss_hot and ss_cold. This is not
-   a bench fault. The stage-2 plates hang behind their tracking gates, whose
+   ``ota_loop`` reported 105 to 115 degrees at ss_hot and ss_cold before the
+   switch resizing below, and at most 101 degrees in the CI run after it.
+   This is not a bench fault. The stage-2 plates hang behind their tracking gates, whose
    resistance at the slow corners isolates part of the load at high
    frequency and puts a zero near the crossover. The loop gain falls at about
    14 dB a decade there (read from the loop gain at ss_cold).
