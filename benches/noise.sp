@@ -36,11 +36,9 @@ xamp vdd 0 ibiasamp vcm topp topn cfp cfn outp outn low low cm cm resamp
 xcmp vdd 0 topp topn low c1p c1n comp
 xload vdd 0 outp outn vrefp vrefn vcm high high low low low low low low low c2p c2n stage2
 
-* dc paths for the summing nodes and the cmfb sense node, open above 1 khz
-lsp outp topp 1e9
-lsn outn topn 1e9
-bcmdc cmdc 0 v = v(ibiasamp) + 0.6*((v(outp)+v(outn))/2 - v(vcm))
-lcmdc cmdc cm 1e9
+* dc paths for the summing nodes and the cmfb sense node
+.include benches/amplify_dc.inc
+xdc ibiasamp vcm outp outn topp topn cm amplify_dc
 
 * comparator clocked on a 1 mv input from the stage-1 top plates
 vclk clocksource 0 pulse(0 {dvdd} 1n 100p 100p 4.9n 10n)
@@ -56,15 +54,13 @@ cloadp compoutp 0 5f
 cloadn compoutn 0 5f
 .ic v(compoutp)=0 v(compoutn)={dvdd}
 
-* stand-in for the comp input pair and tail with the clock high, drains held
-* at the mid-window x-node voltage
+* the comp input stage with the clock high, drains held at the mid-window
+* x-node voltage
 vpaircm paircm 0 0.9
 vdiff diff 0 0 ac 1
 epairp gp paircm diff 0 0.5
 epairn gn paircm diff 0 -0.5
-xmtail tail vdd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmt in comp
-xmpairp dp gp tail 0 sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as xmip in comp
-xmpairn dn gn tail 0 sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as xmin in comp
+xpair 0 vdd gp gn dp dn comp_input
 vxnode xnode 0 1.5
 vsensep xnode dp 0
 vsensen xnode dn 0

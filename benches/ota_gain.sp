@@ -11,17 +11,13 @@ vrst rst 0 0
 xota vdd 0 ibias vcm topp topn cfp cfn outp outn sh rst cms cms resamp
 
 * dc loop closed through large inductors, ac drive through large capacitors
-lfp outp topp 1e9
-lfn outn topn 1e9
+.include benches/amplify_dc.inc
+xdc ibias vcm outp outn topp topn cms amplify_dc
 vin inx 0 dc 0 ac 1
 ein1 inpx vcm inx 0 0.5
 ein2 innx vcm inx 0 -0.5
 cinp inpx topp 1
 cinn innx topn 1
-
-* cmfb sense node has only capacitors in amplify; dc path copies their action
-bcm cmx 0 v = v(ibias) + 0.6*((v(outp)+v(outn))/2 - v(vcm))
-lcm cmx cms 1e9
 
 * stage-2 load stand-in, cf outer plates on the outputs
 cl1 outp 0 1.5p

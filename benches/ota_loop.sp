@@ -35,11 +35,9 @@ iin 0 xn dc 0 ac 0
 vic cmx cmy dc 0 ac 0
 iic 0 cmx dc 0 ac 0
 
-* dc paths for nodes that only capacitors reach, open at every measured frequency
-lsp outp yp 1e9
-lsn outn yn 1e9
-bcmdc cmdc 0 v = v(ibias) + 0.6*((v(outp)+v(outn))/2 - v(vcm))
-lcmdc cmdc cmy 1e9
+* dc paths for nodes that only capacitors reach
+.include benches/amplify_dc.inc
+xdc ibias vcm outp outn yp yn cmy amplify_dc
 
 .nodeset v(ibias)=0.78 v(cmy)=0.75 v(cmx)=0.75 v(outp)=0.9 v(outn)=0.9 v(yp)=0.9 v(yn)=0.9
 

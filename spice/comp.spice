@@ -1,3 +1,10 @@
+* strongarm input stage, also used by the noise bench for its estimate
+.subckt comp_input vss clkd inp inn xp xn
+XMT tail clkd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ integration current, noise against speed
+XMIP xp inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 um2 for offset, wide and short for gm and noise
+XMIN xn inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to XMIP
+.ends comp_input
+
 .subckt comp vdd vss inp inn clk outp outn
 
 * clock buffer
@@ -7,9 +14,7 @@ XMB2N clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XMB2P clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast reset edge
 
 * strongarm
-XMT tail clkd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ integration current, noise against speed
-XMIP xp inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 um2 for offset, wide and short for gm and noise
-XMIN xn inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to XMIP
+xinput vss clkd inp inn xp xn comp_input
 XMLNP lp ln xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ longer than minimum for matching
 XMLNN ln lp xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMLNP
 XMLPP lp ln vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerates late, moderate size

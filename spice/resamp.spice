@@ -16,25 +16,25 @@ XM2 fn topn tail tail sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=7.25 as=7.25 pd=
 XM3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=11.6 as=11.6 pd=81.2 ps=81.2 $ 400 uA tail, 20x the reference, for settling at ss_cold where the reference is 35 % low
 
 * folded branches: pmos sources, pmos cascodes
-XM4 fp bp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ 300 uA, half the tail plus the branch; wide for a 0.2 V vdsat
+XM4 fp bp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ 15x the pmos reference, about 270 uA at tt: half the tail plus the branch; wide for a 0.2 V vdsat
 XM5 fn bp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ matched to xm4
 XM6 outp bpc fp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.8 ad=8.7 as=8.7 pd=61.2 ps=61.2 $ cascode, l = 0.8 for gm ro above 100
 XM7 outn bpc fn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.8 ad=8.7 as=8.7 pd=61.2 ps=61.2 $ matched to xm6
 
 * nmos cascoded sinks, gates from the cmfb
-XM8 outp bnc sp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ cascode, 75 uA
+XM8 outp bnc sp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ cascode, 67 uA at tt
 XM9 outn bnc sn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matched to xm8
-XM10 sp cmg vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=2.2 as=2.2 pd=16.2 ps=16.2 $ 75 uA sink, the branch current the sources leave, so cmg settles near vbn
+XM10 sp cmg vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=2.2 as=2.2 pd=16.2 ps=16.2 $ 75 uA at vbn by ratio; the cmfb trims it to the 67 uA the sources leave at tt
 XM11 sn cmg vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=2.2 as=2.2 pd=16.2 ps=16.2 $ matched to xm10
 
 * sc cmfb: sense caps charged to vcm - vbn during reset
-XCC1 cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, twice the sink gate load
+XCC1 cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF; the pair outweighs the 170 fF of sink gate, so most of a common-mode error reaches it
 XCC2 cms outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched to xcc1
 
 * control buffers
 XSB1 shb sh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, light load on the bridge
 XSB2 shb sh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos
-XSB3 shp shb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives 48 um of gate in 0.3 ns
+XSB3 shp shb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives 48 um of switch gate
 XSB4 shp shb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the nmos
 XSB5 shn shp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ complement for the pmos gates
 XSB6 shn shp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the nmos
@@ -60,11 +60,11 @@ XR5 cfp rsp vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XR6 cfp rsn vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos for a balanced gate
 XR7 cfn rsp vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xr5
 XR8 cfn rsn vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xr6
-XR9 cms rsp ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refresh to vbn, low level needs only nmos
-XR10 cms rsn ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos half keeps charge injection balanced
+XR9 cms rsp ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refresh to vbn; an nmos conducts at 0.8 V
+XR10 cms rsn ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opposite gate edge cancels part of the nmos charge injection
 
 * amplify: cf outer plates onto the outputs
-XA1 cfp rsn outp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1 kohm with cf puts its zero near 700 MHz
+XA1 cfp rsn outp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ under 0.7 kohm at ss_cold, so its zero with cf stays above 1 GHz
 XA2 cfp rsp outp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ lvt pmos needs l >= 0.35
 XA3 cfn rsn outn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ matched to xa1
 XA4 cfn rsp outn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matched to xa2
