@@ -93,6 +93,6 @@ The project needs `signoff`, the sign-off command of this flow, which runs every
 | `converter` at tt, one ngspice thread | 5 min 5 s |
 | `converter` at ss_cold, the slowest corner | 5 min 33 s |
 | `converter_10m` at tt | 4 min 57 s |
-| `.ci/run` on a clean clone, 8 cores (package installs, pytest, logic build and bench, `signoff run`) | 9 min 35 s (53 min of CPU) |
+| `.ci/run` on a clean clone, 8 cores (package installs, pytest, logic build and bench, `signoff run`) | 8 min 53 s (49 min of CPU) |
 
-signoff runs the benches in parallel. On a 2-core machine the CI run should take about 30 minutes, since its CPU time is 53 minutes and the four converter corners then share two cores.
+signoff runs the benches in parallel. On a 2-core machine the CI run should take about 30 minutes, since its CPU time is 49 minutes and the four converter corners then share two cores.
