@@ -1,21 +1,25 @@
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/dorsap.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 BLOCK_BENCHES := ota_gain ota_loop settling comp_offset startup switches noise
+OFFLINE := sweeps/offline.toml
+CROSSED_BENCHES := ota_gain ota_loop settling centering comp_offset startup switches
 RUN_DIR = build/signoff/dorsap.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all typical corners mismatch test pytest model core datasheet clean
+.PHONY: all typical corners mismatch crossed test pytest model core pictures datasheet clean
 
 all: logic
 
 include mk/logic.mk
 
-# signoff sim exits non-zero while the model's row has no figure; the codes come
-# from dorsap.post, which fails on a missing or garbled record.
+# signoff sim exits non-zero while the model's row has no figure, so its status
+# is not used; the table comes from dorsap.post, which fails on a missing or
+# garbled record
 typical: logic
-	-$(SIGNOFF) sim $(CONFIG) converter --corner tt
-	SIGNOFF_DIR=$(call RUN_DIR,converter,tt) $(PYTHON) -m dorsap.post benches/converter.sp
+	$(SIGNOFF) sim $(CONFIG) converter --corner tt || true
+	@SIGNOFF_DIR=$(call RUN_DIR,converter,tt) $(PYTHON) -m dorsap.post --table benches/converter.sp
 
 corners: logic
 	for corner in $(CORNERS); do \
@@ -24,14 +28,32 @@ corners: logic
 	  done; \
 	done
 
+# the converter's status is not used while its model row has no figure; each
+# sample's figures are in the log
 mismatch: logic
-	$(SIGNOFF) sim $(CONFIG) comp_offset --corner tt --samples 50
-	-$(SIGNOFF) sim $(CONFIG) converter --corner tt --samples 5
+	mkdir -p build
+	set -o pipefail; { for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) comp_offset --corner $$corner --samples 50 || exit 1; \
+	    for bench in $(filter-out comp_offset,$(BLOCK_BENCHES)) centering; do \
+	      $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 5 || exit 1; \
+	    done; \
+	    $(SIGNOFF) sim $(CONFIG) converter --corner $$corner --samples 5; \
+	  done; \
+	  $(SIGNOFF) sim $(OFFLINE) mim_groups --corner tt --samples 2; \
+	} 2>&1 | tee build/mismatch.log
+
+# corners that cross the locked four, each block's shortest bench once
+crossed: logic
+	mkdir -p build
+	set -o pipefail; { for bench in $(CROSSED_BENCHES); do \
+	    $(SIGNOFF) sim $(OFFLINE) $$bench || exit 1; \
+	  done; \
+	} 2>&1 | tee build/crossed.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest logic
+test: pytest logic core
 	$(MAKE) logic-check
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -40,9 +62,32 @@ test: pytest logic
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-model core datasheet:
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := resamp dac1
+
+core: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# magic writes into its working folder, so each cell is drawn in build/layout
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null || true
+	@test -f $@ || { tail -n 20 build/layout/$*.log; echo "magic did not write $@"; exit 1; }
+
+# the committed pictures of the drawn cells
+PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+pictures: core
+	mkdir -p doc/layout
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PICTURE_PYTHON) layout/picture.py build/layout/$$cell.gds doc/layout/$$cell.png || exit 1; \
+	done
+
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1
 
 clean: logic-clean
-	rm -rf build/signoff
+	rm -rf build/signoff build/layout

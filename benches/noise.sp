@@ -38,7 +38,9 @@ xload vdd 0 outp outn vrefp vrefn vcm high high low low low low low low low c2p 
 
 * dc paths for the summing nodes and the cmfb sense node
 .include benches/amplify_dc.inc
-xdc ibiasamp vcm outp outn topp topn cm amplify_dc
+* the refresh level is read from the amplifier's own replica
+bref cmref 0 v = v(xamp.cmref)
+xdc cmref vcm outp outn outp outn topp topn cm amplify_dc
 
 * comparator clocked on a 1 mv input from the stage-1 top plates
 vclk clocksource 0 pulse(0 {dvdd} 1n 100p 100p 4.9n 10n)

@@ -37,7 +37,9 @@ iic 0 cmx dc 0 ac 0
 
 * dc paths for nodes that only capacitors reach
 .include benches/amplify_dc.inc
-xdc ibias vcm outp outn yp yn cmy amplify_dc
+* the refresh level is read from the amplifier's own replica
+bref cmref 0 v = v(xamp.cmref)
+xdc cmref vcm outp outn outp outn yp yn cmy amplify_dc
 
 .nodeset v(ibias)=0.78 v(cmy)=0.75 v(cmx)=0.75 v(outp)=0.9 v(outn)=0.9 v(yp)=0.9 v(yn)=0.9
 

@@ -18,8 +18,12 @@ meas tran plate_fin find plate at=2.1u
 let err_out = 100*abs(res_end - res_fin)/0.4
 let err_plate = 100*abs(plate_end - plate_fin)/0.4
 let err = max(err_out, err_plate)
+let ocm = (v(outp) + v(outn))/2 - v(vcm)
+meas tran ocm_end find ocm at=200n
+let ocm_error_mv = 1000*abs(ocm_end)
 echo "residue_v = $&res_fin"
 echo "error_out_pct = $&err_out"
 echo "error_pct = $&err"
+echo "ocm_error_mv = $&ocm_error_mv"
 .endc
 .end

@@ -162,3 +162,115 @@ Second review
        24.5 mV. The model must refer comp1's offset through the attenuation.
      - ``comp_offset`` with 50 samples, row ``comp1_offset_design``. The
        model's offset check is pending with the model.
+
+Review of the first landed circuit
+----------------------------------
+
+The landed circuit was read again with the clean-clone CI run repeated, the
+settling deck rerun at every corner and the converter run on other inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - dac2's groups are written ``m=32 mult=32``. The finding held that the
+       kit's cap_mim_m3_1 divides its mismatch by ``mf`` and ignores
+       ``mult``, so each group would draw a single unit's sigma.
+     - serious
+     - None needed. The kit's combined model library, which every bench
+       uses, divides the MIM's mismatch by ``mult`` (its subcircuit
+       parameter), and ``mf`` is taken silently and ignored. The groups keep
+       ``m`` with ``mult``.
+     - ``make mismatch`` runs ``mim_groups`` (``sweeps/offline.toml``) with
+       two fixed-seed samples: 12 copies of dac2, the spread of a 32-unit and
+       a 64-unit group against that of one unit times the square root of
+       the count. Recorded in the design notes.
+   * - L2
+     - The SC CMFB refreshed its sense capacitors to the reference's gate
+       voltage, which knows nothing of the sink current that the corner
+       needs. The output common mode ended the amplify phase 103 mV low at
+       ss_cold, so the low output reached 0.597 V.
+     - serious
+     - A replica of one folded half at a fifth of its current, built of
+       fingers of the same widths as the devices it copies, gives the
+       refresh level. The open-loop bench takes its DC common-mode level
+       from the same replica and also prints the gain at both ends of the
+       0.4 V residue range.
+     - Row ``output_common_mode`` on ``settling`` (30 mV at every corner),
+       ``ota_gain`` printing ``dc_gain_low_db`` and ``dc_gain_high_db``.
+   * - L3
+     - ``make mismatch`` ran the converter at tt alone and no block bench.
+     - serious
+     - ``make mismatch`` runs comp_offset with 50 samples and every other
+       block bench and the converter with 5 samples at each of the four
+       corners. Two converter samples at tt run in CI.
+     - Rows ``mismatch_linearity`` and ``mismatch_no_overrange`` (2 samples
+       at tt), and the recorded ``make mismatch`` run.
+   * - L4
+     - The input pair's body sits on the tail, which a drawn NMOS in the
+       common substrate cannot have.
+     - serious
+     - The pair and the replica's input device are drawn in one isolated
+       p-well (deep n-well) with its own p-tap ring on ``tail``, inside an
+       n-well ring on vdd. The replica device's body moved from its own
+       source to ``tail``, which sits within millivolts of it.
+     - signoff's LVS of resamp in ``signoff/core.toml``, which compares the
+       body terminal.
+   * - L5
+     - The clean-clone CI took 2.5 times the README's time on this kind of
+       machine, and one converter run about 12 CPU minutes.
+     - serious
+     - At most 7 whole-converter transients in CI (4 corners, 10 MS/s and 2
+       mismatch samples at tt). Faults aim only at short benches. The
+       converter with the extracted core was timed against the schematic.
+     - The CPU times in the README.
+
+Review of the plan for the core, the model and the flow
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Ten converter transients at 12 CPU minutes each, with the model, the
+       flow, the faults and the core's checks, come to about 115 minutes on
+       two cores.
+     - serious
+     - At most 7 transients in CI, the rest in ``make mismatch``.
+     - The CI run's wall and CPU time in the README.
+   * - P3
+     - resamp's ``cms`` and ``cmg`` would be one net in the layout, which
+       an extraction with shorted ports refuses. dac1's ``vss`` was reached
+       by wire loads only.
+     - serious
+     - ``cms`` and ``cmg`` are two labelled nets in the drawn amplifier,
+       joined in stage1. dac1's ``vss`` is its substrate ring and dummies.
+     - signoff's LVS and extraction of both cells, and ``ota_loop``, which
+       breaks the common-mode loop between the two ports.
+   * - P4
+     - A fault patched into a drawn cell's schematic changes nothing that is
+       simulated, and a patched layout script leaves the old GDS.
+     - serious
+     - The layout fault patches ``layout/dac1.tcl`` and redraws with
+       ``make core``.
+     - The ``[[fault]]`` entry in ``signoff/core.toml``.
+   * - P5
+     - Crossed corners cannot be rows through ``at`` alone, and a
+       configuration in ``signoff/`` runs in CI.
+     - minor
+     - The crossed corners live in ``sweeps/offline.toml`` behind
+       ``make crossed``. A mended case would be kept as an ``at`` row at a
+       locked corner.
+     - The recorded ``make crossed`` run.

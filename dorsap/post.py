@@ -29,10 +29,21 @@ def report(text):
     return lines
 
 
+def table(text):
+    conversions = measured(parse(text))
+    lines = [f"{'input (V)':>10}  {'code':>5}  {'ideal':>5}  {'difference':>10}"]
+    for record in conversions:
+        ideal = ideal_code(record.vin)
+        lines.append(f"{record.vin:>10.6f}  {record.code:>5}  {ideal:>5}  {record.code - ideal:>+10d}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dorsap.post")
     parser.add_argument("deck", nargs="?", default="dorsap.post", help="deck that wrote the log, named in errors")
-    deck = parser.parse_args(argv).deck
+    parser.add_argument("--table", action="store_true", help="print the codes against their ideal values instead of the figures")
+    arguments = parser.parse_args(argv)
+    deck = arguments.deck
 
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -42,7 +53,8 @@ def main(argv=None):
 
     # every figure is computed before any is printed, so a bad log prints none
     try:
-        lines = report(log.read_text(errors="replace"))
+        text = log.read_text(errors="replace")
+        lines = table(text) if arguments.table else report(text)
     except (OSError, ValueError) as error:
         print(f"{deck}: {log}: {error}", file=sys.stderr)
         return 1

@@ -79,23 +79,4 @@ XCnf_1 topn cfn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ cf unit
 XCnf_2 topn cfn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ cf unit
 XCnf_3 topn cfn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ cf unit
 
-* estimated wire loads: shielded top-plate routing, bottom plates to substrate
-CWTP topp vss 25f
-CWTN topn vss 25f
-CWBp16 bp16 vss 26f
-CWBp8 bp8 vss 14f
-CWBp4 bp4 vss 8f
-CWBp2 bp2 vss 5f
-CWBp1 bp1 vss 3.5f
-CWBpt bpt vss 3.5f
-CWBph bph vss 2.7f
-CWFp cfp vss 8f
-CWBn16 bn16 vss 26f
-CWBn8 bn8 vss 14f
-CWBn4 bn4 vss 8f
-CWBn2 bn2 vss 5f
-CWBn1 bn1 vss 3.5f
-CWBnt bnt vss 3.5f
-CWBnh bnh vss 2.7f
-CWFn cfn vss 8f
 .ends dac1

@@ -4,30 +4,40 @@
 * bias from the 20 uA reference
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode, 5 uA per square like tail and sinks
 XMB1 bp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA into the pmos diode
-XMB2 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pmos reference, 1.7 uA per square like the sources
+XMB2 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pmos reference, same density as the sources
 XMB3 bpc ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA for the pmos cascode bias
-XMB4 bpc bpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6x density, vbpc low enough to keep the sources out of triode
-XMB5 bnc bp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 20 uA for the nmos cascode bias
-XMB6 bnc bnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x density, vbnc near vth + 2 vov
+XMB4 bpc bpc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets vbpc so the sources keep 0.3 V and the cascodes stay saturated at 1.1 V out, ss_hot
+XMB5 bnc bp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA for the nmos cascode bias
+XMB6 bnc bnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l = 1.6 lifts the sinks' drains to 0.35 V, clear of triode at ss_hot
 
-* input pair in an isolated p-well, body on the tail node
-XM1 fp topp tail tail sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=7.25 as=7.25 pd=51.2 ps=51.2 $ lvt with body on source leaves 0.2 V for the tail at ss_cold; 1.5 mV pair sigma
-XM2 fn topn tail tail sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=7.25 as=7.25 pd=51.2 ps=51.2 $ matched to xm1
-XM3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=11.6 as=11.6 pd=81.2 ps=81.2 $ 400 uA tail, 20x the reference, for settling at ss_cold where the reference is 35 % low
+* input pair, body on the tail node
+XM1 fp topp tail tail sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, body on the tail in an isolated p-well (deep n-well, own ring): 0.3 V for the tail at ss_cold; 10 fingers
+XM2 fn topn tail tail sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xm1
+XM3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 400 uA tail, 20x the reference, for settling at ss_cold where the reference is 35 % low
 
 * folded branches: pmos sources, pmos cascodes
-XM4 fp bp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ 15x the pmos reference, about 270 uA at tt: half the tail plus the branch; wide for a 0.2 V vdsat
-XM5 fn bp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ matched to xm4
-XM6 outp bpc fp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.8 ad=8.7 as=8.7 pd=61.2 ps=61.2 $ cascode, l = 0.8 for gm ro above 100
-XM7 outn bpc fn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.8 ad=8.7 as=8.7 pd=61.2 ps=61.2 $ matched to xm6
+XM4 fp bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=10 mult=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 15x the pmos reference, about 270 uA at tt: half the tail plus the branch; 0.33 V across it at ss_hot
+XM5 fn bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=10 mult=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to xm4
+XM6 outp bpc fp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode, w = 12 so it stays saturated with the output at 1.1 V, ss_hot
+XM7 outn bpc fn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xm6
 
-* nmos cascoded sinks, gates from the cmfb
-XM8 outp bnc sp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ cascode, 67 uA at tt
-XM9 outn bnc sn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matched to xm8
-XM10 sp cmg vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=2.2 as=2.2 pd=16.2 ps=16.2 $ 75 uA at vbn by ratio; the cmfb trims it to the 67 uA the sources leave at tt
-XM11 sn cmg vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=2.2 as=2.2 pd=16.2 ps=16.2 $ matched to xm10
+* nmos cascoded sinks
+XM8 outp bnc sp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, 67 uA at tt
+XM9 outn bnc sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm8
+XM10 sp cmg vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sink, gate from the cmfb; fingers of the replica's width so the two track
+XM11 sn cmg vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xm10
 
-* sc cmfb: sense caps charged to vcm - vbn during reset
+* replica of one folded half at a fifth of its current: its sink gate,
+* diode-connected through the cascode, is the gate level that carries the
+* branch current, so the cmfb refresh puts the output common mode on vcm
+XMR1 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a fifth of half the tail, 40 uA
+XMR2 rfold vcm rtail tail sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a fifth of xm1 at the summing-node level, so xmr1 sees the tail's vds; shares the pair's p-well, rtail is within millivolts of tail
+XMR3 rfold bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ a fifth of xm4
+XMR4 cmref bpc rfold vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ a fifth of xm6
+XMR5 cmref bnc rsink vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a fifth of xm8, sets xmr6's vds equal to the sinks'
+XMR6 rsink cmref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a fifth of xm10
+
+* sc cmfb: sense caps charged to vcm - cmref during reset
 XCC1 cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF; the pair outweighs the 170 fF of sink gate, so most of a common-mode error reaches it
 XCC2 cms outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched to xcc1
 
@@ -51,7 +61,7 @@ XS2 topp shn vcm vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.9 as=13.9 pd=
 XS3 topn shp vcm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=7 as=7 pd=48.6 ps=48.6 $ matched to xs1
 XS4 topn shn vcm vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.9 as=13.9 pd=96.6 ps=96.6 $ matched to xs2
 
-* reset: outputs and cf outer plates to vcm, cmfb sense to vbn
+* reset: outputs and cf outer plates to vcm, cmfb sense to the replica level
 XR1 outp rsp vcm vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ holds the output while the ota is overdriven during the sar
 XR2 outp rsn vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ lvt pmos needs l >= 0.35
 XR3 outn rsp vcm vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ matched to xr1
@@ -60,8 +70,8 @@ XR5 cfp rsp vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XR6 cfp rsn vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos for a balanced gate
 XR7 cfn rsp vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xr5
 XR8 cfn rsn vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xr6
-XR9 cms rsp ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refresh to vbn; an nmos conducts at 0.8 V
-XR10 cms rsn ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opposite gate edge cancels part of the nmos charge injection
+XR9 cms rsp cmref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refresh to cmref; an nmos conducts at 0.7 V
+XR10 cms rsn cmref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opposite gate edge cancels part of the nmos charge injection
 
 * amplify: cf outer plates onto the outputs
 XA1 cfp rsn outp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ under 0.7 kohm at ss_cold, so its zero with cf stays above 1 GHz
@@ -69,10 +79,4 @@ XA2 cfp rsp outp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20
 XA3 cfn rsn outn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ matched to xa1
 XA4 cfn rsp outn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matched to xa2
 
-* estimated wire loads
-CW1 topp vss 10f
-CW2 topn vss 10f
-CW3 outp vss 15f
-CW4 outn vss 15f
-CW5 tail vss 5f
 .ends resamp

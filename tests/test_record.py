@@ -159,3 +159,32 @@ def test_post_fails_without_signoff_dir():
 def test_transient_operating_point_fails():
     with pytest.raises(RecordError, match="transient"):
         parse(case("converter_transient_op.log"))
+
+
+def table(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    return subprocess.run(
+        [sys.executable, "-m", "dorsap.post", "--table"],
+        cwd=ROOT,
+        env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+
+
+def test_table_labels_each_column_and_signs_the_difference(tmp_path):
+    text = case("converter_ideal.log").replace(" 464 1 ", " 466 1 ").replace(" 607 1 ", " 605 1 ")
+    result = table(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0].split() == ["input", "(V)", "code", "ideal", "difference"]
+    assert len(lines) == 9
+    differences = [line.split()[3] for line in lines[1:]]
+    assert differences == ["+0", "+0", "+0", "+2", "-2", "+0", "+0", "+0"]
+
+
+def test_table_of_a_truncated_log_fails(tmp_path):
+    result = table(tmp_path, case("converter_truncated.log"))
+    assert result.returncode != 0
+    assert "truncated" in result.stderr
