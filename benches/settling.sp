@@ -25,5 +25,18 @@ echo "residue_v = $&res_fin"
 echo "error_out_pct = $&err_out"
 echo "error_pct = $&err"
 echo "ocm_error_mv = $&ocm_error_mv"
+
+* interstage gain from a second input 50 mV lower, whose ideal residue is 0 V,
+* so the centering offset drops out of the difference
+set residue = $&res_fin
+alter vsp dc=0.9125
+alter vsn dc=0.8875
+tran 0.1n 400n 0 0.5n
+let res = v(outp) - v(outn)
+meas tran res_zero find res at=390n
+let gain = ($residue - res_zero)/0.05
+let gain_error_pct = 100*abs(gain/8 - 1)
+echo "gain = $&gain"
+echo "gain_error_pct = $&gain_error_pct"
 .endc
 .end

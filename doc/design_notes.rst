@@ -4,7 +4,9 @@ Design notes
 Each entry is a failure met while designing, with its cause and its fix.
 Runs recorded outside CI come last.
 Figures name the bench and corner that gave them (``signoff sim
-signoff/dorsap.toml BENCH --corner CORNER`` on the schematic).
+signoff/dorsap.toml BENCH --corner CORNER``). Entries before the drawn core
+were simulated on the schematic, later ones with the extracted resamp and
+dac1 unless they say otherwise.
 
 Residue amplifier
 -----------------
@@ -64,6 +66,55 @@ Settling figure against the solver tolerance
    figure does not rest on the tolerance. After the switch resizing below,
    ss_cold settles to 0.0116 %, down from 0.033 %.
 
+Output common mode low at the slow corners
+   The SC CMFB refreshed its sense capacitors to the reference diode's gate
+   voltage. Nothing in that level knows the sink current that a corner
+   needs, so after release the output common mode moved until the sinks
+   balanced the sources, and ``settling`` ended the amplify phase 103 mV
+   below VCM at ss_cold. A replica of one folded half at a fifth of the
+   current now gives the refresh level (``cmref``). Its sink is
+   diode-connected through its cascode, and its input device sits at VCM,
+   so its tail sees the main tail's drain voltage.
+
+Replica built of wide single devices
+   The first replica used one 8/1 um tail device against the 80/1 um tail,
+   and the same for the other devices. ``settling`` still showed 30, 65, 58
+   and 10 mV of output common-mode error at tt, ss_cold, ss_hot and
+   ff_cold. The narrow-width effect made the replica's tail 2.7 % weaker
+   than a tenth of the main one, and at ss_cold the sink current is the
+   difference of 168 uA and 138 uA, so that error became a fifth of the sink
+   current. Every matched device is now written as fingers of the replica's
+   own widths (``m`` with ``mult``), and the error fell to 7, 3, 3 and 18 mV
+   on the schematic.
+
+DC gain lost with the common mode at VCM
+   With the output common mode held at VCM the PMOS sources kept only
+   0.28 V against a 0.21 V saturation voltage at ss_hot, and ``ota_gain``
+   fell to 67.6 dB. The attempts, all at ss_hot:
+
+   1. A longer NMOS cascode bias diode (l = 1.6 um) lifted the sinks' drains
+      to 0.35 V: 69.2 dB.
+   2. PMOS sources and their references at l = 1.5 um: 69.2 dB, no gain, and
+      a lower crossover. Undone.
+   3. A narrower PMOS cascode bias diode lowered the fold nodes and gave the
+      sources 0.33 V: 71.2 dB, but only 61 dB at the 0.4 V residue edge,
+      where the PMOS cascodes left saturation.
+   4. PMOS cascodes widened to 12 um a finger and the bias diode set to
+      3/1 um: 71.3 dB at the centre and 68.2 dB at the residue edge.
+
+   ``ota_gain`` now prints the gain at both residue edges as well.
+
+Common-mode error from the drawn refresh switch
+   With the first drawn amplifier ``settling`` gave 21 mV of output
+   common-mode error at ss_cold, against 3 mV on the schematic, and 17.5 mV
+   with no residue at all. The extraction showed 2.9 fF from ``cms`` to the
+   refresh switch's PMOS gate line and nothing to its complement, so the
+   end of reset kicked the sense node by about 12 mV. Bias-line decoupling
+   of 1 pF on ``bp``, ``bpc`` or ``bnc`` changed nothing. The layout now
+   runs ``cms`` and ``cmref`` behind vss lanes, keeps every P/N pair of
+   couplings within 0.3 fF but one (``cmref`` to ``sp`` and ``sn``,
+   0.47 against 1.11 fF), and the error is at most 12.3 mV (ff_cold).
+
 Switches
 --------
 
@@ -80,8 +131,16 @@ Output reset resistance read from the wrong current
    and gave 0.06 kohm at ss_cold and 20 kohm at ff_cold. The bench now takes
    the resistance from the change in current between two sweeps 1 mV apart.
 
-Converter testbench
--------------------
+Testbenches
+-----------
+
+Transient of the noise bench stalled
+   After the open-loop bench gained series sources in its DC feedback
+   inductors, the noise deck, which shares that network, took over 13 CPU
+   minutes at tt and stopped with a time step too small at ss_cold. Zero-volt
+   sources in series with 1e9 H inductors make the comparator transient
+   stiff. Only ``ota_gain`` has them now, and the noise bench's four
+   corners take 11 CPU minutes together.
 
 Input list through .csparam
    ngspice accepts only a single value in ``.csparam``, and skipped the input
@@ -153,8 +212,67 @@ Comparator integration window
    window now ends at the slope peak of the latch-node difference, searched
    only after the difference reaches half its maximum.
 
+Drawn core
+----------
+
+Both cells are drawn by ``make core`` from ``layout/resamp.tcl`` and
+``layout/dac1.tcl`` with the kit's device generators.
+
+Stale cell reloaded
+   Magic's ``load`` read the previous run's ``.mag`` from the build folder and
+   drew over it. LVS reported a missing MIM bottom plate on ``outn`` and
+   Magic 349 errors in the array. Each script now starts from an empty cell.
+
+Top plates on metal 5
+   Routing dac1's top plates on metal 5 needed a via4 on each plate, which
+   Magic refuses over the generator's contact. The plates are collected on
+   metal 4 lines in channels between the rows instead.
+
+Top-plate routing unshielded
+   The first array routed its top plates on bare metal 4, with 32 fF of
+   parasitic per side (``core_caps``). Metal 5 strips on vss now cover every
+   top-plate line and trunk, which raises it to 61 fF, inside the 80 fF row,
+   and leaves the ratio of sampling units to Cf at 7.995.
+
+Interstage gain 4 % low with the drawn amplifier
+   The first drawn amplifier ran its output trunk on metal 3 beside the
+   summing-node trunk for 80 um, 0.42 um apart, which put 8.1 fF from each
+   output onto its own summing node. That adds to the 212 fF of Cf, and
+   ``settling`` left 0.3845 V for a 0.4 V residue at tt. Linearity still
+   passed (0.84 LSB at tt in a clean-clone CI run), so no row saw it. A
+   VCM trunk now runs between the two, the switch rows were reordered so
+   that no output wire crosses a summing node, the coupling is 0.14 fF and
+   the residue 0.3998 V. ``settling`` also measures the interstage gain from
+   two inputs 50 mV apart, held to 0.8 % by the row ``interstage_gain``: it
+   gives 0.26 to 0.51 % over the corners with the extracted core, against
+   0.11 to 0.37 % on the schematic.
+
+Latch-up distance in the source strip
+   Parts of the 24 um tall PMOS source strip lay more than 15 um from an
+   n-tap in Magic's full rules. A tap row under the strip, tied through
+   local interconnect, cleared them.
+
+Metal 3 halo between dummies
+   Narrow metal 3 straps across the 1.14 um gaps between dummy units tripped
+   the large-metal spacing rule (met3.3c). They are drawn 3.4 um wide.
+
 Recorded runs
 -------------
+
+Mismatch divisor of the stage-2 capacitor groups
+   dac2 writes each capacitor group as one instance with ``m`` and ``mult``.
+   The kit's combined model library, which every bench includes, divides
+   cap_mim_m3_1's mismatch by the subcircuit parameter ``mult``, and takes
+   ``mf`` silently without using it. ``signoff sim sweeps/offline.toml
+   mim_groups --corner tt --samples 2`` draws 12 copies of dac2 and compares
+   the spread of the 32-unit group and the 64-unit VCM half with that of a
+   single unit divided by the square root of their counts. The two samples
+   gave ratios of 0.61 and 1.12 for the 32-unit group and 1.25 and 1.34 for
+   the 64-unit half, against 5.7 and 8 had a group drawn one unit's sigma.
+   A deck of 60 copies of each form, run once by hand and not kept, gave a
+   relative sigma of 0.043 and 0.036 % with ``m`` and ``mult`` (two seeds),
+   0.23 and 0.21 % with ``m`` alone, 0.036 and 0.038 % with 32 separate
+   instances, and ``mf`` changed nothing. The groups stay as they are.
 
 Converter with mismatch
    ``make mismatch`` ran the converter at tt with 5 fixed-seed mismatch

@@ -624,19 +624,22 @@ array set side_net {
 }
 array set sign {left -1 right 1}
 array set cap_name {left xcc1 right xcc2}
+array set summing_column {left {xs1a 1} right {xs3a 0}}
 
 # name, width, fingers, gate, columns
+# the pmos summing-node switch sits at the core end of its row, under its
+# own trunk, so that no output column or bus passes the summing node there.
 set pmos_switches(left) {
-    xs2 12 4 shn {vcm topp vcm topp vcm}
     xr2 10 1 rsn {vcm outp}
     xr6 4 1 rsn {vcm cfp}
     xa2 10 1 rsp {cfp outp}
+    xs2 12 4 shn {vcm topp vcm topp vcm}
 }
 set pmos_switches(right) {
-    xs4 12 4 shn {vcm topn vcm topn vcm}
     xr4 10 1 rsn {vcm outn}
     xr8 4 1 rsn {vcm cfn}
     xa4 10 1 rsp {cfn outn}
+    xs4 12 4 shn {vcm topn vcm topn vcm}
 }
 set nmos_switches(left) {
     xs1a 12 1 shp {vcm topp}
@@ -683,8 +686,10 @@ set extra_slots(right) {cmref 0.5 cms 0.5}
 # trunk lanes
 # cf, vcm and the summing node stay clear of the buffer rows, with vss
 # lanes between them and the controls; cms keeps 1.34 um from the sense cap.
+# the vcm lane runs between the output and the summing node: side by side
+# they added 8 fF to the feedback capacitor.
 array set lane {
-    cf 22.0 vcm 22.8 top 24.9 guard 25.7
+    cf 21.95 out 22.9 vcm 24.0 top 24.9 guard 25.7
     stage3 26.5 stage2 27.3 stage1 28.1 input 28.9
     cross0 29.7 cross1 30.5 outer_guard 31.3 cmref 32.1 cms 33.9
 }
@@ -723,11 +728,13 @@ foreach side {left right} {
     }
     area m4 [expr {$center + $s * 3.5}] [expr {$cap_y + 3.0}] [expr {$center + $s * 1.5}] [expr {$link_y(cms) + 0.25}]
     set out_x [expr {$center - $s * 4.17}]
+    set out_lane [expr {$s * $lane(out)}]
     area m4 [expr {$out_x - 0.24}] [expr {$cap_y - 3.4}] [expr {$out_x + 0.24}] [expr {$cap_y - 5.35}]
-    via3 $out_x [expr {$cap_y - 5.1}]
+    area m4 $out_x [expr {$cap_y - 5.35}] $out_lane [expr {$cap_y - 4.85}]
+    via3 $out_lane [expr {$cap_y - 5.1}]
 
     # pmos switches
-    set y [channel $side.pswitch.sd -11.5 -1 [list $cf 0.5 vcm 0.8 $top 0.8 $out 0.8]]
+    set y [channel $side.pswitch.sd -11.5 -1 [list $out 0.8 $cf 0.5 vcm 0.8 $top 0.8]]
     set edge [expr {$y - 0.5 - 12}]
     set y [channel $side.pswitch.gate [expr {$edge - 0.5}] -1 {shn 0.5 rsn 0.5 rsp 0.5}]
     group $side.pswitch $edge bottom $center sky130_fd_pr__pfet_01v8_lvt 0.35 $pmos_switches($side) $mirror
@@ -761,7 +768,7 @@ foreach side {left right} {
     }
     set y [channel $side.nswitch.gate $switch_top -1 {rsn 0.5 rsp 0.5 shp 0.5}]
     set edge [expr {$y - 0.5}]
-    set y [channel $side.nswitch.sd [expr {$edge - 12 - 0.5}] -1 [list $out 0.8 $top 0.8 vcm 0.8 $cf 0.5]]
+    set y [channel $side.nswitch.sd [expr {$edge - 12 - 0.5}] -1 [list $out 0.8 $cf 0.5 vcm 0.8 $top 0.8]]
     group $side.nswitch $edge top $center sky130_fd_pr__nfet_01v8_lvt 0.15 $nmos_switches($side) $mirror
     tap_ring p [expr {min($s * 20.7, $s * 34.2)}] [expr {$y - 0.9}] [expr {max($s * 20.7, $s * 34.2)}] $nmos_ring_top
 }
@@ -772,7 +779,6 @@ foreach side {left right} {
     foreach part {top out cf input stage1 stage2 stage3} {
         set $part $side_net($side,$part)
     }
-    set out_x [expr {$s * ($side_center - 4.17)}]
     # the supply buses stop short of the core's ring, where a core vss bus
     # may run at nearly the same height; the outer ring ties them.
     foreach {key net} {pbuffer.sd vdd nbuffer.sd vss} {
@@ -780,9 +786,8 @@ foreach side {left right} {
         via1 [expr {$s * 33.95}] [slot_y $side.$key $net]
     }
 
-    trunk $out $out_x 0.8 [list [expr {$cap_y - 5.1}] $side.pswitch.sd $side.nswitch.sd $link_y($out)]
+    trunk $out [expr {$s * $lane(out)}] 0.8 [list [expr {$cap_y - 5.1}] $side.pswitch.sd $side.nswitch.sd $link_y($out)]
     foreach {part net stops} [list \
-            top $top [list $side.pswitch.sd $side.nswitch.sd [slot_y pair.gate $top]] \
             vcm vcm [list $side.pswitch.sd $side.nswitch.sd [slot_y pair.gate vcm]] \
             cf $cf [list $side.pswitch.sd $side.nswitch.sd] \
             stage3 $stage3 [list $side.pbuffer.sd $side.nbuffer.sd] \
@@ -795,6 +800,17 @@ foreach side {left right} {
     foreach net $cross_nets($side) part {cross0 cross1} {
         set trunk_x($side,$net) [expr {$s * $lane($part)}]
     }
+
+    # summing-node trunk
+    # the nmos output switches lie outside the summing-node lane, so below
+    # the control trunks the trunk steps out over the outer summing-node
+    # switch; the output bus then ends short of it.
+    set step_y [expr {[slot_y $side.nswitch.gate shp] - 0.7}]
+    set step_x [column_x {*}$summing_column($side)]
+    trunk $top [expr {$s * $lane(top)}] 0.5 [list $side.pswitch.sd $step_y]
+    area m3 [expr {$s * $lane(top)}] [expr {$step_y - 0.2}] $step_x [expr {$step_y + 0.2}]
+    trunk $top $step_x 0.5 [list $step_y $side.nswitch.sd [slot_y pair.gate $top]]
+    set trunk_x($side,$top) $step_x
 
     # guard lanes
     set guard_stops [list $side.nbuffer.sd [slot_y $side.pswitch.gate shn] [slot_y $side.nswitch.gate shp]]
@@ -821,9 +837,8 @@ foreach net {rsn rsp shn shp} {
     link $net $link_y($net) $trunk_x(left,$net) $trunk_x(right,$net) [list $trunk_x(left,$net) $trunk_x(right,$net)]
 }
 link cms $link_y(cms) [expr {-$side_center - 2.5}] $trunk_x(right,cms) [list $trunk_x(right,cms)]
-set out_x [expr {$side_center - 4.17}]
-link outp $link_y(outp) -$out_x -3.6 [list -$out_x -3.6]
-link outn $link_y(outn) 3.6 $out_x [list 3.6 $out_x]
+link outp $link_y(outp) -$lane(out) -3.6 [list -$lane(out) -3.6]
+link outn $link_y(outn) 3.6 $lane(out) [list 3.6 $lane(out)]
 
 # the cmref link runs as far left as right so that both halves see it.
 link cmref $link_y(cmref) -$trunk_x(right,cmref) $trunk_x(right,cmref) [list 0.0 $trunk_x(right,cmref)]
