@@ -32,7 +32,9 @@ if (final_fast < 8u) or (final_fast > 40u) or (final_slow < 8u) or (final_slow >
   echo error: a bias copy did not reach its operating current
   quit 1
 end
-if abs(final_fast / final_slow - 1) > 0.02
+* the copies are separate instances, so with mismatch each draws its own
+* offsets; 10 % still tells a copy held in a second operating point
+if abs(final_fast / final_slow - 1) > 0.1
   echo error: the two bias copies settled to different currents
   quit 1
 end

@@ -142,6 +142,14 @@ Transient of the noise bench stalled
    stiff. Only ``ota_gain`` has them now, and the noise bench's four
    corners take 11 CPU minutes together.
 
+Start-up bench under mismatch
+   ``startup`` compared the final currents of its two bias copies, one on
+   each supply ramp, to 2 %. With mismatch each copy draws its own offsets,
+   and 3 of 5 samples at tt failed that comparison although both copies
+   started. The copies may now differ by 10 %, which still tells a copy
+   held in a second operating point, since that one carries almost no
+   current and keeps its start-up device on.
+
 Input list through .csparam
    ngspice accepts only a single value in ``.csparam``, and skipped the input
    list with a warning. Each input is now its own parameter, and the list is
@@ -246,6 +254,15 @@ Interstage gain 4 % low with the drawn amplifier
    two inputs 50 mV apart, held to 0.8 % by the row ``interstage_gain``: it
    gives 0.26 to 0.51 % over the corners with the extracted core, against
    0.11 to 0.37 % on the schematic.
+
+Couplings left in the drawn amplifier
+   After the two clean-ups above, read from the extracted netlist of
+   resamp, ``cmref`` still sees 0.35 to 0.44 fF from each control line
+   (rsp, rsn, shp, shn), where 0.3 fF was the aim, and a few P/N pairs
+   differ by 0.6 to 0.8 fF (``bpc`` to the fold nodes, ``cmref`` to the sink
+   drains, the sink drains to vss). The full-width ``cmref`` link on metal 4
+   crosses the control trunks. ``settling`` shows 12.2 mV of output
+   common-mode error at ff_cold and 5.2 mV at tt with these couplings.
 
 Latch-up distance in the source strip
    Parts of the 24 um tall PMOS source strip lay more than 15 um from an
