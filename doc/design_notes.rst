@@ -276,6 +276,64 @@ Metal 3 halo between dummies
 Recorded runs
 -------------
 
+Crossed corners
+   ``make crossed`` runs each block's bench once at six corners of
+   ``sweeps/offline.toml`` beyond the locked four, with the extracted core:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Process
+        - Supply
+        - Temperature
+        - Passives
+      * - ss_cold_hv
+        - ss
+        - 1.98 V
+        - -40 C
+        - high
+      * - ff_hot_lv
+        - ff
+        - 1.62 V
+        - 85 C
+        - low
+      * - sf_cold
+        - sf
+        - 1.62 V
+        - -40 C
+        - typical
+      * - fs_cold
+        - fs
+        - 1.62 V
+        - -40 C
+        - typical
+      * - ss_cold_low_passives
+        - ss
+        - 1.62 V
+        - -40 C
+        - low
+      * - ff_hot_high_passives
+        - ff
+        - 1.62 V
+        - 85 C
+        - high
+
+   Every block worked at every crossing, and one row was missed. With fast
+   transistors at 85 C and 1.62 V (ff_hot_lv) the interstage gain error was
+   0.87 % against the 0.8 % row, because the amplifier's gain falls to
+   67.7 dB at the centre and 61 dB at the 0.4 V residue edge, where both
+   cascodes come within 0.06 to 0.12 V of saturation. That case is kept in CI
+   as the row ``interstage_gain_hot_low_supply`` (ff_cold at 85 C and
+   1.62 V) and stands in ``signoff/pending`` until the sinks are redrawn. The
+   other worst figures of the run: open-loop gain 67.7 dB (ff_hot_lv),
+   phase margins 89.9 and 92.6 degrees (ss_cold_hv), settling error
+   0.0105 % and output common-mode error 8.6 mV (ff_hot_high_passives and
+   ss_cold_hv), centering residue 5.3 mV (ss_cold_low_passives),
+   comparator decision 1.0 ns (ss_cold_low_passives), start-up 0.38 us
+   (fs_cold), bias current 13.7 to 29.0 uA, and the switch on-resistances at
+   most those of ss_cold (1.56 kohm input gate, 5.0 kohm residue gate).
+
 Mismatch divisor of the stage-2 capacitor groups
    dac2 writes each capacitor group as one instance with ``m`` and ``mult``.
    The kit's combined model library, which every bench includes, divides

@@ -271,6 +271,9 @@ Review of the plan for the core, the model and the flow
        configuration in ``signoff/`` runs in CI.
      - minor
      - The crossed corners live in ``sweeps/offline.toml`` behind
-       ``make crossed``. A mended case would be kept as an ``at`` row at a
+       ``make crossed``. A missed case is kept in CI as an ``at`` row at a
        locked corner.
-     - The recorded ``make crossed`` run.
+     - The recorded ``make crossed`` run. Its one miss, the interstage gain
+       with fast transistors at 85 C and 1.62 V, is the row
+       ``interstage_gain_hot_low_supply`` (ff_cold with ``at``), listed in
+       ``signoff/pending``.
