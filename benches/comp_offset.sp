@@ -56,7 +56,9 @@ let clockup = -1
 let clockdown = -1
 meas tran clockup when v(clk)=half rise=last to=$&tup
 meas tran clockdown when v(clk)=half rise=last to=$&tdown
-if clockup < tup - 5n or clockdown < tdown - 5n
+* a decision on a few microvolts can take longer than half a cycle, so the
+* flip may come up to one period after its clock edge
+if clockup < tup - 10n or clockdown < tdown - 10n
   echo comp_offset: no clock edge before a flip
   quit 1
 end
