@@ -28,8 +28,8 @@ corners: logic
 	  done; \
 	done
 
-# the converter's status is not used while its model row has no figure; each
-# sample's figures are in the log
+# the converter's status is not used while its model row has no figure, so
+# each of its runs is read back and a run without its records stops the target
 mismatch: logic
 	mkdir -p build
 	set -o pipefail; { for corner in $(CORNERS); do \
@@ -38,6 +38,9 @@ mismatch: logic
 	      $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 5 || exit 1; \
 	    done; \
 	    $(SIGNOFF) sim $(CONFIG) converter --corner $$corner --samples 5; \
+	    for run in $(call RUN_DIR,converter,$$corner)*; do \
+	      SIGNOFF_DIR=$$run $(PYTHON) -m dorsap.post benches/converter.sp > /dev/null || exit 1; \
+	    done; \
 	  done; \
 	  $(SIGNOFF) sim $(OFFLINE) mim_groups --corner tt --samples 2; \
 	} 2>&1 | tee build/mismatch.log

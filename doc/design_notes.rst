@@ -169,6 +169,15 @@ False crossing on a metastable decision
    bench read as a crossing. The bench now takes the last crossing of each
    ramp half and reads the input at the clock edge that made the flip.
 
+Slow decision read as a missing clock edge
+   In ``make mismatch`` one of the 50 comp_offset samples at ss_cold
+   stopped with "no clock edge before a flip". The ramp's last step before
+   the flip left a few microvolts at the input, and the latch resolved
+   5.04 ns after its clock edge, beyond the 5 ns that the bench allowed
+   between an edge and its flip. The bench now accepts a flip up to one
+   clock period after its edge, which still rejects a flip with no edge
+   before it.
+
 Input pair noise
    A 6/1 um pair gave about 450 uV of input noise in the ``noise`` estimate.
    A 24/0.25 um pair of the same area gave about 320 uV at ss_hot, and the
