@@ -358,6 +358,73 @@ Mismatch divisor of the stage-2 capacitor groups
    0.23 and 0.21 % with ``m`` alone, 0.036 and 0.038 % with 32 separate
    instances, and ``mf`` changed nothing. The groups stay as they are.
 
+Block benches with mismatch
+   ``make mismatch`` ran comp_offset with 50 fixed-seed samples (seeds 1 to
+   50) and every other block bench with 5 (seeds 1 to 5) at each corner,
+   with the extracted core. The worst of each figure over the samples:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - comp1 offset sigma (mV)
+        - 2.66
+        - 2.66
+        - 2.70
+        - 2.61
+      * - comp1 decision on 1 mV (ns)
+        - 0.73
+        - 1.03
+        - 1.05
+        - 0.54
+      * - open-loop gain, centre / residue edge (dB)
+        - 72.5 / 71.7
+        - 74.1 / 73.3
+        - 70.4 / 67.2
+        - 73.4 / 73.0
+      * - phase margin, differential / common mode (deg)
+        - 90.2 / 93.6
+        - 95.6 / 103.5
+        - 94.4 / 99.4
+        - 88.0 / 91.8
+      * - settling error (%)
+        - 0.00085
+        - 0.0275
+        - 0.0215
+        - 0.00005
+      * - interstage gain error (%)
+        - 0.55
+        - 0.33
+        - 0.58
+        - 0.50
+      * - output common-mode error (mV)
+        - 22.4
+        - 39.7
+        - 27.4
+        - 16.7
+      * - centering residue at the output (mV)
+        - 31.9
+        - 31.7
+        - 31.9
+        - 36.6
+      * - bias start-up (us)
+        - 0.27
+        - 0.40
+        - 0.38
+        - 0.16
+
+   The output common-mode error exceeds 30 mV in one sample at ss_cold. The
+   replica's sink and cascode are single fingers, so their mismatch against
+   the five-finger sinks reaches the refresh level directly (16 mV sigma of
+   common-mode error at ss_cold). It stands in ``signoff/pending`` as
+   ``ocm-mismatch``. The centering residue with mismatch is the amplifier's
+   offset through its noise gain, about 1 mV sigma at its input, which the
+   redundancy budget carries.
+
 Converter with mismatch
    ``make mismatch`` ran the converter at tt with 5 fixed-seed mismatch
    samples (``signoff sim signoff/dorsap.toml converter --corner tt --samples
