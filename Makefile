@@ -13,24 +13,24 @@ RUN_DIR = build/signoff/dorsap.sim.$(1)/spec/$(1)/$(2)
 all: logic
 
 include mk/logic.mk
+include mk/flow.mk
 
-# signoff sim exits non-zero while the model's row has no figure, so its status
-# is not used; the table comes from dorsap.post, which fails on a missing or
-# garbled record
-typical: logic
-	$(SIGNOFF) sim $(CONFIG) converter --corner tt || true
+# the mismatch samples of the converter's rows are left to make mismatch
+typical: logic model-binary
+	$(SIGNOFF) sim $(CONFIG) converter --corner tt --samples 0
 	@SIGNOFF_DIR=$(call RUN_DIR,converter,tt) $(PYTHON) -m dorsap.post --table benches/converter.sp
 
-corners: logic
+corners: logic model-binary
 	for corner in $(CORNERS); do \
 	  for bench in converter $(BLOCK_BENCHES); do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
 
-# the converter's status is not used while its model row has no figure, so
-# each of its runs is read back and a run without its records stops the target
-mismatch: logic
+# the converter's status is not used, since its mismatch samples print no
+# model figure, so each of its runs is read back and a run without its
+# records stops the target
+mismatch: logic model-binary
 	mkdir -p build
 	set -o pipefail; { for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) comp_offset --corner $$corner --samples 50 || exit 1; \
@@ -56,8 +56,7 @@ crossed: logic
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest logic core
-	$(MAKE) logic-check
+test: pytest logic model-binary core
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -88,9 +87,20 @@ pictures: core
 	  $(PICTURE_PYTHON) layout/picture.py build/layout/$$cell.gds doc/layout/$$cell.png || exit 1; \
 	done
 
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"
-	@exit 1
+# the model fitted at every corner, its figures beside the deck that gave them
+model: logic model-binary
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model_sndr --corner $$corner || exit 1; \
+	done
+	$(PYTHON) -m dorsap.model summary --runs build/signoff/dorsap.sim.model_sndr/spec/model_sndr --corners $(CORNERS)
+
+# the datasheet from a whole signoff run of each configuration, by default
+# the one that make test leaves
+DATASHEET_RUN ?= build/signoff/dorsap
+DATASHEET_CORE ?= build/signoff/core
+
+datasheet:
+	$(PYTHON) -m dorsap.datasheet --run $(DATASHEET_RUN) --core $(DATASHEET_CORE)
 
 clean: logic-clean
 	rm -rf build/signoff build/layout

@@ -25,6 +25,8 @@ echo "residue_v = $&res_fin"
 echo "error_out_pct = $&err_out"
 echo "error_pct = $&err"
 echo "ocm_error_mv = $&ocm_error_mv"
+let residue = res
+wrdata settling.dat residue
 
 * interstage gain from a second input 50 mV lower, whose ideal residue is 0 V,
 * so the centering offset drops out of the difference

@@ -207,8 +207,7 @@ Controller
 Old stage-1 code for half of c4
    b1 showed the previous D1 for half a cycle, because the mask opened at c4
    rise while the register was reloaded at c4 fall. The register is now
-   cleared at c1 fall while the mask still holds b1 at 0 (``make
-   logic-check``).
+   cleared at c1 fall while the mask still holds b1 at 0 (``logic_bench``).
 
 vlnggen reports success on a failed build
    ``ngspice vlnggen`` exits 0 when Verilator fails. The make rule deletes
@@ -281,6 +280,105 @@ Latch-up distance in the source strip
 Metal 3 halo between dummies
    Narrow metal 3 straps across the 1.14 um gaps between dummy units tripped
    the large-metal spacing rule (met3.3c). They are drawn 3.4 um wide.
+
+Model
+-----
+
+The model is fitted by ``model_sndr`` (``python3 -m dorsap.model sndr``) at
+the run's corner from four decks on signoff's header and netlist:
+``model_tracking`` (tracking error against input level and slope),
+``model_residue`` (residue gain, offset and settling error),
+``comp_offset`` (comparator offset) and ``noise`` (.noise estimates). The
+figures feed the SystemVerilog stages under ``model/``, which the controller
+drives in Verilator as it drives the transistors in ngspice.
+
+Comparator offset counted once for both stages
+   Both stages use the one ``comp`` cell, so the fit takes its offset from
+   ``comp_offset`` and refers it through each stage's top-plate attenuation
+   (0.74 and 0.95). A stage-2 deck of its own would add a minute at every
+   corner for a figure that the redundancy divides by 8.
+
+Tracking error and the residue offset counted twice
+   The residue deck samples through the same switches, so its gain and
+   offset already hold the tracking error at its two inputs. The fit takes
+   the tracking polynomial out of both before the model adds it back at the
+   sampling edge.
+
+Fit decks too slow for the model's share of CI
+   The first fit took 6 min 48 s of CPU at tt with 14 other simulations on
+   the machine, a third of a converter run under the same load. The
+   tracking deck now runs one period of a 1 MHz sine (1.5 us instead of
+   3 us) and the residue deck takes its settled value at 1 us instead of
+   2.1 us, which the 0.0005 % settling error at tt allows.
+
+Model and logic bench
+---------------------
+
+Stage-1 DAC level regrouped by Verilator
+   Written as one sum, -0.8 V + D x step + half unit, the level was compiled
+   by Verilator as -0.8 + (D x step + half), while Icarus adds from the
+   left. At an input exactly on a decision level (0 V, the sine's first
+   point) the two simulators gave codes 511 and 512. The half unit is now
+   added in a statement of its own, and both give 512.
+
+Noise draws on edges out of x
+   Icarus starts the controller's lines at x, so the comparator clocks made
+   an edge out of x on the first clock and took noise draws that Verilator
+   never takes. With noise on, 335 of 4096 sine codes differed between the
+   two simulators. Every model event now requires its line at a known level,
+   and the codes are identical for seeds 1 and 7.
+
+Icarus limits in the model's harness
+   Icarus 13 crashed on the size of an automatic queue, read a carriage
+   return as the letter r, has no string getc, takes no output arguments in
+   functions and did not wake on a wait for a queue's size. The harness
+   keeps the fields of a line in module variables, compares with 8'h0d,
+   indexes strings, keeps the noise source in a class and waits on a flag.
+
+OVR case on a stage-2 decision edge
+   The first logic_bench run failed once, at -0.8235 V, which sat 0.04 of a
+   stage-2 step from the edge between D2 = 0 and 1. The bench's residue, OTA
+   and comp2 offsets moved it across. The case was moved to -0.824 V, and
+   every input now sits 0.2 LSB or more from a code edge.
+
+Controller flow
+---------------
+
+Correction adder on the kit's adder cells
+   The first routed run missed setup by 0.61 ns at the slow corner, on the
+   half-cycle path from sar2 (falling edge) through the correction adder to
+   the output register (rising edge). The platform maps additions onto the
+   kit's half-adder cells, whose carry chain and the or3 gates after it were
+   slow at 1.60 V and -40 C. ``flow/config.mk`` clears ADDER_MAP_FILE so that
+   ABC builds the adder from gates, and the path keeps 0.90 ns.
+
+Delay cells on the ports
+   buffer_ports put clkdlybuf4s15_1, a delay cell, on every port, which cost
+   0.7 ns on comp1 at the slow corner. BUFFER_PORTS_ARGS now names buf_2.
+
+Switch lines budgeted from the CLK pin
+   Counted from CLK at the pin, the quarter-period budget of the switch lines
+   missed by 0.42 ns on rst at the slow corner (1.1 ns of tree and a 1.29 ns
+   clock to Q of the set register). The comparators fire on clk1 and clk2,
+   which leave through the same tree, so the lines are timed against those
+   ports, where rst keeps 0.65 ns.
+
+Comparator clock enables not timed
+   OpenSTA infers no clock gating check on the AND gates that form clk1 and
+   clk2, so their enable paths were unconstrained. Each enable is timed at
+   its own port against the clock there, and the clock's own path to the
+   port is a false path.
+
+200 MHz at the typical corner
+   The typical-corner slack at 5 ns is -0.54 ns (``make logic-flow``), on
+   comp1 to sar1, which has half a cycle (2.5 ns). The comparator's 2.0 ns
+   budget, taken at the slowest corner, and clk1's 0.55 ns at its port leave
+   too little for the input buffer and four gates. It passes only if the
+   decision and its wire fit in 1.46 ns after clk1, against 0.73 ns measured
+   on 1 mV at tt. Registering the one-hot bit probe, so that comp1 selects
+   only a final multiplexer into sar1, would save about 0.5 ns. The row
+   ``logic_typical_slack_200mhz`` is a stretch row, like the 10 MS/s rows
+   that it serves, and stays missed.
 
 Recorded runs
 -------------

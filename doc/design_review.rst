@@ -46,8 +46,10 @@ First review
        576.
      - serious
      - A D1 register loaded at c9 fall.
-     - ``make logic-check`` (alternating -0.7 V and +0.1 V, and the 23-cycle
-       latency), and ``converter``, whose input changes every conversion.
+     - ``logic_bench`` (alternating -0.7 V and +0.1 V, and the 23-cycle
+       latency, around the model) with its planted fault
+       ``tests/faults/correction_reads_sar_register.patch``, and
+       ``converter``, whose input changes every conversion.
    * - R4
      - Standard-Vt transmission gates barely conduct near mid-rail at
        ss_cold (80 kohm at 0.9 V for 10/0.15 and 20/0.15 um).
@@ -65,8 +67,10 @@ First review
        ``comp1_offset_design``, see case 2 of the second review). The model
        prints the SNDR with comp1 and OTA offsets at plus and minus 3 sigma.
        ``make mismatch`` runs the converter with mismatch.
-     - ``comp_offset`` with 50 samples. The model's offset rows stand in
-       ``signoff/pending`` until the model is built.
+     - ``comp_offset`` with 50 samples, ``model_sndr`` at every corner (row
+       ``model_sndr_offsets``: comp1 at plus and minus 3 sigma of the
+       3.5 mV design row and the amplifier at plus and minus 7 mV), and the
+       converter with 5 mismatch samples a corner in ``make mismatch``.
    * - R6
      - The first conversions were taken before the circuit settled, and the
        CMFB node had no DC path at the operating point.
@@ -77,7 +81,7 @@ First review
        than 5 mV between the second and the last conversion, and
        ``dorsap.post`` refuses a log whose operating point fell back to a
        transient one.
-     - ``make logic-check`` (VALID after reset), pytest
+     - ``logic_bench`` and ``logic_reset`` (VALID after reset), pytest
        ``test_transient_operating_point_fails``, and ``converter`` at every
        corner.
    * - R7
@@ -87,7 +91,7 @@ First review
      - Input gm of at least 1.66 mS at ss_hot, about 700 uA in the
        amplifier.
      - ``ota_loop`` prints beta and the crossover at each corner, and
-       ``settling`` runs at ss_hot. The extracted core is not drawn yet.
+       ``settling`` runs at ss_hot on the extracted core.
    * - R8
      - The CI time left out the fault phase and the time-outs.
      - serious
@@ -117,7 +121,9 @@ First review
      - Logic timing at 200 MHz was never checked.
      - minor
      - The flow also reports the typical-corner slack at 5 ns.
-     - The logic flow is not built yet.
+     - ``logic_flow`` (stretch row ``logic_typical_slack_200mhz``). It is
+       missed by 0.54 ns with the comparator budgeted at its slowest-corner
+       2.0 ns, see the design notes.
    * - R13
      - ngspice .noise cannot give a StrongARM latch's noise.
      - minor
@@ -250,6 +256,18 @@ Review of the plan for the core, the model and the flow
      - serious
      - At most 7 transients in CI, the rest in ``make mismatch``.
      - The CI run's wall and CPU time in the README.
+   * - P2
+     - A deck's post has no header, so a post that fits the model by
+       simulating blocks has no device models and fails, which would void
+       the converter's other figures at every corner.
+     - serious
+     - The converter is a command bench (``python3 -m dorsap.converter``)
+       that lists every leaf cell, writes its deck on signoff's header and
+       netlist, and fits and runs the model only at tt with no mismatch
+       seed. Every other converter run stays one transient.
+     - ``converter`` at tt prints ``model_diff_lsb`` (row
+       ``model_agreement``), and its mismatch samples at tt print no model
+       figure.
    * - P3
      - resamp's ``cms`` and ``cmg`` would be one net in the layout, which
        an extraction with shorted ports refuses. dac1's ``vss`` was reached
@@ -277,3 +295,12 @@ Review of the plan for the core, the model and the flow
        with fast transistors at 85 C and 1.62 V, is the row
        ``interstage_gain_hot_low_supply`` (ff_cold with ``at``), listed in
        ``signoff/pending``.
+   * - P6
+     - signoff marks a row "on the schematic" whenever any cell of its bench
+       is undrawn, although every bench that holds resamp and dac1
+       simulates their extractions.
+     - minor
+     - The datasheet names for each row which cells were extracted and which
+       were simulated from their schematics, read from the bench's deck or
+       its cell list.
+     - ``make datasheet`` (column Netlist of its performance table).

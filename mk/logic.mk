@@ -11,9 +11,13 @@ LOGIC_BUILD   := build/logic
 LOGIC_RTL     := rtl/dorsap_ctrl.sv
 LOGIC_WRAPPER := rtl/dorsap_cosim.v
 LOGIC_LIBRARY := $(LOGIC_BUILD)/dorsap_cosim.so
-LOGIC_BENCH   := tests/logic/tb_dorsap_ctrl.sv
+LOGIC_BENCH   := tests/logic/tb_logic_bench.sv
 
-.PHONY: logic logic-check logic-reset logic-lint logic-smoke logic-clean
+MODEL_BUILD   := build/model
+MODEL_SOURCES := model/dorsap_noise.sv model/dorsap_stage1.sv model/dorsap_stage2.sv
+MODEL_BINARY  := $(MODEL_BUILD)/dorsap_model
+
+.PHONY: logic logic-check logic-bench logic-reset logic-lint logic-smoke logic-clean model-binary
 
 logic: $(LOGIC_LIBRARY)
 
@@ -28,12 +32,33 @@ $(LOGIC_LIBRARY): $(LOGIC_WRAPPER) $(LOGIC_RTL)
 	@test -f $(LOGIC_LIBRARY) || { tail -n 30 $(LOGIC_BUILD)/vlnggen.log; \
 		echo "vlnggen did not build $(LOGIC_LIBRARY)"; exit 1; }
 
-$(LOGIC_BUILD)/tb_dorsap_ctrl.vvp: $(LOGIC_BENCH) $(LOGIC_RTL)
+# the package comes first, the model's own top only in the Verilator binary
+$(LOGIC_BUILD)/tb_logic_bench.vvp: $(LOGIC_BENCH) $(MODEL_SOURCES) $(LOGIC_RTL)
 	mkdir -p $(LOGIC_BUILD)
-	$(IVERILOG) -g2012 -o $@ $(LOGIC_BENCH) $(LOGIC_RTL)
+	$(IVERILOG) -g2012 -o $@ $(MODEL_SOURCES) $(LOGIC_BENCH) $(LOGIC_RTL)
 
-logic-check: $(LOGIC_BUILD)/tb_dorsap_ctrl.vvp
+# The bench exits 0 whenever it ran to the end and prints its failures as a
+# figure, so logic-check reads that figure back.
+logic-bench: $(LOGIC_BUILD)/tb_logic_bench.vvp
 	$(VVP) -n $<
+
+logic-check: $(LOGIC_BUILD)/tb_logic_bench.vvp
+	set -o pipefail; $(VVP) -n $< | tee $(LOGIC_BUILD)/logic_check.log
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/logic_check.log
+
+model-binary: $(MODEL_BINARY)
+
+# The old binary is removed first, so a failed build cannot leave it in place.
+# The clock period comes from +params at run time, which Verilator cannot
+# prove non-zero without --sched-zero-delay.
+$(MODEL_BINARY): $(wildcard model/*.sv) $(LOGIC_RTL)
+	mkdir -p $(MODEL_BUILD)
+	rm -f $@
+	$(VERILATOR) --binary --timing --sched-zero-delay --timescale 1ns/1ps -j 2 \
+		--top-module dorsap_model --Mdir $(MODEL_BUILD)/obj_dir -o ../dorsap_model \
+		$(MODEL_SOURCES) model/dorsap_model.sv $(LOGIC_RTL) > $(MODEL_BUILD)/verilator.log 2>&1 \
+		|| { tail -n 30 $(MODEL_BUILD)/verilator.log; echo "verilator did not build $@"; exit 1; }
+	@test -x $@ || { echo "verilator did not build $@"; exit 1; }
 
 $(LOGIC_BUILD)/tb_dorsap_reset.vvp: tests/logic/tb_dorsap_reset.sv $(LOGIC_RTL)
 	mkdir -p $(LOGIC_BUILD)

@@ -1,0 +1,27 @@
+stage-1 residue gain, offset and settling error, for the model fit
+.option reltol=1e-5
+
+* vin = +75 mv with d1 = 16 leaves vres = 8 x 50 mv = 0.4 v
+.param vin = 0.075
+.param d4 = 1 d3 = 0 d2 = 0 d1 = 0 d0 = 0
+.include benches/amplify.inc
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 0.1n 1u 0 0.5n
+let res = v(outp) - v(outn)
+meas tran res_end find res at=200n
+meas tran res_fin find res at=1u
+echo "residue_end = $&res_end"
+echo "residue_settled = $&res_fin"
+
+* 50 mv lower the ideal residue is 0 v
+alter vsp dc=0.9125
+alter vsn dc=0.8875
+tran 0.1n 400n 0 0.5n
+let res = v(outp) - v(outn)
+meas tran res_zero find res at=390n
+echo "residue_zero = $&res_zero"
+.endc
+.end

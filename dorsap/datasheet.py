@@ -1,0 +1,393 @@
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .deck import expand
+from .linearity import fit_line
+from .record import measured, parse
+from .spectrum import spectrum
+
+DRAWN = ("resamp", "dac1")
+LEVELS = {
+    "stage1": ("s1sw", "bpleg", "dac1", "resamp", "comp"),
+    "stage2": ("s2sw", "dac2", "comp"),
+    "dorsap": ("bias", "stage1", "stage2"),
+}
+
+PINS = [
+    ("AVDD", "supply", "1.62 to 1.98 V", "analog supply"),
+    ("DVDD", "supply", "1.62 to 1.98 V", "logic and switch-driver supply"),
+    ("VSS", "supply", "0 V", "ground"),
+    ("INP, INN", "analog in", "0.5 to 1.3 V, 1.6 V p-p differential around 0.9 V", "input, 100 ohm source per side"),
+    ("VREFP", "analog in", "1.3 V", "top reference, 10 ohm and 100 pF at the pin"),
+    ("VCM", "analog in", "0.9 V", "common mode, 10 ohm and 100 pF at the pin"),
+    ("VREFN", "analog in", "0.5 V", "bottom reference, 10 ohm and 100 pF at the pin"),
+    ("CLK", "digital in", "100 MHz at 5 MS/s, 200 MHz at 10 MS/s", "20 cycles a conversion"),
+    ("RST_N", "digital in", "DVDD levels", "asynchronous reset, active low"),
+    ("D[9:0]", "digital out", "0 to 1023", "offset binary, registered at c7 rise"),
+    ("VALID", "digital out", "DVDD levels", "high from the first conversion through both stages"),
+    ("OVR", "digital out", "DVDD levels", "stage-2 code at 0 or 63"),
+]
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def read_table(path):
+    rows = []
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path}: row '{line}' has {len(cells)} cells, the header {len(header)}")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def read_values(path):
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def read_rows(configurations):
+    rows = {}
+    for configuration in configurations:
+        data = tomllib.loads(Path(configuration).read_text())
+        include = data.get("include")
+        if include:
+            for spec in tomllib.loads(Path(include).read_text()).get("spec", []):
+                rows[spec["about"]] = spec
+        for spec in data.get("spec", []):
+            rows[spec["about"]] = spec
+    return rows
+
+
+def cells_of(deck, root):
+    """Leaf cells that a deck instantiates, through the upper levels."""
+    found = set()
+    for line in expand(deck, root):
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and not line.startswith("*"):
+            name = fields[-1]
+            if "=" in name:
+                name = next((field for field in reversed(fields) if "=" not in field), name)
+            found.add(name)
+    leaves = set()
+    stack = list(found)
+    while stack:
+        name = stack.pop()
+        if name in LEVELS:
+            stack.extend(LEVELS[name])
+        elif name in ("bias", "resamp", "dac1", "s1sw", "bpleg", "comp", "dac2", "s2sw"):
+            leaves.add(name)
+    return leaves
+
+
+def netlist_words(bench, configuration, root):
+    if bench in ("logic_bench", "logic_reset"):
+        return "RTL"
+    if bench == "logic_flow":
+        return "routed standard cells"
+    if bench in ("resamp", "dac1"):
+        return "layout"
+    if bench in ("core_gain", "core_caps"):
+        return "extracted core alone"
+    if bench == "model_sndr":
+        return "model fitted from decks with the extracted core"
+    decks = {entry["name"]: entry for entry in configuration.get("bench", [])}
+    entry = decks.get(bench, {})
+    if "deck" in entry:
+        cells = cells_of(entry["deck"], root)
+    else:
+        cells = set(entry.get("cell", []))
+    drawn = sorted(cells & set(DRAWN))
+    plain = sorted(cells - set(DRAWN))
+    if drawn and plain:
+        return f"extracted {', '.join(drawn)}, schematic {', '.join(plain)}"
+    if drawn:
+        return f"extracted {', '.join(drawn)}"
+    return f"schematic {', '.join(plain)}" if plain else "schematic"
+
+
+def margin(spec, worst):
+    try:
+        value = float(worst)
+    except ValueError:
+        return ""
+    if "min" in spec:
+        return f"{value - spec['min']:+.4g}"
+    if "max" in spec:
+        return f"{spec['max'] - value:+.4g}"
+    return ""
+
+
+def performance(table, specs, configurations, root):
+    lines = [
+        "| Row | Limit | Worst | Unit | Worst at | Margin | Netlist | Status |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in table:
+        spec = specs.get(row["Row"])
+        if spec is None:
+            raise DatasheetError(f"row '{row['Row']}' is in no configuration")
+        bench = spec["figure"].split(".")[0]
+        words = netlist_words(bench, configurations[spec["_configuration"]], root)
+        lines.append(
+            f"| {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Where']} "
+            f"| {margin(spec, row['Worst'])} | {words} | {row['Status']} |"
+        )
+    return lines
+
+
+def plot_spectrum(codes_path, output):
+    import matplotlib.pyplot as plt
+
+    codes = np.loadtxt(codes_path)
+    result = spectrum(codes)
+    power = result.power / result.power.max()
+    frequency = np.arange(power.size) / 4096 * 5.0
+    figure, axes = plt.subplots(figsize=(6, 3))
+    axes.plot(frequency, 10 * np.log10(np.maximum(power, 1e-14)), linewidth=0.6)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBc)")
+    axes.set_ylim(-120, 5)
+    axes.set_title(f"model at tt, -1 dBFS at 257.6 kHz: SNDR {result.sndr_db:.1f} dB, SFDR {result.sfdr_db:.1f} dB", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def plot_settling(data, corner, output):
+    import matplotlib.pyplot as plt
+
+    table = np.loadtxt(data)
+    time, residue = table[:, 0], table[:, 1]
+    window = (time > 90e-9) & (time < 210e-9)
+    figure, axes = plt.subplots(1, 2, figsize=(7, 2.8))
+    axes[0].plot(time[window] * 1e9, residue[window], linewidth=0.8)
+    axes[0].set_xlabel("time (ns)")
+    axes[0].set_ylabel("residue (V)")
+    final = residue[-1]
+    axes[1].plot(time[window] * 1e9, 100 * (residue[window] - final) / 0.4, linewidth=0.8)
+    axes[1].set_ylim(-0.5, 0.5)
+    axes[1].axhline(0.1, color="grey", linewidth=0.5)
+    axes[1].axhline(-0.1, color="grey", linewidth=0.5)
+    axes[1].set_xlabel("time (ns)")
+    axes[1].set_ylabel("error (% of 0.4 V)")
+    figure.suptitle(f"residue amplifier, 0.4 V step, extracted core at {corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def plot_codes(log, output):
+    import matplotlib.pyplot as plt
+
+    conversions = measured(parse(Path(log).read_text(errors="replace")))
+    vins = [record.vin for record in conversions]
+    codes = [record.code for record in conversions]
+    slope, intercept = fit_line(vins, codes)
+    distance = [code - (slope * vin + intercept) for vin, code in zip(vins, codes)]
+    figure, axes = plt.subplots(1, 2, figsize=(7, 2.8))
+    axes[0].plot(vins, codes, "o", markersize=4)
+    line = np.array([-0.8, 0.8])
+    axes[0].plot(line, slope * line + intercept, linewidth=0.6)
+    axes[0].set_xlabel("input (V)")
+    axes[0].set_ylabel("code")
+    axes[1].stem(vins, distance)
+    axes[1].set_ylim(-1.5, 1.5)
+    axes[1].set_xlabel("input (V)")
+    axes[1].set_ylabel("distance from best fit (LSB)")
+    figure.suptitle("8 DC inputs on transistors with the extracted core, tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def plot_offsets(values, output):
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 2.8))
+    axes.hist(values, bins=12)
+    axes.set_xlabel("comp1 offset at its inputs (mV)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"{len(values)} fixed-seed mismatch samples at tt, sigma {np.std(values, ddof=1):.2f} mV", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def figure_of(log, name):
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = re.match(rf"^\s*{name}\s*=\s*(\S+)\s*$", line)
+        if match:
+            return float(match.group(1))
+    raise DatasheetError(f"{log}: no {name}")
+
+
+def load_configuration(path):
+    data = tomllib.loads(Path(path).read_text())
+    if data.get("include"):
+        locked = tomllib.loads(Path(data["include"]).read_text())
+        data["spec"] = locked.get("spec", []) + data.get("spec", [])
+    return data
+
+
+def run_folder(run, bench, corner):
+    folder = Path(run, "spec", bench, corner)
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder} is missing: the datasheet needs the whole signoff run")
+    return folder
+
+
+def worst_where(table, about):
+    for row in table:
+        if row["Row"] == about:
+            return row["Where"].split()[0], row["Worst"]
+    raise DatasheetError(f"no row '{about}' in the run's table")
+
+
+def write(run, core, output, pictures, root):
+    configurations = {
+        "dorsap": load_configuration("signoff/dorsap.toml"),
+        "core": load_configuration("signoff/core.toml"),
+    }
+    specs = {}
+    for name, configuration in configurations.items():
+        for spec in configuration["spec"]:
+            specs[spec["about"]] = dict(spec, _configuration=name)
+
+    table = read_table(Path(run, "spec", "table.md"))
+    core_table = read_table(Path(core, "spec", "table.md"))
+    pictures.mkdir(parents=True, exist_ok=True)
+    relative = pictures.relative_to(output.parent)
+
+    # plots
+    plot_spectrum(run_folder(run, "model_sndr", "tt") / "sine.codes.txt", pictures / "spectrum.png")
+    settling_corner, _ = worst_where(table, specs_about(specs, "residue_settling"))
+    plot_settling(run_folder(run, "settling", settling_corner) / "settling.dat", settling_corner, pictures / "settling.png")
+    plot_codes(run_folder(run, "converter", "tt") / "run.log", pictures / "codes.png")
+    offsets = [figure_of(log, "offset_mv") for log in sorted(Path(run, "spec", "comp_offset").glob("tt_sample_*/run.log"))]
+    if len(offsets) < 2:
+        raise DatasheetError("the run holds no comp_offset mismatch samples")
+    plot_offsets(offsets, pictures / "comp_offset.png")
+
+    flow_logs = sorted(Path(run, "spec", "logic_flow").glob("*/command.log"))
+    if not flow_logs:
+        raise DatasheetError("the run holds no logic_flow log")
+    timing = {name: figure_of(flow_logs[0], name) for name in ("output_delay_min_ns", "output_delay_max_ns")}
+
+    lines = [
+        "<!-- generated by make datasheet (dorsap/datasheet.py) from the signoff runs in "
+        f"{run} and {core}; edit the generator, not this file -->",
+        "",
+        "# DORSAP datasheet",
+        "",
+        "DORSAP is a 10-bit, 5 MS/s SAR-assisted pipeline ADC on SKY130. Stage 1 samples the input "
+        "on a 5-bit binary MIM array, resolves 5 bits on it and hands its residue to a folded-cascode "
+        "amplifier closed at a gain of 8, which leaves one bit of redundancy. Stage 2 resolves the "
+        "residue to 6 bits on half the reference, and the controller forms D = 32 D1 + D2 - 16.",
+        "",
+        "Figures come from the transistor benches at the four locked corners (tt; ss at 1.62 V, "
+        "-40 C and 85 C with high passives; ff at 1.98 V, -40 C with low passives), from the "
+        "real-number model fitted at each corner, and from the routed controller. The residue "
+        "amplifier and the stage-1 array are drawn and every bench that holds them simulates their "
+        "extracted netlists. Noise figures are .noise estimates.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Type | Range | Function |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {pin} | {kind} | {span} | {function} |" for pin, kind, span, function in PINS]
+    lines += [
+        "",
+        "## Operating conditions",
+        "",
+        "| Quantity | Range |",
+        "|---|---|",
+        "| AVDD, DVDD | 1.62 to 1.98 V |",
+        "| Temperature | -40 to 85 C |",
+        "| Full scale | 1.6 V p-p differential, 1 LSB = 1.5625 mV |",
+        "| Conversion rate | 5 MS/s (CLK 100 MHz); 10 MS/s at tt as a stretch figure |",
+        "| Latency | 23 CLK cycles from the stage-1 sampling edge |",
+        "",
+        "## Performance",
+        "",
+        "Worst over the corners that each row names. Margin is the distance from the worst figure "
+        "to the limit, positive when met. Netlist says which cells the bench simulated from their "
+        "extracted layouts and which from their schematics.",
+        "",
+    ]
+    lines += performance(table, specs, configurations, root)
+    lines += ["", "The drawn core alone:", ""]
+    lines += performance(core_table, specs, configurations, root)
+    lines += [
+        "",
+        "## Output timing",
+        "",
+        "D, VALID and OVR change together on the CLK rise that starts cycle c7 of the conversion, "
+        "23 cycles after its sampling edge. From the routed controller with a 20 fF load on each "
+        "output and the 5 % derate:",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| CLK rise to D, VALID, OVR, fast corner | at least {timing['output_delay_min_ns']:.2f} ns |",
+        f"| CLK rise to D, VALID, OVR, slow corner | at most {timing['output_delay_max_ns']:.2f} ns |",
+        "",
+        "VALID is low after reset until the first conversion that has passed both stages. OVR is "
+        "high when the stage-2 code is 0 or 63, that is when the residue reached the end of the "
+        "stage-2 range.",
+        "",
+        "## Plots",
+        "",
+        f"![model spectrum]({relative}/spectrum.png)",
+        "",
+        f"![residue settling]({relative}/settling.png)",
+        "",
+        f"![codes]({relative}/codes.png)",
+        "",
+        f"![comparator offset]({relative}/comp_offset.png)",
+        "",
+        "| resamp | dac1 |",
+        "|---|---|",
+        "| ![resamp](layout/resamp.png) | ![dac1](layout/dac1.png) |",
+        "",
+    ]
+    output.write_text("\n".join(lines))
+
+
+def specs_about(specs, name):
+    for about, spec in specs.items():
+        if spec["name"] == name:
+            return about
+    raise DatasheetError(f"no row named {name}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dorsap.datasheet")
+    parser.add_argument("--run", default="build/signoff/dorsap", help="folder of a whole signoff run of signoff/dorsap.toml")
+    parser.add_argument("--core", default="build/signoff/core", help="folder of a whole signoff run of signoff/core.toml")
+    parser.add_argument("--output", default="doc/datasheet.md")
+    arguments = parser.parse_args(argv)
+    output = Path(arguments.output)
+    try:
+        write(Path(arguments.run), Path(arguments.core), output, output.parent / "datasheet", Path.cwd())
+    except (DatasheetError, OSError, ValueError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

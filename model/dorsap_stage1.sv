@@ -1,0 +1,85 @@
+`timescale 1ns / 1ps
+
+module dorsap_stage1 (
+  input  logic       sh1,
+  input  logic [4:0] b1,
+  input  logic       hb,
+  input  logic       clk1,
+  input  logic       rst,
+  input  real        vin,
+  input  real        slope,
+  input  real        track_c0,
+  input  real        track_c1,
+  input  real        track_c2,
+  input  real        track_c3,
+  input  real        track_tau,
+  input  real        ktc_noise,
+  input  real        dac1_step,
+  input  real        dac1_half,
+  input  real        comp1_offset,
+  input  real        comp1_noise,
+  input  real        res_gain,
+  input  real        settle_error,
+  input  real        res_offset,
+  input  real        ota_offset,
+  input  real        beta,
+  input  real        res_noise,
+  output logic       comp1,
+  output real        residue
+);
+
+  // Every event checks that its line reached a known level. Icarus starts the
+  // controller's lines at x, and an edge out of x would take a noise draw
+  // that a two-state simulator never takes.
+  dorsap_noise::gaussian_source noise;
+
+  initial begin
+    noise = new(1);
+    comp1 = 1'b0;
+  end
+
+  // sampling at the top-plate switch opening
+  real e_track;
+  real n_ktc;
+  real vs = 0.0;
+
+  always @(negedge sh1) if (sh1 === 1'b0) begin
+    e_track = track_c0 + track_c1 * vin + track_c2 * vin ** 2 + track_c3 * vin ** 3
+              - track_tau * slope;
+    n_ktc   = ktc_noise * noise.draw();
+    vs      = vin + e_track + n_ktc;
+  end
+
+  // DAC level, the half unit flips after the last bit
+  // The half unit is added in a statement of its own because Verilator
+  // regroups -0.8 + a + b as -0.8 + (a + b), which rounds a tie differently
+  // from Icarus.
+  real vdac;
+
+  always @* begin
+    vdac = -0.8 + b1 * dac1_step;
+    if (hb) vdac = vdac + dac1_half;
+  end
+
+  // comp1 is high when the DAC is above the input
+  real n1;
+
+  always @(posedge clk1) if (clk1 === 1'b1) begin
+    n1    = comp1_noise * noise.draw();
+    comp1 <= vdac > vs + comp1_offset + n1;
+  end
+
+  // residue amplifier
+  // The output is given the value that it reaches at the end of the amplify
+  // phase as soon as rst falls, because stage 2 takes nothing else. It still
+  // follows b1 and hb, so a line that moves while amplifying shows.
+  real n_res = 0.0;
+
+  always @(negedge rst) if (rst === 1'b0) n_res = res_noise * noise.draw();
+
+  always @*
+    residue = rst !== 1'b0 ? 0.0
+                           : (1.0 - settle_error) * res_gain * (vs - vdac)
+                             + res_offset + ota_offset / beta + n_res;
+
+endmodule

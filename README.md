@@ -96,21 +96,24 @@ At the typical corner the converter gives these codes in the same run (`make typ
 
 ## Use
 
+The two commands that a user of the IP runs first are `make typical`, which converts the 8 DC inputs on transistors at the typical corner and prints their codes, and `make test`, which is what CI runs.
+
 | Command | What it does |
 |---|---|
-| `make typical` | Builds the controller for d_cosim and runs the whole converter on transistors at the typical corner, then prints the 8 codes against their ideal values. |
-| `make test` | Runs the pytest cases, builds everything from source (controller and drawn core), runs the controller's self-checking Icarus bench, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. |
+| `make typical` | Builds the controller for d_cosim and the model, runs the whole converter on transistors at the typical corner, fits the model there, and prints the 8 codes against their ideal values. |
+| `make test` | Runs the pytest cases, builds everything from source (controller, model, drawn core), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. |
+| `make model` | Fits the model at every corner from its block decks, runs the 4096-point sine through it in Verilator, and prints the fitted figures beside the deck that gave them, with the SNDR, SNR and SFDR. |
+| `make datasheet` | Writes `doc/datasheet.md` and its plots from the whole signoff runs that `make test` leaves under `build/signoff/`. |
 | `make core` | Draws resamp and dac1 in Magic into `build/layout/`. |
+| `make logic-bench`, `make logic-reset`, `make logic-flow` | The controller's self-checking bench around the model, its Icarus reset test, and the stock OpenROAD flow on sky130hd. |
 | `make corners` | The converter and every block bench at every corner. |
 | `make mismatch` | At every corner, comp_offset with 50 fixed-seed mismatch samples and every other block bench and the converter with 5, then the dac2 group check. The log is `build/mismatch.log`. |
 | `make crossed` | Each block's bench at the crossed corners of `sweeps/offline.toml`. The log is `build/crossed.log`. |
 | `make pictures` | The layout pictures under `doc/layout/`. |
 
-`make model` and `make datasheet` are not built yet and stop with a message. They are listed in `signoff/pending`.
-
 ## Tools
 
-The project needs `signoff`, the sign-off command of this flow, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. Besides `signoff` the flow uses ngspice 45 with d_cosim, Verilator (through ngspice's `vlnggen`), Icarus Verilog, Yosys, Magic and Netgen, KLayout's Python module (`$PYTHON_EXE`, for the pictures), GNU make, Python 3.11 with numpy and pytest, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command of this flow, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. Besides `signoff` the flow uses ngspice 45 with d_cosim, Verilator (for the model, and for the controller through ngspice's `vlnggen`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic and Netgen, KLayout's Python module (`$PYTHON_EXE`, for the layout pictures), GNU make, Python 3.11 with numpy and pytest (and matplotlib for `make datasheet`), and the SKY130 kit (sky130A) under `$PDK_ROOT`.
 
 ## Files
 
@@ -119,12 +122,14 @@ The project needs `signoff`, the sign-off command of this flow, which runs every
 | `spice/` | One leaf cell a file (`bias`, `resamp`, `dac1`, `s1sw`, `bpleg`, `comp`, `dac2`, `s2sw`) and the upper levels `stage1.sp`, `stage2.sp` and `dorsap.sp` |
 | `layout/` | The Magic scripts of the drawn cells and the picture script |
 | `rtl/` | The controller `dorsap_ctrl.sv` and its d_cosim wrapper |
-| `benches/` | Plain ngspice testbenches, one a row group |
-| `dorsap/` | Measurement code: code records, best-fit linearity, offset and gain error |
+| `model/` | The real-number SystemVerilog model, one module a stage, and its Verilator harness |
+| `flow/` | The controller's OpenROAD flow settings, constraints and report reader |
+| `benches/` | Plain ngspice testbenches, one a row group, and the model's fit decks |
+| `dorsap/` | Measurement code (code records, best-fit linearity, spectrum), the model fit, the converter's command bench and the datasheet generator |
 | `signoff/` | The locked limits, the configurations with the project's own rows and faults (`dorsap.toml` for the converter, `core.toml` for the drawn core), and the pending list |
 | `sweeps/` | The configuration of the runs kept outside CI: crossed corners and the dac2 group check |
-| `tests/` | pytest cases, Icarus testbenches, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | Design review table, design notes and layout pictures |
+| `tests/` | pytest cases, the logic testbenches, test inputs (`cases/`) and planted faults (`faults/`) |
+| `doc/` | Datasheet, design review table, design notes, controller timing and layout pictures |
 
 ## Run times
 
