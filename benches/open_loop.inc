@@ -31,6 +31,9 @@ ccfp cfp 0 0.2p
 ccfn cfn 0 0.2p
 
 .nodeset v(ibias)=0.8 v(cms)=0.75 v(outp)=0.9 v(outn)=0.9 v(topp)=0.9 v(topn)=0.9
+* the amplifier's own bias nodes too: without them whether the operating
+* point converges depends on the order in which the extraction lists devices
+.nodeset v(xota.cmref)=0.735 v(xota.bpc)=0.41 v(xota.bnc)=1.11 v(xota.bp)=1.0
 
 .control
 set num_threads=1

@@ -115,6 +115,68 @@ Common-mode error from the drawn refresh switch
    couplings within 0.3 fF but one (``cmref`` to ``sp`` and ``sn``,
    0.47 against 1.11 fF), and the error is at most 12.3 mV (ff_cold).
 
+Gain at the residue edge and common-mode spread with mismatch
+   Two rows were missed with the first drawn amplifier. With fast
+   transistors at 85 C, 1.62 V and low passives (``signoff sim
+   sweeps/offline.toml settling --corner ff_hot_lv``) the interstage gain
+   error was 0.873 % against 0.8 %. The branch current there is 113 uA,
+   against 69 uA at ss_hot, and at the 0.4 V residue edge the PMOS cascode
+   kept 0.22 V over a 0.17 V saturation voltage and the NMOS cascode
+   0.29 V over 0.16 V, so ``ota_gain`` gave 67.7 dB at the centre and
+   61.2 dB at the edges. With fixed-seed mismatch (``signoff sim
+   signoff/dorsap.toml settling --corner ss_cold --samples 5``) the output
+   common-mode error of the five samples was 1.8, 11.8, 3.8, 39.7 and
+   5.2 mV against 30 mV. A threshold shift of one sigma, applied to one
+   device at a time in the open-loop bench at ss_cold, moved the output
+   common mode most through the replica's tail (5.4 mV) and PMOS source
+   (5.3 mV), then its sink (3.0 mV). The branch current is the small
+   difference of the source and tail currents, so a current error in the
+   replica reaches the sink gate about five times larger. The attempts:
+
+   1. PMOS cascodes and their replica widened from 12 to 18 um a finger,
+      their bias diode from 3 to 3.5 um, and the sinks and their replica
+      changed from 3/1 to 4.5/0.75 um, which lowers the sinks' saturation
+      voltage from 0.25 to 0.18 V for about the same gate area on the
+      sense node. The 18 um cascode strip got a second n-tap row, tied
+      through local interconnect like the one under the sources, to stay
+      within the 15 um latch-up reach. At ff_hot_lv ``ota_gain`` gave
+      69.8 dB at the centre and 64.5 dB at the edges, and the gain error
+      was 0.732 %. The samples gave 4.2, 10.1, 18.8, 0.3 and 17.7 mV.
+   2. The replica at two fifths of a half: two tail fingers on either
+      side of the tail, four input and four PMOS source fingers, and two
+      sink and cascode units. Every matched row holds twelve units in the
+      order A B B A A R R B B A A B, so the replica sits on the axis at
+      the centroid of both halves, and the pair's pocket is 1 um wider on
+      each side. The samples gave 14.9, 5.7, 3.3, 16.6 and 14.0 mV.
+   3. Sense capacitors of 10 x 10 um (about 200 fF) in place of 7 x 7 um.
+      Against the 180 fF of sink gate they pass two thirds of an output
+      common-mode change to the sinks, against half before. The cms link
+      runs above the capacitors, clear of their bottom-plate feeds. The
+      samples gave 8.4, 13.1, 5.6, 4.2 and 19.5 mV, and the gain error at
+      ff_hot_lv 0.733 %.
+
+   Every layout change reorders the extracted devices and with them the
+   draws of each seed, so a sample does not compare across attempts. The
+   rms deviation from the nominal common mode was 16.6, 16.0, 11.7 and
+   8.6 mV over the four sets. With mismatch the common-mode error is now
+   at most 5.1, 19.5, 7.0 and 7.5 mV at tt, ss_cold, ss_hot and ff_cold.
+   The amplifier's supply at tt rose by 0.1 mW with the larger replica, and
+   its drawn area from about 8,900 to 9,490 um2.
+
+Open-loop operating point on the extracted amplifier
+   With attempts 1 and 2 above, ``ota_gain`` stopped at tt with a failed
+   transient operating point (trouble with node xbias.sense), and in
+   attempt 1 also at ss_hot and at one residue edge of ff_hot_lv. The
+   schematic converged at every corner, ``core_gain`` converged on the
+   same layout, and the same extracted netlist with its device lines in
+   reverse order converged, as did 5 of 6 random orders. The failure
+   depends on the order in which Magic lists the devices. The final
+   layout converges at the four corners, at every corner of
+   ``sweeps/offline.toml`` and in 5 mismatch samples at tt and ss_hot.
+   ``benches/open_loop.inc`` now also sets nodesets on the amplifier's bias
+   nodes (cmref, bpc, bnc, bp), with which the failing netlist converged
+   without gmin stepping.
+
 Switches
 --------
 
@@ -304,6 +366,14 @@ Tracking error and the residue offset counted twice
    the tracking polynomial out of both before the model adds it back at the
    sampling edge.
 
+Tracking lag that grows towards the ends of the range
+   With a single lag term the tracking fit left 1.7 mV rms unexplained at
+   ss_cold and 0.63 mV at ss_hot, on a 1 MHz full-scale sine (``make model``),
+   because the input gates' on-resistance rises towards the ends of the
+   input range. The lag is now tau + tau2 v^2 + tau4 v^4, even in v since the
+   gates are complementary and the input differential, which leaves 0.43 mV
+   rms at ss_cold and 0.11 mV at ss_hot, at four times the test tone's slope.
+
 Fit decks too slow for the model's share of CI
    The first fit took 6 min 48 s of CPU at tt with 14 other simulations on
    the machine, a third of a converter run under the same load. The
@@ -432,7 +502,8 @@ Crossed corners
    67.7 dB at the centre and 61 dB at the 0.4 V residue edge, where both
    cascodes come within 0.06 to 0.12 V of saturation. That case is kept in CI
    as the row ``interstage_gain_hot_low_supply`` (ff_cold at 85 C and
-   1.62 V) and stands in ``signoff/pending`` until the sinks are redrawn. The
+   1.62 V). The redrawn amplifier (see "Gain at the residue edge and
+   common-mode spread with mismatch") gives 0.733 % there. The
    other worst figures of the run: open-loop gain 67.7 dB (ff_hot_lv),
    phase margins 89.9 and 92.6 degrees (ss_cold_hv), settling error
    0.0105 % and output common-mode error 8.6 mV (ff_hot_high_passives and
@@ -515,11 +586,12 @@ Block benches with mismatch
         - 0.38
         - 0.16
 
-   The output common-mode error exceeds 30 mV in one sample at ss_cold. The
-   replica's sink and cascode are single fingers, so their mismatch against
-   the five-finger sinks reaches the refresh level directly (16 mV sigma of
-   common-mode error at ss_cold). It stands in ``signoff/pending`` as
-   ``ocm-mismatch``. The centering residue with mismatch is the amplifier's
+   The output common-mode error exceeded 30 mV in one sample at ss_cold,
+   with 16 mV sigma there. The redrawn amplifier brings the worst of 5
+   samples to 5.1, 19.5, 7.0 and 7.5 mV at tt, ss_cold, ss_hot and ff_cold
+   (``settling`` only, see "Gain at the residue edge and common-mode spread
+   with mismatch"). The other figures of the table were not rerun with it.
+   The centering residue with mismatch is the amplifier's
    offset through its noise gain, about 1 mV sigma at its input, which the
    redundancy budget carries.
 

@@ -38,7 +38,11 @@ NOMINAL = {
 }
 
 def tracking_fit(data):
-    """Least-squares tracking error e = c0 + c1 v + c2 v^2 + c3 v^3 - tau dv/dt over one input period."""
+    """Least-squares tracking error over one input period.
+
+    e = c0 + c1 v + c2 v^2 + c3 v^3 - (tau + tau2 v^2 + tau4 v^4) dv/dt: the
+    gates' on-resistance, and so the lag, grows towards the ends of the range.
+    """
     table = np.loadtxt(data)
     if table.ndim != 2 or table.shape[1] < 4:
         raise deck.DeckError(f"{data}: expected columns time vin time plates")
@@ -52,10 +56,11 @@ def tracking_fit(data):
     phase = 2 * math.pi * TRACKING_FREQUENCY * time
     slope = TRACKING_AMPLITUDE * 2 * math.pi * TRACKING_FREQUENCY * np.cos(phase)
     error = plates - vin
-    basis = np.column_stack([np.ones_like(vin), vin, vin**2, vin**3, -slope])
+    basis = np.column_stack([np.ones_like(vin), vin, vin**2, vin**3, -slope, -slope * vin**2, -slope * vin**4])
     coefficients, *_ = np.linalg.lstsq(basis, error, rcond=None)
     rms = float(np.sqrt(np.mean((basis @ coefficients - error) ** 2)))
-    return dict(zip(("track_c0", "track_c1", "track_c2", "track_c3", "track_tau"), map(float, coefficients))), rms
+    names = ("track_c0", "track_c1", "track_c2", "track_c3", "track_tau", "track_tau2", "track_tau4")
+    return dict(zip(names, map(float, coefficients))), rms
 
 
 def _run(name, body, folder, root):
@@ -92,7 +97,15 @@ def fit(folder, root, noise=True):
     place, text = results["tracking"]
     deck.figures(text, ["tracking_points"], "model_tracking")
     tracking, rms = tracking_fit(place / "tracking.dat")
-    units = {"track_c0": "V", "track_c1": "V/V", "track_c2": "1/V", "track_c3": "1/V2", "track_tau": "s"}
+    units = {
+        "track_c0": "V",
+        "track_c1": "V/V",
+        "track_c2": "1/V",
+        "track_c3": "1/V2",
+        "track_tau": "s",
+        "track_tau2": "s/V2",
+        "track_tau4": "s/V4",
+    }
     for name, value in tracking.items():
         add(name, value, units[name], "model_tracking")
     add("track_fit_rms", rms, "V", "model_tracking")

@@ -259,8 +259,10 @@ proc gate {name first last_name last net} {
 
 # matched order
 # A and B are the p and n halves and R the replica; the sequence reads the
-# same from either end with A and B swapped.
-set matched_order {A B B A A R B B A A B}
+# same from either end with A and B swapped, and the replica's two units sit
+# on the axis, at the centroid of A and B together.
+set matched_order {A B B A A R R B B A A B}
+set slots [llength $matched_order]
 set half_core 21.5
 set half_width 34.5
 set core_left [expr {-$half_core + 1.0}]
@@ -275,7 +277,7 @@ set y [channel sources.gate $y -1 {bp 0.5}]
 set sources_top [expr {$y - 0.5}]
 row sources $sources_top top 0.0 {
     xmb2 sky130_fd_pr__pfet_01v8 16 1 1
-    sources sky130_fd_pr__pfet_01v8 24 1 22
+    sources sky130_fd_pr__pfet_01v8 24 1 24
     xmb5 sky130_fd_pr__pfet_01v8 16 1 1
 }
 # the drain columns cross this tap row on metal 1, so it is tied through
@@ -288,10 +290,10 @@ match sources.sd {fp rfold fn}
 set source_net(A) fp
 set source_net(B) fn
 set source_net(R) rfold
-for {set k 0} {$k < 11} {incr k} {
+for {set k 0} {$k < $slots} {incr k} {
     tie sources [expr {2 * $k + 1}] $source_net([lindex $matched_order $k])
 }
-for {set i 0} {$i <= 22} {incr i 2} {
+for {set i 0} {$i <= 2 * $slots} {incr i 2} {
     tie sources $i vdd
 }
 tie xmb2 0 vdd
@@ -301,7 +303,7 @@ tie xmb5 1 vdd
 gate xmb2 0 xmb5 0 bp
 
 # middle tap row
-# the pmos region is 57 um tall; this row keeps every pmos within the 15 um
+# the pmos region is 66 um tall; this row keeps every pmos within the 15 um
 # latch-up reach of a tap.
 set y [expr {$y - 0.4}]
 set middle_tap_top $y
@@ -311,19 +313,23 @@ set y [expr {$y - 0.9}]
 set y [channel cascodes.sd $y -1 {bpc 0.5 vdd 1.0 outp 0.8 cmref 0.5 outn 0.8 guard 0.5 fp 0.8 rfold 0.5 fn 0.8 near_guard 0.5}]
 match cascodes.sd {outp cmref outn}
 match cascodes.sd {fp rfold fn}
-set cascodes_bottom [expr {$y - 0.5 - 12}]
+# a second tap row over the 18 um cascode strip, tied like the one under the
+# sources, keeps it within the latch-up reach
+set cascodes_tap_top [expr {$y - 0.3}]
+set cascodes_bottom [expr {$cascodes_tap_top - 1.1 - 18}]
 set y [channel cascodes.gate [expr {$cascodes_bottom - 0.5}] -1 {bpc 0.5}]
 set devices {}
-for {set k 0} {$k < 11} {incr k} {
-    lappend devices cascode$k sky130_fd_pr__pfet_01v8 12 0.8 2
+for {set k 0} {$k < $slots} {incr k} {
+    lappend devices cascode$k sky130_fd_pr__pfet_01v8 18 0.8 2
 }
-row cascodes $cascodes_bottom bottom 0.0 $devices
-mos xmb4 sky130_fd_pr__pfet_01v8 3 1 1 [expr {[lindex $row_span(cascodes) 1] + 0.4}] $cascodes_bottom bottom cascodes
+# the row sits 1.2 um left of the axis so that its bias diode clears the ring
+row cascodes $cascodes_bottom bottom -1.2 $devices
+mos xmb4 sky130_fd_pr__pfet_01v8 3.5 1 1 [expr {[lindex $row_span(cascodes) 1] + 0.4}] $cascodes_bottom bottom cascodes
 
 set drain_net(A) outp
 set drain_net(B) outn
 set drain_net(R) cmref
-for {set k 0} {$k < 11} {incr k} {
+for {set k 0} {$k < $slots} {incr k} {
     set part [lindex $matched_order $k]
     tie cascode$k 0 $source_net($part)
     tie cascode$k 1 $drain_net($part)
@@ -340,6 +346,7 @@ tap_ring n [expr {-$half_width + 0.3}] [expr {$nwell_bottom + 0.3}] [expr {$half
 tap_ring n [expr {-$half_core + 0.3}] [expr {$nwell_bottom + 0.3}] [expr {$half_core - 0.3}] [expr {$nwell_top - 0.3}]
 tap n [expr {-$half_core + 0.3}] [expr {$middle_tap_top - 0.5}] [expr {$half_core - 0.3}] $middle_tap_top
 tap n [expr {-$half_core + 0.3}] [expr {$sources_tap_top - 0.5}] [expr {$half_core - 0.3}] $sources_tap_top 0
+tap n [expr {-$half_core + 0.3}] [expr {$cascodes_tap_top - 0.5}] [expr {$half_core - 0.3}] $cascodes_tap_top 0
 
 foreach key {sources.sd cascodes.sd} {
     bus $key vdd [expr {-$half_core + 0.35}] [expr {$half_core - 0.35}]
@@ -380,7 +387,7 @@ set y [channel sinkcascodes.sd [expr {$sinkcascodes_top - 4 - 0.5}] -1 {near_gua
 match sinkcascodes.sd {outp cmref outn}
 match sinkcascodes.sd {sp rsink sn}
 set devices {}
-for {set k 0} {$k < 11} {incr k} {
+for {set k 0} {$k < $slots} {incr k} {
     lappend devices sinkcascode$k sky130_fd_pr__nfet_01v8 4 0.5 1
 }
 row sinkcascodes $sinkcascodes_top top 0.0 $devices
@@ -389,7 +396,7 @@ mos xmb6 sky130_fd_pr__nfet_01v8 1 1.6 1 [expr {[lindex $row_span(sinkcascodes) 
 set sink_net(A) sp
 set sink_net(B) sn
 set sink_net(R) rsink
-for {set k 0} {$k < 11} {incr k} {
+for {set k 0} {$k < $slots} {incr k} {
     set part [lindex $matched_order $k]
     tie sinkcascode$k 0 $sink_net($part)
     tie sinkcascode$k 1 $drain_net($part)
@@ -401,21 +408,21 @@ gate sinkcascode0 0 xmb6 0 bnc
 # sinks
 set y [channel sinks.sd [expr {$y - 0.3}] -1 {vss 1.0 sp 0.5 rsink 0.5 sn 0.5 guard 0.5}]
 match sinks.sd {sp rsink sn}
-set sinks_bottom [expr {$y - 0.5 - 3}]
+set sinks_bottom [expr {$y - 0.5 - 4.5}]
 set y [channel sinks.gate [expr {$sinks_bottom - 0.5}] -1 {cmg 0.5 cmref 0.5}]
 set devices {}
-for {set k 0} {$k < 11} {incr k} {
-    lappend devices sink$k sky130_fd_pr__nfet_01v8 3 1 1
+for {set k 0} {$k < $slots} {incr k} {
+    lappend devices sink$k sky130_fd_pr__nfet_01v8 4.5 0.75 1
 }
 row sinks $sinks_bottom bottom 0.0 $devices
 
-for {set k 0} {$k < 11} {incr k} {
+for {set k 0} {$k < $slots} {incr k} {
     tie sink$k 0 vss
     tie sink$k 1 $sink_net([lindex $matched_order $k])
 }
 gate sink0 0 sink4 0 cmg
-gate sink5 0 sink5 0 cmref
-gate sink6 0 sink10 0 cmg
+gate sink5 0 sink6 0 cmref
+gate sink7 0 sink11 0 cmg
 
 # nmos guard ring
 set nmos_ring_bottom [expr {$y - 0.9}]
@@ -443,7 +450,7 @@ bus sinks.gate cmref $core_left $core_right
 # input pair pocket
 # the pair's body is the tail: a deep n-well pocket with its n-well ring on
 # vdd, and inside it a p-well with its own tap ring on the tail.
-set pocket_half 13.5
+set pocket_half 14.5
 set dnwell_top [expr {$nmos_ring_bottom - 1.0}]
 set y [channel pair.sd [expr {$dnwell_top - 2.9}] -1 {rtail 0.5 guard 0.5 fp 0.8 rfold 0.5 fn 0.8 tail 1.0}]
 match pair.sd {fp rfold fn}
@@ -452,9 +459,9 @@ set y [channel pair.gate [expr {$pair_bottom - 0.5}] -1 {tail 0.5 topp 0.5 vcm 0
 match pair.gate {topp vcm topn}
 set dnwell_bottom [expr {$y - 2.9}]
 row pair $pair_bottom bottom 0.0 {
-    xmr2a sky130_fd_pr__nfet_01v8_lvt 5 0.5 1
+    xmr2a sky130_fd_pr__nfet_01v8_lvt 5 0.5 2
     pair sky130_fd_pr__nfet_01v8_lvt 5 0.5 22
-    xmr2b sky130_fd_pr__nfet_01v8_lvt 5 0.5 1
+    xmr2b sky130_fd_pr__nfet_01v8_lvt 5 0.5 2
 }
 
 # two-finger units between end dummies
@@ -474,12 +481,12 @@ for {set k 0} {$k < 10} {incr k} {
 }
 tie pair 22 tail
 gate pair 21 pair 21 tail
-tie xmr2a 0 rtail
-tie xmr2a 1 rfold
-tie xmr2b 0 rfold
-tie xmr2b 1 rtail
-gate xmr2a 0 xmr2a 0 vcm
-gate xmr2b 0 xmr2b 0 vcm
+foreach name {xmr2a xmr2b} {
+    tie $name 0 rtail
+    tie $name 1 rfold
+    tie $name 2 rtail
+    gate $name 0 $name 1 vcm
+}
 
 set dnwell_left [expr {-$pocket_half}]
 set dnwell_right $pocket_half
@@ -514,8 +521,9 @@ set mirror_ring_bottom [expr {$y - 0.9}]
 row mirror $mirror_bottom bottom 0.0 {
     xmb1 sky130_fd_pr__nfet_01v8 4 1 1
     xmb0 sky130_fd_pr__nfet_01v8 4 1 1
+    xmr1a sky130_fd_pr__nfet_01v8 8 1 1
     tail sky130_fd_pr__nfet_01v8 8 1 10
-    xmr1 sky130_fd_pr__nfet_01v8 8 1 1
+    xmr1b sky130_fd_pr__nfet_01v8 8 1 1
     xmb3 sky130_fd_pr__nfet_01v8 4 1 1
 }
 
@@ -526,8 +534,10 @@ tie xmb0 1 vss
 for {set i 0} {$i <= 10} {incr i} {
     tie tail $i [expr {$i % 2 ? "tail" : "vss"}]
 }
-tie xmr1 0 vss
-tie xmr1 1 rtail
+tie xmr1a 0 rtail
+tie xmr1a 1 vss
+tie xmr1b 0 vss
+tie xmr1b 1 rtail
 tie xmb3 0 vss
 tie xmb3 1 bpc
 gate xmb1 0 xmb3 0 ibias
@@ -696,11 +706,19 @@ array set lane {
 array set cross_nets {left {rsn rsp} right {shn shp}}
 
 set side_center 28.0
-set cap_y -6.0
+
+# sense capacitors
+# each plate keeps 1.34 um from the cms lane and stays clear of the core's buses
+set cap_side 10.0
+set cap_center 26.5
+set cap_y -5.3
+set cap_feed_y [expr {$cap_y - $cap_side / 2.0 - 1.6}]
 
 # control links over the cascode devices
 set control_y [expr {[slot_y cascodes.sd fn] - 2.5}]
-array set link_y {cms -1.5 outp -60.0 outn -60.0 cmref -62.0}
+# the cms link runs above the bottom-plate feeds of the sense capacitors
+array set link_y [list cms 0.75 outp [expr {$nwell_bottom - 0.6}] \
+    outn [expr {$nwell_bottom - 0.6}] cmref [expr {$nwell_bottom - 2.6}]]
 foreach net {rsn rsp shn shp} {
     set link_y($net) $control_y
     set control_y [expr {$control_y - 1.0}]
@@ -719,19 +737,21 @@ foreach side {left right} {
     # the right one is mirrored so that both bottom-plate feeds face the
     # core; the plates leave on metal 4 because metal 3 must keep 1.34 um
     # from the cap.
-    box [grid [expr {$center - 4.43}]]um [grid [expr {$cap_y - 3.7}]]um \
-        [grid [expr {$center - 4.43}]]um [grid [expr {$cap_y - 3.7}]]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $cap_name($side) w 7 l 7
+    set cap_x [expr {$s * $cap_center}]
+    set half [expr {$cap_side / 2.0}]
+    box [grid [expr {$cap_x - $half - 0.93}]]um [grid [expr {$cap_y - $half - 0.2}]]um \
+        [grid [expr {$cap_x - $half - 0.93}]]um [grid [expr {$cap_y - $half - 0.2}]]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $cap_name($side) w $cap_side l $cap_side
     if {$mirror} {
         select cell $cap_name($side)
         sideways
     }
-    area m4 [expr {$center + $s * 3.5}] [expr {$cap_y + 3.0}] [expr {$center + $s * 1.5}] [expr {$link_y(cms) + 0.25}]
-    set out_x [expr {$center - $s * 4.17}]
+    area m4 [expr {$cap_x + $s * 3.5}] [expr {$cap_y + $half - 0.5}] [expr {$cap_x + $s * 1.5}] [expr {$link_y(cms) + 0.25}]
+    set out_x [expr {$cap_x - $s * ($half + 0.67)}]
     set out_lane [expr {$s * $lane(out)}]
-    area m4 [expr {$out_x - 0.24}] [expr {$cap_y - 3.4}] [expr {$out_x + 0.24}] [expr {$cap_y - 5.35}]
-    area m4 $out_x [expr {$cap_y - 5.35}] $out_lane [expr {$cap_y - 4.85}]
-    via3 $out_lane [expr {$cap_y - 5.1}]
+    area m4 [expr {$out_x - 0.24}] [expr {$cap_y - $half + 0.1}] [expr {$out_x + 0.24}] [expr {$cap_feed_y - 0.25}]
+    area m4 $out_x [expr {$cap_feed_y - 0.25}] $out_lane [expr {$cap_feed_y + 0.25}]
+    via3 $out_lane $cap_feed_y
 
     # pmos switches
     set y [channel $side.pswitch.sd -11.5 -1 [list $out 0.8 $cf 0.5 vcm 0.8 $top 0.8]]
@@ -786,7 +806,7 @@ foreach side {left right} {
         via1 [expr {$s * 33.95}] [slot_y $side.$key $net]
     }
 
-    trunk $out [expr {$s * $lane(out)}] 0.8 [list [expr {$cap_y - 5.1}] $side.pswitch.sd $side.nswitch.sd $link_y($out)]
+    trunk $out [expr {$s * $lane(out)}] 0.8 [list $cap_feed_y $side.pswitch.sd $side.nswitch.sd $link_y($out)]
     foreach {part net stops} [list \
             vcm vcm [list $side.pswitch.sd $side.nswitch.sd [slot_y pair.gate vcm]] \
             cf $cf [list $side.pswitch.sd $side.nswitch.sd] \

@@ -13,6 +13,8 @@ module dorsap_stage1 (
   input  real        track_c2,
   input  real        track_c3,
   input  real        track_tau,
+  input  real        track_tau2,
+  input  real        track_tau4,
   input  real        ktc_noise,
   input  real        dac1_step,
   input  real        dac1_half,
@@ -45,7 +47,7 @@ module dorsap_stage1 (
 
   always @(negedge sh1) if (sh1 === 1'b0) begin
     e_track = track_c0 + track_c1 * vin + track_c2 * vin ** 2 + track_c3 * vin ** 3
-              - track_tau * slope;
+              - (track_tau + track_tau2 * vin ** 2 + track_tau4 * vin ** 4) * slope;
     n_ktc   = ktc_noise * noise.draw();
     vs      = vin + e_track + n_ktc;
   end

@@ -6,7 +6,7 @@ XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XMB1 bp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA into the pmos diode
 XMB2 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pmos reference, same density as the sources
 XMB3 bpc ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA for the pmos cascode bias
-XMB4 bpc bpc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets vbpc so the sources keep 0.3 V and the cascodes stay saturated at 1.1 V out, ss_hot
+XMB4 bpc bpc vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=1 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ sets vbpc so that at 1.1 V out the sources keep 0.3 V and the cascodes 0.22 V, ff at 85 C and 1.62 V
 XMB5 bnc bp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA for the nmos cascode bias
 XMB6 bnc bnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l = 1.6 lifts the sinks' drains to 0.35 V, clear of triode at ss_hot
 
@@ -16,30 +16,30 @@ XM2 fn topn tail tail sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=10 mult=10 ad=1.45
 XM3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 400 uA tail, 20x the reference, for settling at ss_cold where the reference is 35 % low
 
 * folded branches: pmos sources, pmos cascodes
-XM4 fp bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=10 mult=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 15x the pmos reference, about 270 uA at tt: half the tail plus the branch; 0.33 V across it at ss_hot
+XM4 fp bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=10 mult=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 15x the pmos reference, about 270 uA at tt: half the tail plus the branch; 0.27 V across it at ss_hot
 XM5 fn bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=10 mult=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to xm4
-XM6 outp bpc fp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode, w = 12 so it stays saturated with the output at 1.1 V, ss_hot
-XM7 outn bpc fn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xm6
+XM6 outp bpc fp vdd sky130_fd_pr__pfet_01v8 w=18 l=0.8 m=10 mult=10 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ cascode, w = 18 for a 0.14 V saturation voltage, so it keeps its gain with the output at 1.1 V, ff at 85 C and 1.62 V
+XM7 outn bpc fn vdd sky130_fd_pr__pfet_01v8 w=18 l=0.8 m=10 mult=10 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matched to xm6
 
 * nmos cascoded sinks
-XM8 outp bnc sp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, 67 uA at tt
+XM8 outp bnc sp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, 76 uA at tt
 XM9 outn bnc sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm8
-XM10 sp cmg vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sink, gate from the cmfb; fingers of the replica's width so the two track
-XM11 sn cmg vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xm10
+XM10 sp cmg vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.75 m=5 mult=5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ sink, gate from the cmfb; 4.5/0.75 lowers its saturation voltage for about the same gate area on the sense node; fingers of the replica's size so the two track
+XM11 sn cmg vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.75 m=5 mult=5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ matched to xm10
 
-* replica of one folded half at a fifth of its current: its sink gate,
+* replica of one folded half at two fifths of its current: its sink gate,
 * diode-connected through the cascode, is the gate level that carries the
 * branch current, so the cmfb refresh puts the output common mode on vcm
-XMR1 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a fifth of half the tail, 40 uA
-XMR2 rfold vcm rtail tail sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a fifth of xm1 at the summing-node level, so xmr1 sees the tail's vds; shares the pair's p-well, rtail is within millivolts of tail
-XMR3 rfold bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ a fifth of xm4
-XMR4 cmref bpc rfold vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ a fifth of xm6
-XMR5 cmref bnc rsink vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a fifth of xm8, sets xmr6's vds equal to the sinks'
-XMR6 rsink cmref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a fifth of xm10
+XMR1 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two fifths of half the tail, 80 uA, in two fingers beside the tail; the branch current is the small difference of source and tail currents, so this device's mismatch leads the common-mode spread
+XMR2 rfold vcm rtail tail sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fifths of xm1 at the summing-node level, so xmr1 sees the tail's vds; shares the pair's p-well, rtail is within millivolts of tail
+XMR3 rfold bp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 m=4 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two fifths of xm4
+XMR4 cmref bpc rfold vdd sky130_fd_pr__pfet_01v8 w=18 l=0.8 m=4 mult=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ two fifths of xm6
+XMR5 cmref bnc rsink vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two fifths of xm8, sets xmr6's vds equal to the sinks'
+XMR6 rsink cmref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.75 m=2 mult=2 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ two fifths of xm10
 
 * sc cmfb: sense caps charged to vcm - cmref during reset
-XCC1 cms outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF; the pair outweighs the 170 fF of sink gate, so most of a common-mode error reaches it
-XCC2 cms outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched to xcc1
+XCC1 cms outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF; against the 180 fF of sink gate the pair passes two thirds of a common-mode error to the sinks, so a replica error moves the output common mode by only 1.5 times
+XCC2 cms outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xcc1
 
 * control buffers
 XSB1 shb sh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, light load on the bridge

@@ -40,6 +40,8 @@ module tb_logic_bench;
   real track_c2     = 0.0;
   real track_c3     = 0.0;
   real track_tau    = 0.0;
+  real track_tau2   = 0.0;
+  real track_tau4   = 0.0;
   real ktc_noise    = 0.0;
   real dac1_step    = 0.05;
   real dac1_half    = 0.025;
