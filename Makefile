@@ -98,9 +98,10 @@ model: logic model-binary
 # the one that make test leaves
 DATASHEET_RUN ?= build/signoff/dorsap
 DATASHEET_CORE ?= build/signoff/core
+DATASHEET_LABEL ?= the signoff runs in $(DATASHEET_RUN) and $(DATASHEET_CORE)
 
 datasheet:
-	$(PYTHON) -m dorsap.datasheet --run $(DATASHEET_RUN) --core $(DATASHEET_CORE)
+	$(PYTHON) -m dorsap.datasheet --run $(DATASHEET_RUN) --core $(DATASHEET_CORE) --label "$(DATASHEET_LABEL)"
 
 clean: logic-clean
 	rm -rf build/signoff build/layout

@@ -381,6 +381,18 @@ Fit decks too slow for the model's share of CI
    3 us) and the residue deck takes its settled value at 1 us instead of
    2.1 us, which the 0.0005 % settling error at tt allows.
 
+Model bench over its time budget
+   In the clean-clone CI run of commit 8122f20, ``model_sndr`` took 5 min
+   2 s at tt and 5 min 27 s at ff_cold, against 20 min 47 s and 19 min 36 s
+   for the converter at the same corners, so it is 0.28 of a converter run
+   at ff_cold against the quarter planned. The ``noise`` deck takes 3 of
+   its 5.4 minutes, with its operating point, three .noise sweeps at 50
+   points a decade over both stages and a short comparator transient. Which
+   of them dominates was not measured. Fewer sweep points would need the
+   comparator's weighted integral checked against the present figures
+   first. Not yet done, and listed in ``signoff/pending`` as
+   ``model-bench-time``.
+
 Model and logic bench
 ---------------------
 

@@ -14,61 +14,63 @@ CLK, RST_N ---- dorsap_ctrl: sequencer, SAR registers, correction --------------
 
 ## Results
 
-The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted. The real-number model and the logic flow are not built yet, so their rows are not measured. One row of the project's own is missed, the interstage gain with fast transistors at 85 C and 1.62 V (0.87 % against 0.8 %), and it stands in `signoff/pending` with its cause.
+Both configurations end with SIGNOFF PASS. `signoff/pending` holds one item of the project's own, the model bench's run time (see Run times). The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The model rows come from the real-number model fitted at each corner from block decks on the same netlists. One stretch row is missed: the routed controller at 200 MHz at the typical corner, by 0.54 ns, with the comparator's decision budgeted at its slowest corner (see `doc/logic_timing.rst`).
 
-The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone that is timed below, copied unchanged.
+The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of commit 8122f20 that is timed below, copied unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residue amplifier open-loop DC gain, extracted | at least 66 | 71.284 | dB | ss_hot | 71.284 | 75.407 | met on the schematic |
-| Residue settling error at the end of the 5 MS/s amplify phase, 0.4 V differential output step, extracted | at most 0.1 | 0.01595 | % | ss_cold | 5e-05 | 0.01595 | met on the schematic |
+| Residue amplifier open-loop DC gain, extracted | at least 66 | 72.751 | dB | ss_hot | 72.751 | 76.192 | met on the schematic |
+| Residue settling error at the end of the 5 MS/s amplify phase, 0.4 V differential output step, extracted | at most 0.1 | 0.01825 | % | ss_hot | 7.5e-05 | 0.01825 | met on the schematic |
 | Stage-1 comparator offset sigma before trim, fixed-seed mismatch on the schematic | at most 6 | 2.6638 | mV | tt, sigma of 50 samples | 2.6638 | 2.6638 | met on the schematic |
 | Largest distance of the 8 corrected DC codes from their best-fit line, transistors with the extracted core | at most 1.5 | 0.6918 | LSB | ff_cold | 0.0003 | 0.6918 | met on the schematic |
 | Conversions whose residue overranges stage 2, transistors with the extracted core | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
-| SNDR for a -1 dBFS input at 257.6 kHz, from the model | at least 56 |  | dB |  |  |  | not measured |
-| Analog supply power at 5 MS/s, on transistors | at most 4 | 1.3149 | mW | tt | 1.3149 | 1.3149 | met on the schematic |
-| Largest difference between model and transistor codes over the 8 DC inputs | at most 1 |  | LSB |  |  |  | not measured |
+| SNDR for a -1 dBFS input at 257.6 kHz, from the model | at least 56 | 58.577 | dB | ss_cold | 58.577 | 60.722 | met on the schematic |
+| Analog supply power at 5 MS/s, on transistors | at most 4 | 1.4138 | mW | tt | 1.4138 | 1.4138 | met on the schematic |
+| Largest difference between model and transistor codes over the 8 DC inputs | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Largest distance of the 8 corrected DC codes from their best-fit line at the typical corner | at most 1.5 | 0.0003 | LSB | tt | 0.0003 | 0.0003 | met on the schematic |
-| Residue amplifier differential loop phase margin at a gain of 8 with its stage-2 load | at least 60 | 88.499 | deg | ff_cold | 88.499 | 96.68 | met on the schematic |
-| Residue amplifier common-mode feedback loop phase margin | at least 45 | 91.987 | deg | ff_cold | 91.987 | 105.71 | met on the schematic |
+| Residue amplifier differential loop phase margin at a gain of 8 with its stage-2 load | at least 60 | 87.644 | deg | ff_cold | 87.644 | 94.6 | met on the schematic |
+| Residue amplifier common-mode feedback loop phase margin | at least 45 | 91.707 | deg | ff_cold | 91.707 | 112.98 | met on the schematic |
 | Bias generator start-up: time from the supply reaching its final value to the bias current within 2 % of its final value | at most 10 | 0.37839 | us | ss_cold | 0.14513 | 0.37839 | met on the schematic |
-| Self-checking logic bench around the model | at most 0 |  | failures |  |  |  | not measured |
+| Self-checking logic bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs still unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the logic | at most 0 |  | violations |  |  |  | not measured |
-| SNDR for a -1 dBFS input at 257.6 kHz at the typical corner, from the model | at least 59 |  | dB |  |  |  | not measured (stretch) |
+| Worst setup slack of the routed logic over the slow and fast corners | at least 0 | 0.585 | ns | tt | 0.585 | 0.585 | met |
+| Worst hold slack of the routed logic over the slow and fast corners | at least 0 | 0.2123 | ns | tt | 0.2123 | 0.2123 | met |
+| Routing violations of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| SNDR for a -1 dBFS input at 257.6 kHz at the typical corner, from the model | at least 59 | 60.641 | dB | tt | 60.641 | 60.641 | met on the schematic (stretch) |
 | Largest distance of the 8 corrected DC codes from their best-fit line at 10 MS/s, on transistors | at most 1.5 | 0.0003 | LSB | tt | 0.0003 | 0.0003 | met on the schematic (stretch) |
 | Conversions that overrange stage 2 at 10 MS/s, on transistors | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic (stretch) |
 | Converter offset, untrimmed, on transistors | no limit | 0.0001 | LSB | tt | 0.0001 | 0.4994 | measured on the schematic (stretch) |
 | Converter gain error, untrimmed, on transistors | no limit | 0 | % | tt | -0.0619 | 0 | measured on the schematic (stretch) |
-| Input-referred sampling (kT/C) noise, .noise estimate | no limit | 73.7 | uV | tt | 55.396 | 73.7 | measured on the schematic (stretch) |
-| Residue amplifier noise referred to the converter input, .noise estimate | no limit | 55.77 | uV | tt | 50.442 | 62.137 | measured on the schematic (stretch) |
+| Input-referred sampling (kT/C) noise, .noise estimate | no limit | 73.67 | uV | tt | 55.371 | 73.67 | measured on the schematic (stretch) |
+| Residue amplifier noise referred to the converter input, .noise estimate | no limit | 55.665 | uV | tt | 48.874 | 60.768 | measured on the schematic (stretch) |
 | Stage-1 comparator input noise, .noise estimate | no limit | 395.3 | uV | tt | 305.65 | 428.85 | measured on the schematic (stretch) |
 | Stage-2 comparator noise referred to the converter input, .noise estimate | no limit | 38.439 | uV | tt | 29.722 | 41.702 | measured on the schematic (stretch) |
-| Residue amplifier layout area | no limit | 8907.9 | um2 | the bounding box of resamp | 8907.9 | 8907.9 | measured (stretch) |
+| Residue amplifier layout area | no limit | 9487.5 | um2 | the bounding box of resamp | 9487.5 | 9487.5 | measured (stretch) |
 | Stage-1 DAC and feedback capacitor layout area | no limit | 8055.7 | um2 | the bounding box of dac1 | 8055.7 | 8055.7 | measured (stretch) |
-| Logic core area after routing | no limit |  | um2 |  |  |  | not measured (stretch) |
-| Logic power at 100 MHz from the flow's power report | no limit |  | uW |  |  |  | not measured (stretch) |
+| Logic core area after routing | no limit | 5675.4 | um2 | tt | 5675.4 | 5675.4 | measured (stretch) |
+| Logic power at 100 MHz from the flow's power report | no limit | 561 | uW | tt | 561 | 561 | measured (stretch) |
 | Stage-1 comparator offset sigma at its own inputs, the redundancy budget's figure: 3.5 mV there is 4.7 mV at the converter input through the top-plate attenuation of 0.74 | at most 3.5 | 2.6638 | mV | tt, sigma of 50 samples | 2.6638 | 2.6638 | met on the schematic |
-| Amplifier output common mode against VCM at the end of the amplify phase: 30 mV keeps both outputs within 0.7 to 1.1 V at the 0.4 V residue edge | at most 30 | 12.2 | mV | ff_cold | 2.5163 | 12.2 | met on the schematic |
-| Stage-1 residue gain against 8, from two inputs 50 mV apart: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.51493 | % | ss_hot | 0.26406 | 0.51493 | met on the schematic |
-| Stage-1 residue gain against 8 with fast transistors at 85 C and 1.62 V: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.873 | % | ff_cold dvdd=1.62 temp=85 vdd=1.62 | 0.873 | 0.873 | missed on the schematic |
-| Largest distance of the 8 corrected DC codes from their best-fit line, in each of 2 fixed-seed mismatch samples | at most 1.5 | 0.8492 | LSB | tt sample 2 | 0.6886 | 0.8492 | met on the schematic |
+| Amplifier output common mode against VCM at the end of the amplify phase: 30 mV keeps both outputs within 0.7 to 1.1 V at the 0.4 V residue edge | at most 30 | 8.3003 | mV | ff_cold | 2.8004 | 8.3003 | met on the schematic |
+| Stage-1 residue gain against 8, from two inputs 50 mV apart: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.46991 | % | tt | 0.24525 | 0.46991 | met on the schematic |
+| Stage-1 residue gain against 8 with fast transistors at 85 C and 1.62 V: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.73324 | % | ff_cold dvdd=1.62 temp=85 vdd=1.62 | 0.73324 | 0.73324 | met on the schematic |
+| Largest distance of the 8 corrected DC codes from their best-fit line, in each of 2 fixed-seed mismatch samples | at most 1.5 | 0.0003 | LSB | tt sample 1 | 0.0003 | 0.0003 | met on the schematic |
 | Conversions whose residue overranges stage 2, in each of 2 fixed-seed mismatch samples | at most 0 | 0 | conversions | tt sample 1 | 0 | 0 | met on the schematic |
-| Residue left by stage 1 with D1 = 30 at +0.725 V: 8 mV at the amplifier output is 1 mV at the input, the centering unit's share of the redundancy | at most 8 | 5.103 | mV | ff_cold | 0.73229 | 5.103 | met on the schematic |
+| Worst model SNDR with comp1 at plus and minus 3 sigma of the 3.5 mV design row, referred to the input through the top-plate attenuation, and the amplifier's offset at plus and minus the redundancy budget's 7 mV | at least 56 | 58.622 | dB | ss_cold | 58.622 | 60.689 | met on the schematic |
+| Worst setup slack of the routed logic at the typical corner with a 5 ns clock, for the 10 MS/s stretch, comparator decisions budgeted at the slowest corner's 2.0 ns | at least 0 | -0.5419 | ns | tt | -0.5419 | -0.5419 | missed (stretch) |
+| Residue left by stage 1 with D1 = 30 at +0.725 V: 8 mV at the amplifier output is 1 mV at the input, the centering unit's share of the redundancy | at most 8 | 5.0404 | mV | ff_cold | 0.67678 | 5.0404 | met on the schematic |
 | Stage-1 input gate of the 16-unit leg, 0.5 to 1.3 V: with 100 ohm source and the summing-node switch, tracks 0.8 V to half an LSB in 30 ns | at most 2.5 | 1.5638 | kohm | ss_cold | 0.28147 | 1.5638 | met on the schematic |
 | Stage-1 summing-node switch to VCM, in series with the array while tracking | at most 0.6 | 0.52079 | kohm | ss_cold | 0.039859 | 0.52079 | met on the schematic |
 | Stage-2 residue gate of the 32-unit leg, 0.7 to 1.1 V: 2 ns with its 0.3 pF, a fifth of the amplifier's settling time constant | at most 6.6 | 5.0087 | kohm | ss_cold | 0.49412 | 5.0087 | met on the schematic |
 | Stage-2 top-plate switch to VCM: 2 ns with 1.2 pF | at most 1.6 | 1.2449 | kohm | ss_cold | 0.095661 | 1.2449 | met on the schematic |
 | Gate of the VCM half of the stage-2 array: 2 ns with 0.6 pF | at most 3.3 | 2.111 | kohm | ss_cold | 0.1614 | 2.111 | met on the schematic |
-| Amplifier output reset to VCM: 10 time constants with 2 pF within the 100 ns reset | at most 5 | 0.68217 | kohm | ss_cold | 0.15193 | 0.68217 | met on the schematic |
+| Amplifier output reset to VCM: 10 time constants with 2 pF within the 100 ns reset | at most 5 | 0.68073 | kohm | ss_cold | 0.15187 | 0.68073 | met on the schematic |
 
 The drawn core alone (`signoff/core.toml`, extracted, with Magic DRC, the kit's KLayout DRC and netgen LVS clean):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residue amplifier open-loop DC gain on its extracted layout alone, bias current and load from the bench | at least 66 | 70.92 | dB | ss_hot | 70.92 | 74.459 | met |
+| Residue amplifier open-loop DC gain on its extracted layout alone, bias current and load from the bench | at least 66 | 72.44 | dB | ss_hot | 72.44 | 75.794 | met |
 | Drawn stage-1 array, sampling units against Cf: error from the ideal 8 on the worse side. A third of the 0.8 % interstage gain error that moves a code by a quarter LSB at a stage-1 step | at most 0.25 | 0.075338 | % | ff_cold | 0.056786 | 0.075338 | met |
 | Drawn stage-1 array, capacitance of a top plate to everything but its own units: its share of the 0.35 pF summing-node budget, after the input pair, comp1 and the summing-node switch | at most 80 | 61.315 | fF | tt | 61.315 | 61.315 | met |
 
@@ -86,13 +88,15 @@ At the typical corner the converter gives these codes in the same run (`make typ
   0.719531    972    972          +0
 ```
 
+The model, fitted at each corner in the same run, gives an SNDR of 60.64 dB at tt, 58.58 dB at ss_cold, 60.27 dB at ss_hot and 60.72 dB at ff_cold for a -1 dBFS sine at 257.6 kHz. At ss_cold the input gates' lag, which grows towards the ends of the input range, sets an SFDR of 63 dB. Its 8 DC codes at tt equal the transistors' codes.
+
 ## Layout
 
-| resamp (69 x 129 um) | dac1 (103 x 78 um) |
+| resamp (69 x 138 um) | dac1 (104 x 78 um) |
 |---|---|
 | ![resamp](doc/layout/resamp.png) | ![dac1](doc/layout/dac1.png) |
 
-`make core` draws both cells from `layout/resamp.tcl` and `layout/dac1.tcl` with the kit's Magic device generators. resamp keeps the input pair and the replica's input device in one isolated p-well (deep n-well) whose p-tap ring is the `tail` net, and places each matched group and its replica devices symmetrically about the cell's axis. dac1 places both sides' units in one common-centroid array with Cf spread among them and a ring of dummies, and routes the top plates on metal 4 under metal 5 shields on vss. The pictures are made from the built layouts by `make pictures` (`layout/picture.py`) and committed.
+`make core` draws both cells from `layout/resamp.tcl` and `layout/dac1.tcl` with the kit's Magic device generators. resamp keeps the input pair and the replica's input devices in one isolated p-well (deep n-well) whose p-tap ring is the `tail` net. Each matched row holds twelve units in the order A B B A A R R B B A A B, so the common-mode replica (R) sits on the cell's axis at the centroid of both halves. dac1 places both sides' units in one common-centroid array with Cf spread among them and a ring of dummies, and routes the top plates on metal 4 under metal 5 shields on vss. The pictures are made from the built layouts by `make pictures` (`layout/picture.py`) and committed.
 
 ## Use
 
@@ -133,15 +137,16 @@ The project needs `signoff`, the sign-off command of this flow, which runs every
 
 ## Run times
 
-CPU times are those of one ngspice thread. They depend on how many simulations share the machine, so each figure says what ran beside it.
+The figures come from the clean-clone run of `.ci/run` of commit 8122f20 on 8 cores with an empty HOME, in which signoff ran up to eight simulations at once. Each simulation then kept about 98 % of a core, so a run's wall time below is close to its CPU time. For its last 25 minutes the machine also ran six converter simulations of `make mismatch` beside it.
 
-| Run | CPU time |
+| Run | Wall time |
 |---|---|
-| `converter` at tt, extracted core, with a few other simulations on the 8 cores | 12 min 20 s |
-| `converter` at tt, extracted core, in the clean-clone CI run (eight simulations at once) | 21 min |
-| `converter` at ss_cold, extracted core, the slowest corner, in the same CI run | 22 min |
-| `converter_10m` at tt, extracted core, in the same CI run | 19 min |
-| The converter deck's first conversion, schematic against extracted core, side by side | 88 s against 85 s |
-| `.ci/run` on a clean clone, 8 cores (package installs, pytest, logic build and bench, `make core`, `signoff run` on both configurations) | 37 min 15 s of wall time, 222 min of CPU |
+| `converter` at tt, transient and the model's fit and DC run | 20 min 47 s |
+| `converter` at ss_cold, ss_hot and ff_cold | 18 min 55 s, 18 min 33 s, 19 min 36 s |
+| `converter` at tt, each of the 2 mismatch samples | 21 min 10 s, 21 min 15 s |
+| `converter_10m` at tt | 18 min 14 s |
+| `model_sndr` at tt, ss_cold, ss_hot and ff_cold | 5 min 2 s, 4 min 39 s, 4 min 48 s, 5 min 27 s |
+| `logic_flow` | 4 min 42 s |
+| `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults) | 50 min 5 s of wall time, 256 min of CPU |
 
-The extracted core does not slow the converter. The converter runs take 152 of the CI run's 222 CPU minutes. On a 2-core machine two simulations share the cores instead of eight, which brings a converter run back towards 12 CPU minutes, so the CI run should take between 75 and 110 minutes there against the 120 allowed. No 2-core run has been made.
+The converter runs take about 140 of the 256 CPU minutes. A converter run took 12 min 20 s of CPU with a few other simulations on the machine in an earlier measurement, against 18 to 21 minutes here with eight simulations on the machine. On a 2-core machine two simulations run at once, so the CI run should take between 90 and 110 minutes there against the 120 allowed. No 2-core run has been made. The model bench takes a quarter of a converter run at tt and 0.28 of one at ff_cold, more than the quarter that it was planned for. Its `noise` deck takes 3 of its 5.4 minutes at ff_cold. Fewer points a decade in that deck's three .noise sweeps may bring it back, once their figures are checked against the present ones. It stands in `signoff/pending` as `model-bench-time`.
