@@ -386,12 +386,15 @@ Model bench over its time budget
    2 s at tt and 5 min 27 s at ff_cold, against 20 min 47 s and 19 min 36 s
    for the converter at the same corners, so it is 0.28 of a converter run
    at ff_cold against the quarter planned. The ``noise`` deck takes 3 of
-   its 5.4 minutes, with its operating point, three .noise sweeps at 50
-   points a decade over both stages and a short comparator transient. Which
-   of them dominates was not measured. Fewer sweep points would need the
-   comparator's weighted integral checked against the present figures
-   first. Not yet done, and listed in ``signoff/pending`` as
-   ``model-bench-time``.
+   its 5.4 minutes. Timed step by step at ff_cold (ngspice ``rusage``
+   between the steps, with twelve other simulations on the machine), its
+   operating point took 21 s, the first two .noise sweeps 30 s and 35 s,
+   and the comparator's 12 ns transient at a 5 ps step, which carries the
+   whole two-stage netlist of the deck, more than 100 s before the run was
+   stopped. With 20 instead of 50 points a decade the sweeps gave the same
+   figures within 0.1 %, but saved little. A comparator deck of its own for
+   the integration window would remove most of the time. Not yet done, and
+   listed in ``signoff/pending`` as ``model-bench-time``.
 
 Model and logic bench
 ---------------------
@@ -608,9 +611,44 @@ Block benches with mismatch
    redundancy budget carries.
 
 Converter with mismatch
-   ``make mismatch`` ran the converter at tt with 5 fixed-seed mismatch
-   samples (``signoff sim signoff/dorsap.toml converter --corner tt --samples
-   5``, 7 min 52 s on 8 cores). Every sample converted with no overrange. The
-   best-fit distance ranged from 0.0003 to 0.55 LSB, the untrimmed offset
-   from -1.63 to +1.00 LSB and the gain error from -0.13 to 0 %. Five samples
-   show that the redundancy holds with the drawn offsets, not its yield.
+   The converter part of ``make mismatch`` ran with the redrawn amplifier
+   (``signoff sim signoff/dorsap.toml converter --corner CORNER --samples
+   5``, seeds 1 to 5, each corner in a clone of its own; ss_cold alone, tt
+   and ss_hot together, then ff_cold alone on the 8 cores). Every sample
+   at every corner converted with no overrange:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Best-fit distance, nominal / 5 samples (LSB)
+        - Offset, 5 samples (LSB)
+        - Gain error, 5 samples (%)
+        - Wall time a run
+      * - tt
+        - 0.0003 / 0.0003 to 0.70
+        - -0.38 to +3.00
+        - -0.10 to 0
+        - 31 to 36 min (12 at once)
+      * - ss_cold
+        - 0.0003 / 0.0003 to 0.71
+        - -1.00 to +3.00
+        - -0.13 to 0
+        - 23 to 24 min (6 at once)
+      * - ss_hot
+        - 0.0003 / 0.0003 to 0.70
+        - -1.00 to +3.00
+        - -0.10 to 0
+        - 31 to 34 min (12 at once)
+      * - ff_cold
+        - 0.69 / 0.0003 to 0.71
+        - +0.12 to +3.50
+        - -0.07 to 0
+        - 16 to 17 min (6 at once)
+
+   The worst best-fit distance is 0.71 LSB against the 1.5 LSB row, and the
+   offsets stay within 3.5 LSB untrimmed. Five samples a corner show that
+   the redundancy holds with the drawn offsets, not its yield. An earlier
+   attempt ran twelve converters beside other simulations, each with about
+   40 % of a core, so near the 45-minute time-out that it was stopped. It
+   is not part of this record.

@@ -203,13 +203,17 @@ settling deck rerun at every corner and the converter run on other inputs.
        needs. The output common mode ended the amplify phase 103 mV low at
        ss_cold, so the low output reached 0.597 V.
      - serious
-     - A replica of one folded half at a fifth of its current, built of
-       fingers of the same widths as the devices it copies, gives the
-       refresh level. The open-loop bench takes its DC common-mode level
+     - A replica of one folded half, built of fingers of the same widths
+       as the devices it copies, gives the refresh level. At a fifth of the
+       branch with single sink and tail fingers it spread the common mode by
+       16 mV sigma with mismatch at ss_cold, so it is now two fifths of a
+       half, placed on the axis of each matched row. The open-loop bench takes its DC common-mode level
        from the same replica and also prints the gain at both ends of the
        0.4 V residue range.
      - Row ``output_common_mode`` on ``settling`` (30 mV at every corner),
-       ``ota_gain`` printing ``dc_gain_low_db`` and ``dc_gain_high_db``.
+       ``ota_gain`` printing ``dc_gain_low_db`` and ``dc_gain_high_db``,
+       and ``settling`` with 5 mismatch samples at every corner in
+       ``make mismatch`` (at most 19.5 mV, ss_cold).
    * - L3
      - ``make mismatch`` ran the converter at tt alone and no block bench.
      - serious

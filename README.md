@@ -149,4 +149,4 @@ The figures come from the clean-clone run of `.ci/run` of commit 8122f20 on 8 co
 | `logic_flow` | 4 min 42 s |
 | `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults) | 50 min 5 s of wall time, 256 min of CPU |
 
-The converter runs take about 140 of the 256 CPU minutes. A converter run took 12 min 20 s of CPU with a few other simulations on the machine in an earlier measurement, against 18 to 21 minutes here with eight simulations on the machine. On a 2-core machine two simulations run at once, so the CI run should take between 90 and 110 minutes there against the 120 allowed. No 2-core run has been made. The model bench takes a quarter of a converter run at tt and 0.28 of one at ff_cold, more than the quarter that it was planned for. Its `noise` deck takes 3 of its 5.4 minutes at ff_cold. Fewer points a decade in that deck's three .noise sweeps may bring it back, once their figures are checked against the present ones. It stands in `signoff/pending` as `model-bench-time`.
+The converter runs take about 140 of the 256 CPU minutes. A converter run took 12 min 20 s of CPU with a few other simulations on the machine in an earlier measurement, against 18 to 21 minutes here with eight simulations on the machine. On a 2-core machine two simulations run at once, so the CI run should take between 90 and 110 minutes there against the 120 allowed. No 2-core run has been made. The model bench takes a quarter of a converter run at tt and 0.28 of one at ff_cold, more than the quarter that it was planned for. Its `noise` deck takes 3 of its 5.4 minutes at ff_cold, most of it in the comparator's 12 ns transient at a 5 ps step over the deck's whole two-stage netlist (see the design notes). It stands in `signoff/pending` as `model-bench-time`.
