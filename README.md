@@ -149,6 +149,6 @@ The figures come from the clean-clone run of `.ci/run` of commit 8122f20 on 8 co
 | `logic_flow` | 4 min 42 s |
 | `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults) | 50 min 5 s of wall time, 256 min of CPU |
 
-`.ci/run` on a clean clone of commit b24dd31, which changes only documents, the datasheet generator and a test against 8122f20, ran alone on the 8 cores: both configurations ended SIGNOFF PASS in 34 min 48 s of wall time and 200 min of CPU. Its converter runs took 15 min 33 s to 17 min 25 s at the four corners, 13 min to 13 min 27 s for the two mismatch samples and 13 min 50 s at 10 MS/s, and `model_sndr` took 3 min 48 s to 4 min 29 s.
+`.ci/run` on a clean clone of commit b24dd31, which against 8122f20 changes only documents, the datasheet target and generator, a test and `signoff/pending`, ran alone on the 8 cores: both configurations ended SIGNOFF PASS in 34 min 48 s of wall time and 200 min of CPU. Its converter runs took 15 min 33 s to 17 min 25 s at the four corners, 13 min to 13 min 27 s for the two mismatch samples and 13 min 50 s at 10 MS/s, and `model_sndr` took 3 min 48 s to 4 min 29 s.
 
 The converter runs take about 140 of the 256 CPU minutes. A converter run took 12 min 20 s of CPU with a few other simulations on the machine in an earlier measurement, against 18 to 21 minutes here with eight simulations on the machine. On a 2-core machine two simulations run at once, so the CI run should take between 85 and 110 minutes there against the 120 allowed. No 2-core run has been made. The model bench takes a quarter of a converter run at tt and 0.28 of one at ff_cold in both runs, more than the quarter that it was planned for. Its `noise` deck takes 3 of its 5.4 minutes at ff_cold, most of it in the comparator's 12 ns transient at a 5 ps step over the deck's whole two-stage netlist (see the design notes). It stands in `signoff/pending` as `model-bench-time`.
