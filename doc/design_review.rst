@@ -226,10 +226,10 @@ settling deck rerun at every corner and the converter run on other inputs.
      - The input pair's body sits on the tail, which a drawn NMOS in the
        common substrate cannot have.
      - serious
-     - The pair and the replica's input device are drawn in one isolated
+     - The pair and the replica's input devices are drawn in one isolated
        p-well (deep n-well) with its own p-tap ring on ``tail``, inside an
-       n-well ring on vdd. The replica device's body moved from its own
-       source to ``tail``, which sits within millivolts of it.
+       n-well ring on vdd. The replica devices' bodies moved from their own
+       sources to ``tail``, which sits within millivolts of them.
      - signoff's LVS of resamp in ``signoff/core.toml``, which compares the
        body terminal.
    * - L5
