@@ -347,10 +347,14 @@ Model
 -----
 
 The model is fitted by ``model_sndr`` (``python3 -m dorsap.model sndr``) at
-the run's corner from four decks on signoff's header and netlist:
+the run's corner from five decks on signoff's header and netlist:
 ``model_tracking`` (tracking error against input level and slope),
 ``model_residue`` (residue gain, offset and settling error),
-``comp_offset`` (comparator offset) and ``noise`` (.noise estimates). The
+``comp_offset`` (comparator offset), ``model_noise_stages`` (kT/C and
+amplifier .noise estimates) and ``model_noise_comp`` (the comparator's
+.noise estimate over its integration window). The last two hold the two
+halves of the ``noise`` bench, ``benches/noise_stages.inc`` and
+``benches/noise_comp.inc``, each with its own control section. The
 figures feed the SystemVerilog stages under ``model/``, which the controller
 drives in Verilator as it drives the transistors in ngspice.
 
@@ -392,9 +396,20 @@ Model bench over its time budget
    and the comparator's 12 ns transient at a 5 ps step, which carries the
    whole two-stage netlist of the deck, more than 100 s before the run was
    stopped. With 20 instead of 50 points a decade the sweeps gave the same
-   figures within 0.1 %, but saved little. A comparator deck of its own for
-   the integration window would remove most of the time. Not yet done, and
-   listed in ``signoff/pending`` as ``model-bench-time``.
+   figures within 0.1 %, but saved little.
+
+   Fix: the noise deck is now two includes, the stages with their
+   operating point and two .noise sweeps, and the comparator with its
+   transient and .noise run, each with a control section of its own. The
+   ``noise`` bench includes both, so its transient still carries the whole
+   netlist and its figures are unchanged, while the model fits from two
+   decks that each include one half. In ``signoff sim signoff/dorsap.toml
+   model_sndr --corner tt,ff_cold --samples 0 -j 2``, alone on the machine,
+   the stages deck took 25 s and the comparator deck 1 s at each corner,
+   and the whole bench about 110 s. Both decks gave the same kT/C,
+   amplifier and comparator figures as the ``noise`` bench of the same
+   corners to the printed digits (tt: 73.67, 55.665 and 292.137 uV), and
+   the model SNDR stayed at 60.641 dB at tt and 60.722 dB at ff_cold.
 
 Model and logic bench
 ---------------------

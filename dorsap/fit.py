@@ -77,7 +77,8 @@ def fit(folder, root, noise=True):
         "comp_offset": "benches/comp_offset.sp",
     }
     if noise:
-        jobs["noise"] = "benches/noise.sp"
+        jobs["noise_stages"] = "benches/model_noise_stages.sp"
+        jobs["noise_comp"] = "benches/model_noise_comp.sp"
 
     # one after another, each in a folder of its own
     results = {}
@@ -132,12 +133,14 @@ def fit(folder, root, noise=True):
     add("comp2_offset", comparator / ATTENUATION2, "V", "comp_offset")
 
     if noise:
-        place, text = results["noise"]
-        spectra = deck.figures(text, ["ktc_uv", "ota_uv", "comp1_uv", "comp_uv"], "noise")
-        add("ktc_noise", spectra["ktc_uv"] * 1e-6, "V", "noise")
-        add("res_noise", 8 * spectra["ota_uv"] * 1e-6, "V", "noise")
-        add("comp1_noise", spectra["comp1_uv"] * 1e-6, "V", "noise")
-        add("comp2_noise", spectra["comp_uv"] * 1e-6 / ATTENUATION2, "V", "noise")
+        place, text = results["noise_stages"]
+        spectra = deck.figures(text, ["ktc_uv", "ota_uv"], "model_noise_stages")
+        add("ktc_noise", spectra["ktc_uv"] * 1e-6, "V", "model_noise_stages")
+        add("res_noise", 8 * spectra["ota_uv"] * 1e-6, "V", "model_noise_stages")
+        place, text = results["noise_comp"]
+        spectra = deck.figures(text, ["comp1_uv", "comp_uv"], "model_noise_comp")
+        add("comp1_noise", spectra["comp1_uv"] * 1e-6, "V", "model_noise_comp")
+        add("comp2_noise", spectra["comp_uv"] * 1e-6 / ATTENUATION2, "V", "model_noise_comp")
         temperature = float(deck.environment("SIGNOFF_TEMP")) + 273.15
         add("ktc2_noise", math.sqrt(2 * BOLTZMANN * temperature / STAGE2_SAMPLING_F), "V", "kT/C of the stage-2 array")
     return figures
