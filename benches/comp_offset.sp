@@ -9,9 +9,9 @@ vclk clks 0 pulse(0 {dvdd} 20n 100p 100p 4.9n 10n)
 rclk clks clk 100
 
 * differential drive
-* the ramp runs -20 mv to +20 mv and back, 0.2 mv per clock; the step
+* the ramp runs -20 mv to +20 mv and back, 0.4 mv per clock; the step
 * pattern around the trim value is selected for the decision-time run
-vramp ramp 0 pwl(0 -20m 50n -20m 2.05u 20m 4.05u -20m)
+vramp ramp 0 pwl(0 -20m 50n -20m 1.05u 20m 2.05u -20m)
 vstep step 0 pwl(0 -3m 25n -3m 25.1n 1m 35n 1m 35.1n -1m)
 vselect select 0 0
 vtrim trim 0 0
@@ -38,15 +38,15 @@ set num_threads=1
 save v(vdd) v(inp) v(inn) v(clk) v(outp) v(outn) i(vvdd)
 
 * threshold on the ramp
-tran 0.2n 4.1u
+tran 0.2n 2.1u
 let half = v(vdd)[0]/2
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let tup = -1
 let tdown = -1
-meas tran tup when vout=0 rise=last to=2.05u
-meas tran tdown when vout=0 fall=last from=2.05u
-if tup < 0 or tdown < 2.05u
+meas tran tup when vout=0 rise=last to=1.05u
+meas tran tdown when vout=0 fall=last from=1.05u
+if tup < 0 or tdown < 1.05u
   echo comp_offset: no threshold crossing
   quit 1
 end
@@ -73,7 +73,7 @@ end
 let offset = (vup + vdown)/2
 let offset_mv = 1e3*offset
 let hysteresis_mv = 1e3*(vup - vdown)
-meas tran ivdd avg i(vvdd) from=50n to=4.05u
+meas tran ivdd avg i(vvdd) from=50n to=2.05u
 let power_uw = -1e6*ivdd*v(vdd)[0]
 set trimvalue = $&offset
 set offsetfigure = $&offset_mv

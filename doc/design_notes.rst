@@ -212,6 +212,21 @@ Start-up bench under mismatch
    held in a second operating point, since that one carries almost no
    current and keeps its start-up device on.
 
+CI close to its time limit on two cores
+   ``.ci/run`` on a clean clone of commit 546915e, held to two cores with
+   ``taskset -c 0,1``, ended SIGNOFF PASS on both configurations in
+   1 h 51 min 38 s of wall time and 218 min of CPU, against the 120 minutes
+   that CI allows. The seven converter transients took 14 to 21 minutes
+   each and the 50 mismatch samples of ``comp_offset`` 16 minutes of wall
+   time together, at about 28 s each. A converter run with its maximum step
+   raised from 0.2 ns to 0.5 ns or 1 ns took 15 min 40 s or 15 min 11 s,
+   about what it took before, since the truncation error sets the step
+   there. ``comp_offset`` now ramps at 0.4 mV a clock instead of 0.2 mV,
+   which halves its transient. Over the same 50 seeds the offsets moved by
+   at most 0.1 mV, the step of the average of the two crossings, and the
+   sigma went from 2.664 to 2.678 mV (``signoff sim signoff/dorsap.toml
+   comp_offset --corner tt``, 13 s a sample).
+
 Input list through .csparam
    ngspice accepts only a single value in ``.csparam``, and skipped the input
    list with a warning. Each input is now its own parameter, and the list is
