@@ -225,7 +225,10 @@ CI close to its time limit on two cores
    which halves its transient. Over the same 50 seeds the offsets moved by
    at most 0.1 mV, the step of the average of the two crossings, and the
    sigma went from 2.664 to 2.678 mV (``signoff sim signoff/dorsap.toml
-   comp_offset --corner tt``, 13 s a sample).
+   comp_offset --corner tt``, 13 s a sample). The two-core clean-clone
+   run of commit 87bcccb then took 1 h 46 min 30 s and 208 CPU minutes,
+   with 5 min 56 s for the 50 samples. The seven converter transients
+   remain 123 of those CPU minutes.
 
 Input list through .csparam
    ngspice accepts only a single value in ``.csparam``, and skipped the input
@@ -424,7 +427,10 @@ Model bench over its time budget
    and the whole bench about 110 s. Both decks gave the same kT/C,
    amplifier and comparator figures as the ``noise`` bench of the same
    corners to the printed digits (tt: 73.67, 55.665 and 292.137 uV), and
-   the model SNDR stayed at 60.641 dB at tt and 60.722 dB at ff_cold.
+   the model SNDR stayed at 60.641 dB at tt and 60.722 dB at ff_cold. In
+   the two-core clean-clone CI run of commit 87bcccb, ``model_sndr`` took
+   3 min 11 s at ff_cold against 19 min 46 s for the converter, 0.16 of a
+   converter run.
 
 Model and logic bench
 ---------------------

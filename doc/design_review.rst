@@ -166,8 +166,9 @@ Second review
      - The project's own comp1 row is 3.5 mV sigma at the comparator
        (4.7 mV at the input). The random sum is then 16.5 mV and the total
        24.5 mV. The model must refer comp1's offset through the attenuation.
-     - ``comp_offset`` with 50 samples, row ``comp1_offset_design``. The
-       model's offset check is pending with the model.
+     - ``comp_offset`` with 50 samples, row ``comp1_offset_design``, and
+       the model row ``model_sndr_offsets`` with comp1 at plus and minus
+       3 sigma referred through the attenuation.
 
 Review of the first landed circuit
 ----------------------------------
@@ -259,7 +260,9 @@ Review of the plan for the core, the model and the flow
        two cores.
      - serious
      - At most 7 transients in CI, the rest in ``make mismatch``.
-     - The CI run's wall and CPU time in the README.
+     - The CI run's wall and CPU time in the README. The clean-clone run
+       of commit 87bcccb on two cores took 1 h 46 min 30 s and 208 CPU
+       minutes, 123 of them in the 7 transients.
    * - P2
      - A deck's post has no header, so a post that fits the model by
        simulating blocks has no device models and fails, which would void
@@ -297,8 +300,8 @@ Review of the plan for the core, the model and the flow
        locked corner.
      - The recorded ``make crossed`` run. Its one miss, the interstage gain
        with fast transistors at 85 C and 1.62 V, is the row
-       ``interstage_gain_hot_low_supply`` (ff_cold with ``at``), listed in
-       ``signoff/pending``.
+       ``interstage_gain_hot_low_supply`` (ff_cold with ``at``), met at
+       0.733 % with the redrawn amplifier.
    * - P6
      - signoff marks a row "on the schematic" whenever any cell of its bench
        is undrawn, although every bench that holds resamp and dac1

@@ -14,15 +14,15 @@ CLK, RST_N ---- dorsap_ctrl: sequencer, SAR registers, correction --------------
 
 ## Results
 
-Both configurations end with SIGNOFF PASS. `signoff/pending` holds one item of the project's own, the model bench's run time (see Run times). The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The model rows come from the real-number model fitted at each corner from block decks on the same netlists. One stretch row is missed: the routed controller at 200 MHz at the typical corner, by 0.54 ns, with the comparator's decision budgeted at its slowest corner (see `doc/logic_timing.rst`).
+Both configurations end with SIGNOFF PASS, and `signoff/pending` is empty. The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The model rows come from the real-number model fitted at each corner from block decks on the same netlists. One stretch row is missed: the routed controller at 200 MHz at the typical corner, by 0.54 ns, with the comparator's decision budgeted at its slowest corner (see `doc/logic_timing.rst`).
 
-The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of commit 8122f20 that is timed below, copied unchanged.
+The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of commit 87bcccb that is timed below, copied unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Residue amplifier open-loop DC gain, extracted | at least 66 | 72.751 | dB | ss_hot | 72.751 | 76.192 | met on the schematic |
 | Residue settling error at the end of the 5 MS/s amplify phase, 0.4 V differential output step, extracted | at most 0.1 | 0.01825 | % | ss_hot | 7.5e-05 | 0.01825 | met on the schematic |
-| Stage-1 comparator offset sigma before trim, fixed-seed mismatch on the schematic | at most 6 | 2.6638 | mV | tt, sigma of 50 samples | 2.6638 | 2.6638 | met on the schematic |
+| Stage-1 comparator offset sigma before trim, fixed-seed mismatch on the schematic | at most 6 | 2.6783 | mV | tt, sigma of 50 samples | 2.6783 | 2.6783 | met on the schematic |
 | Largest distance of the 8 corrected DC codes from their best-fit line, transistors with the extracted core | at most 1.5 | 0.6918 | LSB | ff_cold | 0.0003 | 0.6918 | met on the schematic |
 | Conversions whose residue overranges stage 2, transistors with the extracted core | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
 | SNDR for a -1 dBFS input at 257.6 kHz, from the model | at least 56 | 58.577 | dB | ss_cold | 58.577 | 60.722 | met on the schematic |
@@ -50,7 +50,7 @@ The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `bui
 | Stage-1 DAC and feedback capacitor layout area | no limit | 8055.7 | um2 | the bounding box of dac1 | 8055.7 | 8055.7 | measured (stretch) |
 | Logic core area after routing | no limit | 5675.4 | um2 | tt | 5675.4 | 5675.4 | measured (stretch) |
 | Logic power at 100 MHz from the flow's power report | no limit | 561 | uW | tt | 561 | 561 | measured (stretch) |
-| Stage-1 comparator offset sigma at its own inputs, the redundancy budget's figure: 3.5 mV there is 4.7 mV at the converter input through the top-plate attenuation of 0.74 | at most 3.5 | 2.6638 | mV | tt, sigma of 50 samples | 2.6638 | 2.6638 | met on the schematic |
+| Stage-1 comparator offset sigma at its own inputs, the redundancy budget's figure: 3.5 mV there is 4.7 mV at the converter input through the top-plate attenuation of 0.74 | at most 3.5 | 2.6783 | mV | tt, sigma of 50 samples | 2.6783 | 2.6783 | met on the schematic |
 | Amplifier output common mode against VCM at the end of the amplify phase: 30 mV keeps both outputs within 0.7 to 1.1 V at the 0.4 V residue edge | at most 30 | 8.3003 | mV | ff_cold | 2.8004 | 8.3003 | met on the schematic |
 | Stage-1 residue gain against 8, from two inputs 50 mV apart: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.46991 | % | tt | 0.24525 | 0.46991 | met on the schematic |
 | Stage-1 residue gain against 8 with fast transistors at 85 C and 1.62 V: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.73324 | % | ff_cold dvdd=1.62 temp=85 vdd=1.62 | 0.73324 | 0.73324 | met on the schematic |
@@ -137,18 +137,20 @@ The project needs `signoff`, the sign-off command of this flow, which runs every
 
 ## Run times
 
-The figures come from the clean-clone run of `.ci/run` of commit 8122f20 on 8 cores with an empty HOME, in which signoff ran up to eight simulations at once. Each simulation then kept about 98 % of a core, so a run's wall time below is close to its CPU time. For its last 25 minutes the machine also ran six converter simulations of `make mismatch` beside it.
+The figures come from the run of `.ci/run` on a clean clone of commit 87bcccb with an empty HOME, held to two cores of the 8-core machine by `taskset -c 0,1`, as on the smallest CI machine. signoff takes its parallelism from the cores that it may use, so it ran two simulations at once, and nothing else ran on those cores.
 
 | Run | Wall time |
 |---|---|
-| `converter` at tt, transient and the model's fit and DC run | 20 min 47 s |
-| `converter` at ss_cold, ss_hot and ff_cold | 18 min 55 s, 18 min 33 s, 19 min 36 s |
-| `converter` at tt, each of the 2 mismatch samples | 21 min 10 s, 21 min 15 s |
-| `converter_10m` at tt | 18 min 14 s |
-| `model_sndr` at tt, ss_cold, ss_hot and ff_cold | 5 min 2 s, 4 min 39 s, 4 min 48 s, 5 min 27 s |
-| `logic_flow` | 4 min 42 s |
-| `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults) | 50 min 5 s of wall time, 256 min of CPU |
+| `converter` at tt, transient and the model's fit and DC run | 17 min 22 s |
+| `converter` at ss_cold, ss_hot and ff_cold | 17 min 33 s, 18 min 53 s, 19 min 46 s |
+| `converter` at tt, each of the 2 mismatch samples | 16 min 52 s, 16 min 20 s |
+| `converter_10m` at tt | 16 min 2 s |
+| `comp_offset`, 50 mismatch samples at tt | 5 min 56 s together |
+| `model_sndr` at tt, ss_cold, ss_hot and ff_cold | 2 min 54 s, 3 min 11 s, 3 min 1 s, 3 min 11 s |
+| `logic_flow` | 6 min 24 s |
+| the four faults of `signoff/dorsap.toml` | 11 min 14 s |
+| `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults) | 1 h 46 min 30 s of wall time, 208 min of CPU |
 
-`.ci/run` on a clean clone of commit b24dd31, which against 8122f20 changes only documents, the datasheet target and generator, a test and `signoff/pending`, ran alone on the 8 cores: both configurations ended SIGNOFF PASS in 34 min 48 s of wall time and 200 min of CPU. Its converter runs took 15 min 33 s to 17 min 25 s at the four corners, 13 min to 13 min 27 s for the two mismatch samples and 13 min 50 s at 10 MS/s, and `model_sndr` took 3 min 48 s to 4 min 29 s.
+Both configurations ended SIGNOFF PASS. The run stays 13.5 minutes inside the 120 that CI allows, and the seven whole-converter transients take 123 of its 208 CPU minutes. The run of commit 546915e on the same two cores, whose `comp_offset` ramped at half the rate, took 1 h 51 min 38 s and 218 CPU minutes. `model_sndr` takes 0.16 of a converter run at ff_cold, within the quarter that it was planned for, since it fits its noise from the two halves of the `noise` deck and so runs the comparator's transient without the two-stage netlist (see the design notes).
 
-The converter runs take about 140 of the 256 CPU minutes. A converter run took 12 min 20 s of CPU with a few other simulations on the machine in an earlier measurement, against 18 to 21 minutes here with eight simulations on the machine. On a 2-core machine two simulations run at once, so the CI run should take between 85 and 110 minutes there against the 120 allowed. No 2-core run has been made. The model bench takes a quarter of a converter run at tt and 0.28 of one at ff_cold in both runs, more than the quarter that it was planned for. Its `noise` deck takes 3 of its 5.4 minutes at ff_cold, most of it in the comparator's 12 ns transient at a 5 ps step over the deck's whole two-stage netlist (see the design notes). It stands in `signoff/pending` as `model-bench-time`.
+On all 8 cores, `.ci/run` on a clean clone of commit b24dd31 took 34 min 48 s of wall time and 200 min of CPU. That commit had the earlier `noise` fit and `comp_offset` ramp, and no 8-core run of 87bcccb was made.
