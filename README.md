@@ -153,4 +153,4 @@ The figures come from the run of `.ci/run` on a clean clone of commit 87bcccb wi
 
 Both configurations ended SIGNOFF PASS. The run stays 13.5 minutes inside the 120 that CI allows, and the seven whole-converter transients take 123 of its 208 CPU minutes. The run of commit 546915e on the same two cores, whose `comp_offset` ramped at half the rate, took 1 h 51 min 38 s and 218 CPU minutes. `model_sndr` takes 0.16 of a converter run at ff_cold, within the quarter that it was planned for, since it fits its noise from the two halves of the `noise` deck and so runs the comparator's transient without the two-stage netlist (see the design notes).
 
-On all 8 cores, `.ci/run` on a clean clone of commit b24dd31 took 34 min 48 s of wall time and 200 min of CPU. That commit had the earlier `noise` fit and `comp_offset` ramp, and no 8-core run of 87bcccb was made.
+On all 8 cores, `.ci/run` on a clean clone of commit 6e50d96, which against 87bcccb changes only documents and the datasheet, ended SIGNOFF PASS on both configurations in 31 min 5 s of wall time and 182 min of CPU.
