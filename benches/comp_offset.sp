@@ -73,7 +73,12 @@ end
 let offset = (vup + vdown)/2
 let offset_mv = 1e3*offset
 let hysteresis_mv = 1e3*(vup - vdown)
+let ivdd = 1
 meas tran ivdd avg i(vvdd) from=50n to=2.05u
+if ivdd >= 0
+  echo comp_offset: no supply current
+  quit 1
+end
 let power_uw = -1e6*ivdd*v(vdd)[0]
 set trimvalue = $&offset
 set offsetfigure = $&offset_mv

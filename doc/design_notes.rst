@@ -242,7 +242,9 @@ Hysteresis from the SR latch load
    With the NAND latch inputs on the StrongARM's latch nodes, their load
    depended on the decision held, and ``comp_offset`` showed 1 to 2.5 mV of
    hysteresis. Two inverters on each side now isolate the latch nodes. The
-   remaining 0.36 mV is the 0.2 mV-a-clock ramp step of the bench.
+   remaining 0.36 mV was the 0.2 mV-a-clock ramp step of the bench. With
+   the ramp at 0.4 mV a clock the 50 samples of the clean-clone CI run of
+   commit 6e50d96 read 0.38 mV on average and 0.72 mV at most.
 
 False crossing on a metastable decision
    A metastable decision briefly set both SR outputs high, which the offset
