@@ -16,11 +16,11 @@ include mk/logic.mk
 include mk/flow.mk
 
 # the mismatch samples of the converter's rows are left to make mismatch
-typical: logic model-binary
+typical: logic model-binary core
 	$(SIGNOFF) sim $(CONFIG) converter --corner tt --samples 0
 	@SIGNOFF_DIR=$(call RUN_DIR,converter,tt) $(PYTHON) -m dorsap.post --table benches/converter.sp
 
-corners: logic model-binary
+corners: logic model-binary core
 	for corner in $(CORNERS); do \
 	  for bench in converter $(BLOCK_BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
@@ -30,7 +30,7 @@ corners: logic model-binary
 # the converter's status is not used, since its mismatch samples print no
 # model figure, so each of its runs is read back and a run without its
 # records stops the target
-mismatch: logic model-binary
+mismatch: logic model-binary core
 	mkdir -p build
 	set -o pipefail; { for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) comp_offset --corner $$corner --samples 50 || exit 1; \
@@ -46,7 +46,7 @@ mismatch: logic model-binary
 	} 2>&1 | tee build/mismatch.log
 
 # corners that cross the locked four, each block's shortest bench once
-crossed: logic
+crossed: logic core
 	mkdir -p build
 	set -o pipefail; { for bench in $(CROSSED_BENCHES); do \
 	    $(SIGNOFF) sim $(OFFLINE) $$bench || exit 1; \
@@ -88,7 +88,7 @@ pictures: core
 	done
 
 # the model fitted at every corner, its figures beside the deck that gave them
-model: logic model-binary
+model: logic model-binary core
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) model_sndr --corner $$corner || exit 1; \
 	done

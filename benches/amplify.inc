@@ -23,8 +23,13 @@ vb1 b1 0 pwl(0 0 45n 0 45.1n {dvdd*d1})
 vb0 b0 0 pwl(0 0 45n 0 45.1n {dvdd*d0})
 vhb hb 0 pwl(0 0 95n 0 95.1n {dvdd})
 vrst rst 0 pwl(0 {dvdd} 100n {dvdd} 100.1n 0)
-vtrk2 trk2 0 {dvdd}
 vlow low 0 0
 
+* stage 2 samples at 10 ns and holds its code until amplification starts, as
+* it holds the previous conversion's code until c10 rise in the converter
+vsh2 sh2 0 pwl(0 {dvdd} 10n {dvdd} 10.1n 0 100n 0 100.1n {dvdd})
+vtrk2 trk2 0 pwl(0 {dvdd} 15n {dvdd} 15.1n 0 100n 0 100.1n {dvdd})
+vcode2 code2 0 {dvdd*code2}
+
 x1 vdd 0 inp inn vrefp vrefn vcm ibias trk1 b4 b3 b2 b1 b0 hb sh1 rst low c1p c1n outp outn stage1
-x2 vdd 0 outp outn vrefp vrefn vcm trk2 trk2 low low low low low low low c2p c2n stage2
+x2 vdd 0 outp outn vrefp vrefn vcm trk2 sh2 code2 code2 code2 code2 code2 code2 low c2p c2n stage2

@@ -1,4 +1,4 @@
-* whole converter on 10 dc inputs (2 warm-up, 8 measured), records echoed for dorsap.post
+* whole converter on 9 dc inputs (1 warm-up, 8 measured), records echoed for dorsap.post
 .include spice/stage1.sp
 .include spice/stage2.sp
 .include spice/dorsap.sp
@@ -23,29 +23,26 @@ vrstn rsts 0 pwl(0 0 {5.2*tclk} 0 {5.2*tclk+100p} {dvdd})
 rrstn rsts rst_n 1k
 crstn rst_n 0 20f
 
-* inputs change 1 ns before each c0 rise: warm-up 0 V and +0.7 V, then d1 = 1, 6, 11, 12, 19, 20, 25, 30 at mid-step points
-.param v0 = 0
-.param v1 = 0.7
-.param v2 = -0.74921875
-.param v3 = -0.46171875
-.param v4 = -0.23671875
-.param v5 = -0.17421875
-.param v6 = 0.19921875
-.param v7 = 0.20703125
-.param v8 = 0.48203125
-.param v9 = 0.71953125
+* inputs change 1 ns before each c0 rise: warm-up +0.7 V, then d1 = 1, 6, 11, 12, 19, 20, 25, 30 at mid-step points
+.param v0 = 0.7
+.param v1 = -0.74921875
+.param v2 = -0.46171875
+.param v3 = -0.23671875
+.param v4 = -0.17421875
+.param v5 = 0.19921875
+.param v6 = 0.20703125
+.param v7 = 0.48203125
+.param v8 = 0.71953125
 vsp sp 0 pwl(0 {0.9+v0/2}
 + {t0+1*tconv-1n} {0.9+v0/2} {t0+1*tconv} {0.9+v1/2} {t0+2*tconv-1n} {0.9+v1/2} {t0+2*tconv} {0.9+v2/2}
 + {t0+3*tconv-1n} {0.9+v2/2} {t0+3*tconv} {0.9+v3/2} {t0+4*tconv-1n} {0.9+v3/2} {t0+4*tconv} {0.9+v4/2}
 + {t0+5*tconv-1n} {0.9+v4/2} {t0+5*tconv} {0.9+v5/2} {t0+6*tconv-1n} {0.9+v5/2} {t0+6*tconv} {0.9+v6/2}
-+ {t0+7*tconv-1n} {0.9+v6/2} {t0+7*tconv} {0.9+v7/2} {t0+8*tconv-1n} {0.9+v7/2} {t0+8*tconv} {0.9+v8/2}
-+ {t0+9*tconv-1n} {0.9+v8/2} {t0+9*tconv} {0.9+v9/2})
++ {t0+7*tconv-1n} {0.9+v6/2} {t0+7*tconv} {0.9+v7/2} {t0+8*tconv-1n} {0.9+v7/2} {t0+8*tconv} {0.9+v8/2})
 vsn sn 0 pwl(0 {0.9-v0/2}
 + {t0+1*tconv-1n} {0.9-v0/2} {t0+1*tconv} {0.9-v1/2} {t0+2*tconv-1n} {0.9-v1/2} {t0+2*tconv} {0.9-v2/2}
 + {t0+3*tconv-1n} {0.9-v2/2} {t0+3*tconv} {0.9-v3/2} {t0+4*tconv-1n} {0.9-v3/2} {t0+4*tconv} {0.9-v4/2}
 + {t0+5*tconv-1n} {0.9-v4/2} {t0+5*tconv} {0.9-v5/2} {t0+6*tconv-1n} {0.9-v5/2} {t0+6*tconv} {0.9-v6/2}
-+ {t0+7*tconv-1n} {0.9-v6/2} {t0+7*tconv} {0.9-v7/2} {t0+8*tconv-1n} {0.9-v7/2} {t0+8*tconv} {0.9-v8/2}
-+ {t0+9*tconv-1n} {0.9-v8/2} {t0+9*tconv} {0.9-v9/2})
++ {t0+7*tconv-1n} {0.9-v6/2} {t0+7*tconv} {0.9-v7/2} {t0+8*tconv-1n} {0.9-v7/2} {t0+8*tconv} {0.9-v8/2})
 rsp sp inp 100
 rsn sn inn 100
 
@@ -68,10 +65,12 @@ covr ovr 0 10f
 .nodeset v(xdut.ibias)=0.78 v(xdut.x1.cm)=0.78 v(xdut.outp)=0.9 v(xdut.outn)=0.9
 + v(xdut.x1.topp)=0.9 v(xdut.x1.topn)=0.9
 
+.option klu
+
 .control
 set num_threads=1
 save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr xdut.outp xdut.outn xdut.ibias xdut.x1.cm vdd#branch sp sn
-let tstop = t0 + 10*tconv + 8*tclk
+let tstop = t0 + 9*tconv + 8*tclk
 tran 0.2n $&tstop 0 0.2n
 
 let code = (v(d9) gt 0.9)*512 + (v(d8) gt 0.9)*256 + (v(d7) gt 0.9)*128 + (v(d6) gt 0.9)*64
@@ -84,8 +83,8 @@ let din = v(sp) - v(sn)
 let ocm = (v(xdut.outp) + v(xdut.outn))/2
 
 * bias and output common mode settled before the first measured input
-let ta = t0 + 1*tconv + 19.5*tclk
-let tb = t0 + 9*tconv + 19.5*tclk
+let ta = t0 + 19.5*tclk
+let tb = t0 + 8*tconv + 19.5*tclk
 meas tran bias_a find v(xdut.ibias) at=$&ta
 meas tran bias_b find v(xdut.ibias) at=$&tb
 meas tran cmfb_a find v(xdut.x1.cm) at=$&ta
@@ -97,17 +96,17 @@ if drift > 5m
 end
 
 * analog supply power over the 8 measured conversions
-let tp0 = t0 + 2*tconv
-let tp1 = t0 + 10*tconv
+let tp0 = t0 + 1*tconv
+let tp1 = t0 + 9*tconv
 meas tran iavg avg vdd#branch from=$&tp0 to=$&tp1
 let analog_mw = -iavg*supply*1000
 echo "analog_mw = $&analog_mw"
 
 * one record per conversion: input at its c4 rise, code at c7 of the next, residue at the next c0 rise
 echo "inputs 8"
-echo "warmup 2"
+echo "warmup 1"
 let k = 0
-while k < 10
+while k < 9
   let tcode = t0 + (k+1)*tconv + 7.5*tclk
   let tres = t0 + (k+1)*tconv + 0.3n
   let tsample = t0 + k*tconv + 4*tclk

@@ -4,6 +4,8 @@ stage-1 residue gain, offset and settling error, for the model fit
 * vin = +75 mv with d1 = 16 leaves vres = 8 x 50 mv = 0.4 v
 .param vin = 0.075
 .param d4 = 1 d3 = 0 d2 = 0 d1 = 0 d0 = 0
+* stage 2 holds code 0 until amplification
+.param code2 = 0
 .include benches/amplify.inc
 
 .control

@@ -166,6 +166,42 @@ def plot_spectrum(codes_path, output):
     plt.close(figure)
 
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+SWEEP_COLUMNS = ("cycles", "frequency_hz", "sndr_db", "snr_db", "sfdr_db")
+
+
+def read_sweep(path):
+    """SNDR against input frequency from one model_sndr run, in rising frequency."""
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != SWEEP_COLUMNS:
+            raise DatasheetError(f"{path}: columns {reader.fieldnames}, expected {', '.join(SWEEP_COLUMNS)}")
+        rows = [{name: float(row[name]) for name in SWEEP_COLUMNS} for row in reader]
+    if len(rows) < 2:
+        raise DatasheetError(f"{path}: {len(rows)} tones, a sweep needs two or more")
+    if not all(np.isfinite(list(row.values())).all() for row in rows):
+        raise DatasheetError(f"{path}: a figure is not finite")
+    return sorted(rows, key=lambda row: row["frequency_hz"])
+
+
+def plot_sndr_frequency(sweeps, output):
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3))
+    for corner, rows in sweeps.items():
+        frequency = [row["frequency_hz"] / 1e6 for row in rows]
+        axes.plot(frequency, [row["sndr_db"] for row in rows], "o-", markersize=3, linewidth=0.8, label=corner)
+    axes.axhline(56, color="grey", linewidth=0.5)
+    axes.set_xlabel("input frequency (MHz)")
+    axes.set_ylabel("SNDR (dB)")
+    axes.set_xlim(0, 2.5)
+    axes.legend(fontsize=7, ncol=4)
+    axes.set_title("model fitted at each corner, -1 dBFS coherent tones at 5 MS/s", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
 def plot_settling(data, corner, output):
     import matplotlib.pyplot as plt
 
@@ -273,6 +309,8 @@ def write(run, core, output, pictures, root, label):
 
     # plots
     plot_spectrum(run_folder(run, "model_sndr", "tt") / "sine.codes.txt", pictures / "spectrum.png")
+    sweeps = {corner: read_sweep(run_folder(run, "model_sndr", corner) / "sweep.csv") for corner in CORNERS}
+    plot_sndr_frequency(sweeps, pictures / "sndr_frequency.png")
     settling_corner, _ = worst_where(table, specs_about(specs, "residue_settling"))
     plot_settling(run_folder(run, "settling", settling_corner) / "settling.dat", settling_corner, pictures / "settling.png")
     plot_codes(run_folder(run, "converter", "tt") / "run.log", pictures / "codes.png")
@@ -351,6 +389,8 @@ def write(run, core, output, pictures, root, label):
         "## Plots",
         "",
         f"![model spectrum]({relative}/spectrum.png)",
+        "",
+        f"![SNDR against input frequency]({relative}/sndr_frequency.png)",
         "",
         f"![residue settling]({relative}/settling.png)",
         "",

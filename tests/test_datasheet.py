@@ -1,6 +1,6 @@
 import pytest
 
-from dorsap.datasheet import DatasheetError, margin, read_table
+from dorsap.datasheet import DatasheetError, margin, read_sweep, read_table
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,3 +44,38 @@ def test_empty_table_fails(tmp_path):
 )
 def test_margin_is_positive_when_met(spec, worst, expected):
     assert margin(spec, worst) == expected
+
+
+SWEEP = """cycles,frequency_hz,sndr_db,snr_db,sfdr_db
+1999,2440185.5,58.1,60.2,63.0
+211,257568.4,60.6,60.7,78.1
+"""
+
+
+def test_sweep_in_rising_frequency(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text(SWEEP)
+    rows = read_sweep(path)
+    assert [row["cycles"] for row in rows] == [211, 1999]
+    assert rows[1]["sndr_db"] == 58.1
+
+
+def test_sweep_with_other_columns_fails(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text(SWEEP.replace("sfdr_db", "thd_db"))
+    with pytest.raises(DatasheetError, match="columns"):
+        read_sweep(path)
+
+
+def test_sweep_with_nan_fails(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text(SWEEP.replace("58.1", "nan"))
+    with pytest.raises(DatasheetError, match="finite"):
+        read_sweep(path)
+
+
+def test_sweep_of_one_tone_fails(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text("\n".join(SWEEP.splitlines()[:2]) + "\n")
+    with pytest.raises(DatasheetError, match="two or more"):
+        read_sweep(path)
