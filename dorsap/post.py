@@ -3,6 +3,7 @@ import os
 import sys
 from pathlib import Path
 
+from . import build
 from .linearity import ideal_code, linearity, overrange
 from .record import measured, parse
 
@@ -42,6 +43,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dorsap.post")
     parser.add_argument("deck", nargs="?", default="dorsap.post", help="deck that wrote the log, named in errors")
     parser.add_argument("--table", action="store_true", help="print the codes against their ideal values instead of the figures")
+    parser.add_argument("--logic", action="store_true", help="refuse a logic library older than the RTL that the deck ran")
     arguments = parser.parse_args(argv)
     deck = arguments.deck
 
@@ -53,6 +55,8 @@ def main(argv=None):
 
     # every figure is computed before any is printed, so a bad log prints none
     try:
+        if arguments.logic:
+            build.check(Path.cwd(), build.LOGIC)
         text = log.read_text(errors="replace")
         lines = table(text) if arguments.table else report(text)
     except (OSError, ValueError) as error:
