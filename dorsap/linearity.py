@@ -6,6 +6,9 @@ FULL_SCALE = 0.8
 CODE_MAX = 1023
 MID_CODE = 511.5
 RESIDUE_RANGE = 0.4
+DAC1_STEP = 0.05
+DAC2_STEP = 0.0125
+RESIDUE_GAIN = 8
 
 
 @dataclass(frozen=True)
@@ -21,6 +24,19 @@ class Linearity:
 def ideal_code(vin):
     code = math.floor((vin + FULL_SCALE) / LSB)
     return min(CODE_MAX, max(0, code))
+
+
+def fine_code(vin, vres):
+    """The output code before stage 2 quantises the residue, on the same scale as the codes.
+
+    Stage 1's decision is the only step that keeps the residue within range,
+    since any other lies 50 mV (0.4 V of residue) away, so it is taken from
+    the input and the residue and stays right when stage 2 overranges.
+    """
+    if not (math.isfinite(vin) and math.isfinite(vres)):
+        raise ValueError("an input or residue is not finite")
+    decision = round((vin + FULL_SCALE - DAC1_STEP / 2 - vres / RESIDUE_GAIN) / DAC1_STEP)
+    return 32 * decision + (vres + RESIDUE_RANGE) / DAC2_STEP - 16.5
 
 
 def fit_line(vins, codes):

@@ -4,28 +4,38 @@ import sys
 from pathlib import Path
 
 from . import build
-from .linearity import ideal_code, linearity, overrange
+from .linearity import fine_code, ideal_code, linearity, overrange
 from .record import measured, parse
 
 
-def _figure(value):
+def _figure(value, places):
     # adding zero turns a rounded -0.0 into 0.0
-    return f"{round(value, 4) + 0.0:.4f}"
+    return f"{round(value, places) + 0.0:.{places}f}"
 
 
 def report(text):
+    """Figures of the measured conversions.
+
+    The codes sit at mid-code inputs and resolve about half an LSB, so the
+    offset, the gain error and a second line distance are taken from the
+    fine codes, which resolve about 0.01 LSB but leave out stage 2's own
+    offset and steps.
+    """
     conversions = measured(parse(text))
     vins = [record.vin for record in conversions]
     codes = [record.code for record in conversions]
-    result = linearity(vins, codes)
+    fines = [fine_code(record.vin, record.vres) for record in conversions]
+    coarse = linearity(vins, codes)
+    fine = linearity(vins, fines)
     count = overrange([record.vres for record in conversions])
 
-    lines = [f"code {vin:.6f} {code} {ideal_code(vin)}" for vin, code in zip(vins, codes)]
+    lines = [f"code {vin:.6f} {code} {ideal_code(vin)} {value:.3f}" for vin, code, value in zip(vins, codes, fines)]
     lines += [
-        f"inl_lsb = {_figure(result.inl_lsb)}",
+        f"inl_lsb = {_figure(coarse.inl_lsb, 2)}",
+        f"residue_inl_lsb = {_figure(fine.inl_lsb, 2)}",
         f"overrange = {count}",
-        f"offset_lsb = {_figure(result.offset_lsb)}",
-        f"gain_error_pct = {_figure(result.gain_error_pct)}",
+        f"offset_lsb = {_figure(fine.offset_lsb, 2)}",
+        f"gain_error_pct = {_figure(fine.gain_error_pct, 3)}",
     ]
     return lines
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from dorsap.linearity import LSB, fit_line, ideal_code, linearity, overrange
+from dorsap.linearity import LSB, fine_code, fit_line, ideal_code, linearity, overrange
 
 STEPS = [1, 6, 11, 12, 19, 20, 25, 30]
 POSITIONS = [0.5, 24.5, 8.5, 16.5, 31.5, 4.5, 20.5, 12.5]
@@ -13,9 +13,10 @@ BENCH_VINS = [-0.7 + 0.2 * k + position * LSB for k, position in enumerate(POSIT
 BENCH_IDEAL = [64, 216, 328, 464, 607, 708, 852, 972]
 
 
-def convert(vin, gain=8.0):
-    coarse = math.floor((vin + 0.8) / 0.05)
-    residue = gain * (vin + 0.8 - coarse * 0.05 - 0.025)
+def convert(vin, gain=8.0, offset=0.0, scale=1.0, decision=0):
+    sampled = scale * vin + offset
+    coarse = math.floor((sampled + 0.8) / 0.05) + decision
+    residue = gain * (sampled + 0.8 - coarse * 0.05 - 0.025)
     fine = min(63, max(0, math.floor((residue + 0.4) / 0.0125)))
     return min(1023, max(0, 32 * coarse + fine - 16)), residue
 
@@ -64,6 +65,57 @@ def test_offset_and_gain_definitions():
     result = linearity(VINS, steeper)
     assert result.gain_error_pct == pytest.approx(1.0, abs=1e-6)
     assert result.offset_lsb == pytest.approx(0.0, abs=1e-6)
+
+
+# fine codes from the residue
+
+def fine_figures(vins, **fault):
+    codes = [convert(vin, **fault)[0] for vin in vins]
+    fines = [fine_code(vin, convert(vin, **fault)[1]) for vin in vins]
+    return linearity(vins, codes), linearity(vins, fines)
+
+
+@pytest.mark.parametrize("vins", [VINS, BENCH_VINS])
+def test_fine_codes_of_ideal_conversions_lie_on_code_centres(vins):
+    centres = [(vin + 0.8) / LSB - 0.5 for vin in vins]
+    fines = [fine_code(vin, convert(vin)[1]) for vin in vins]
+    assert fines == pytest.approx(centres, abs=1e-9)
+    assert fines == pytest.approx(BENCH_IDEAL if vins is BENCH_VINS else IDEAL, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_below_a_code_shows_in_fine_codes_only(sign):
+    coarse, fine = fine_figures(BENCH_VINS, offset=sign * 0.3 * LSB)
+    assert coarse.offset_lsb == pytest.approx(0.0, abs=1e-9)
+    assert fine.offset_lsb == pytest.approx(sign * 0.3, abs=1e-6)
+    assert fine.inl_lsb < 1e-6
+
+
+@pytest.mark.parametrize("error", [0.001, -0.002])
+def test_gain_error_below_a_code_shows_in_fine_codes(error):
+    _, fine = fine_figures(BENCH_VINS, scale=1 + error)
+    assert fine.gain_error_pct == pytest.approx(100 * error, rel=1e-6)
+    assert fine.offset_lsb == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("vin, decision", [(-0.3 + 0.001, -1), (-0.3 - 0.001, 1), (0.45 + 0.004, -1)])
+def test_stage1_decision_error_is_undone(vin, decision):
+    # comp1 one step off near a threshold: the residue carries the step
+    _, residue = convert(vin, decision=decision)
+    assert 0.1 < abs(residue) <= 0.4
+    assert fine_code(vin, residue) == pytest.approx((vin + 0.8) / LSB - 0.5, abs=1e-9)
+
+
+def test_low_interstage_gain_shows_in_fine_codes():
+    _, fine = fine_figures(BENCH_VINS, gain=6.4)
+    assert fine.inl_lsb > 3.0
+
+
+def test_fine_code_refuses_nan():
+    with pytest.raises(ValueError):
+        fine_code(0.1, float("nan"))
+    with pytest.raises(ValueError):
+        fine_code(float("inf"), 0.1)
 
 
 # faults

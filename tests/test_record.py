@@ -108,15 +108,31 @@ def test_post_prints_figures(tmp_path):
     result = run_post(tmp_path, "converter_ideal.log")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert set(values) == {"inl_lsb", "overrange", "offset_lsb", "gain_error_pct"}
-    assert values["inl_lsb"] < 0.6
-    assert values["overrange"] == 0
-    assert abs(values["offset_lsb"]) < 0.1
-    assert abs(values["gain_error_pct"]) < 0.1
+    assert set(values) == {"inl_lsb", "residue_inl_lsb", "overrange", "offset_lsb", "gain_error_pct"}
+    assert values == {"inl_lsb": 0, "residue_inl_lsb": 0, "overrange": 0, "offset_lsb": 0, "gain_error_pct": 0}
 
     codes = [line.split() for line in result.stdout.splitlines() if line.startswith("code ")]
     assert len(codes) == 8
-    assert all(len(fields) == 4 and fields[2] == fields[3] for fields in codes)
+    assert all(len(fields) == 5 and fields[2] == fields[3] for fields in codes)
+    assert all(float(fields[4]) == pytest.approx(float(fields[3]), abs=1e-3) for fields in codes)
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.3])
+def test_post_takes_offset_from_residues(tmp_path, shift):
+    # a residue 8 x 0.3 LSB higher at every input leaves the codes alone
+    lines = []
+    for line in case("converter_ideal.log").splitlines():
+        fields = line.split()
+        if fields[:1] == ["record"]:
+            fields[6] = f"{float(fields[6]) + 8 * shift * 1.5625e-3:.7e}"
+        lines.append(" ".join(fields))
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    result = post(dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["offset_lsb"] == pytest.approx(shift, abs=0.006)
+    assert values["inl_lsb"] == 0
+    assert values["residue_inl_lsb"] < 0.01
 
 
 def test_post_counts_overrange(tmp_path):
