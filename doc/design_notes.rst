@@ -235,6 +235,62 @@ Input list through .csparam
    list with a warning. Each input is now its own parameter, and the list is
    composed in the control section after the transient.
 
+Converter offset and gain error finer than the codes resolve
+   The 8 DC inputs sit at code centres, so their integer codes hold the
+   offset only to about half an LSB and the gain error to about 0.1 %, yet
+   ``offset_lsb`` and ``gain_error_pct`` were printed to 0.0001. Both now
+   come from fine codes, 32 D1 + (Vres + 0.4 V) / 12.5 mV - 16.5, where D1
+   is the one stage-1 step that leaves the residue within range. These
+   resolve about 0.01 LSB at reltol = 1e-4 and are printed to 0.01 LSB and
+   0.001 %. They leave out stage 2's own offset and steps, which the
+   records cannot resolve. ``inl_lsb`` stays on the codes, so that a
+   stage-2 fault still shows, and is printed to 0.01 LSB beside
+   ``residue_inl_lsb`` from the fine codes.
+
+Command benches on a stale model or logic build
+   ``converter``, ``model_sndr`` and ``converter_10m`` ran
+   ``build/model/dorsap_model`` and ``build/logic/dorsap_cosim.so``
+   without a rebuild or an age check. ``dorsap.build.check`` refuses a
+   missing build, or one older than a source it is built from (as in
+   ``mk/logic.mk``), and names ``make model-binary logic``. The benches do
+   not build for themselves, because signoff runs their corners side by
+   side and two builds into one folder would race. ``converter_10m`` is a
+   plain deck, so its post (``--logic``) refuses a stale library after the
+   run.
+
+Sampled charge read through a cubic calibration
+   The first ``frontend`` deck read the top plates after the MSB test code
+   and mapped them back to the input through a cubic fitted on seven DC
+   conversions from -0.8 to +0.8 V. The cubic missed its own points by up
+   to 1.46 LSB at tt, since the array's attenuation moves from 0.710 near
+   zero to 0.731 at full scale as the amplifier's input pair is overdriven.
+   Each sine conversion now has a DC twin at the model's predicted sample,
+   so the two top-plate readings differ only by the model's error (0.33 LSB
+   at tt, 7.3 LSB at ss_cold) and the attenuation's slope between them
+   matters only to a few percent of that.
+
+Model's tracking error misses the summing-node switch
+   ``frontend`` compares the input that stage 1 samples at 5 MS/s timing
+   with vin + e(vin, slope) at the sh1 line's falling edge, at 8 phases of
+   a 2.44 MHz full-scale sine. The model's fit reads the bottom plates
+   alone, and matches them at that edge to 0.1 LSB at tt and 0.8 LSB at
+   ss_cold. The array's charging current also drops across the
+   summing-node switch to VCM, however. At ss_cold the summing nodes stand
+   11.9 mV apart at the edge of a 12.3 V/us input, and the sample lags the
+   model by a further 0.95 ns (7.3 LSB). The sample follows the voltage
+   across the array (bottom plates less summing nodes) to within 1.1 to
+   1.7 LSB at that slope, which matches an opening delay of 0.14 to 0.22 ns
+   in the sh1 driver and switch. The two lags net to 0.36 ns at ss_hot,
+   -0.04 ns at tt and -0.09 ns at ff_cold. The summing-node switch sits at
+   VCM, so its lag hardly depends on the level, and after one constant lag
+   at most 0.34 LSB remains at any corner. A first version fitted that lag
+   between the charge and the bottom plates as an aperture delay, which
+   hid the summing-node drop (-330 ps at ss_hot) and ran into its search
+   bound at ss_cold, so the figure now takes no fitted delay. The row
+   ``frontend_tracking_model`` stays pending until the tracking fit reads
+   the voltage across the array and the opening delay, or otherwise
+   carries both lags.
+
 Comparator
 ----------
 
