@@ -245,7 +245,10 @@ Converter offset and gain error finer than the codes resolve
    0.001 %. They leave out stage 2's own offset and steps, which the
    records cannot resolve. ``inl_lsb`` stays on the codes, so that a
    stage-2 fault still shows, and is printed to 0.01 LSB beside
-   ``residue_inl_lsb`` from the fine codes.
+   ``residue_inl_lsb`` from the fine codes. At tt all 8 codes equal their
+   ideal codes, while the fine codes give an offset of 0.18 LSB, a gain
+   error of -0.029 % and a line distance of 0.18 LSB (``converter``,
+   18 min 54 s).
 
 Command benches on a stale model or logic build
    ``converter``, ``model_sndr`` and ``converter_10m`` ran
