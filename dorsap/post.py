@@ -3,28 +3,39 @@ import os
 import sys
 from pathlib import Path
 
-from .linearity import ideal_code, linearity, overrange
+from . import build
+from .linearity import fine_code, ideal_code, linearity, overrange
 from .record import measured, parse
 
 
-def _figure(value):
+def _figure(value, places):
     # adding zero turns a rounded -0.0 into 0.0
-    return f"{round(value, 4) + 0.0:.4f}"
+    return f"{round(value, places) + 0.0:.{places}f}"
 
 
 def report(text):
+    """Figures of the measured conversions.
+
+    The codes sit at mid-code inputs and resolve about half an LSB, so the
+    offset, the gain error and a second line distance are taken from the
+    fine codes, which resolve about 0.01 LSB but leave out stage 2's own
+    offset and steps.
+    """
     conversions = measured(parse(text))
     vins = [record.vin for record in conversions]
     codes = [record.code for record in conversions]
-    result = linearity(vins, codes)
+    fines = [fine_code(record.vin, record.vres) for record in conversions]
+    coarse = linearity(vins, codes)
+    fine = linearity(vins, fines)
     count = overrange([record.vres for record in conversions])
 
-    lines = [f"code {vin:.6f} {code} {ideal_code(vin)}" for vin, code in zip(vins, codes)]
+    lines = [f"code {vin:.6f} {code} {ideal_code(vin)} {value:.3f}" for vin, code, value in zip(vins, codes, fines)]
     lines += [
-        f"inl_lsb = {_figure(result.inl_lsb)}",
+        f"inl_lsb = {_figure(coarse.inl_lsb, 2)}",
+        f"residue_inl_lsb = {_figure(fine.inl_lsb, 2)}",
         f"overrange = {count}",
-        f"offset_lsb = {_figure(result.offset_lsb)}",
-        f"gain_error_pct = {_figure(result.gain_error_pct)}",
+        f"offset_lsb = {_figure(fine.offset_lsb, 2)}",
+        f"gain_error_pct = {_figure(fine.gain_error_pct, 3)}",
     ]
     return lines
 
@@ -42,6 +53,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dorsap.post")
     parser.add_argument("deck", nargs="?", default="dorsap.post", help="deck that wrote the log, named in errors")
     parser.add_argument("--table", action="store_true", help="print the codes against their ideal values instead of the figures")
+    parser.add_argument("--logic", action="store_true", help="refuse a logic library older than the RTL that the deck ran")
     arguments = parser.parse_args(argv)
     deck = arguments.deck
 
@@ -53,6 +65,8 @@ def main(argv=None):
 
     # every figure is computed before any is printed, so a bad log prints none
     try:
+        if arguments.logic:
+            build.check(Path.cwd(), build.LOGIC)
         text = log.read_text(errors="replace")
         lines = table(text) if arguments.table else report(text)
     except (OSError, ValueError) as error:
