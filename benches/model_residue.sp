@@ -5,9 +5,13 @@ stage-1 residue gain, offset and settling error, for the model fit
 .param vin = 0.075
 .param d4 = 1 d3 = 0 d2 = 0 d1 = 0 d0 = 0
 .include benches/amplify.inc
+.csparam logic_high = {dvdd}
 
 .control
 set num_threads=1
+
+* input gates in hold for the first 10 ns, then tracking for 30 ns as in a conversion
+alter @vtrk1[pwl] = [ 0 0 10n 0 10.1n $&logic_high 45n $&logic_high 45.1n 0 ]
 save v(outp) v(outn)
 tran 0.1n 1u 0 0.5n
 let res = v(outp) - v(outn)

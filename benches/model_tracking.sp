@@ -6,16 +6,17 @@ xbias vdd 0 ibias bias
 
 .include benches/references.inc
 
-* 0.8 v differential sine at 1 mhz, four times the slope of the -1 dbfs test tone
-.param ftrack = 1meg
-vsp sp 0 sin(0.9 0.4 {ftrack})
+* differential sine, 0.8 v at the nyquist frequency to start with
+vsp sp 0 sin(0.9 0.4 2.5meg)
 rsp sp inp 100
-vsn sn 0 sin(0.9 -0.4 {ftrack})
+vsn sn 0 sin(0.9 -0.4 2.5meg)
 rsn sn inn 100
 
-* tracking throughout: top plates at vcm, bottom plates on the input, amplifier in reset
+* top plates at vcm and the amplifier in reset throughout
+* The input gates start in hold for 10 ns, because a bootstrapped gate charges
+* its boost capacitor only while trk1 is low.
 vsh1 sh1 0 {dvdd}
-vtrk1 trk1 0 {dvdd}
+vtrk1 trk1 0 pwl(0 0 10n 0 10.1n {dvdd})
 vrst rst 0 {dvdd}
 vlow low 0 0
 
@@ -26,12 +27,39 @@ cloadn outn 0 1p
 .control
 set num_threads=1
 save v(sp) v(sn) v(x1.bp16) v(x1.bn16) v(x1.bp8) v(x1.bn8) v(x1.bp4) v(x1.bn4) v(x1.bp2) v(x1.bn2) v(x1.bp1) v(x1.bn1) v(x1.bpt) v(x1.bnt)
-tran 0.5n 1.5u 0 0.5n
-let vin = v(sp) - v(sn)
-let plates = (16*(v(x1.bp16) - v(x1.bn16)) + 8*(v(x1.bp8) - v(x1.bn8)) + 4*(v(x1.bp4) - v(x1.bn4)) + 2*(v(x1.bp2) - v(x1.bn2)) + (v(x1.bp1) - v(x1.bn1)) + (v(x1.bpt) - v(x1.bnt)))/32
-linearize vin plates
-wrdata tracking.dat vin plates
-let tracking_points = length(vin)
-echo "tracking_points = $&tracking_points"
+let points = 0
+
+* full scale at 2.5 mhz, full scale at 1.25 mhz, half scale at 2.5 mhz
+let run = 0
+while run < 3
+  if run = 1
+    alter @vsp[sin] = [ 0.9 0.4 1.25meg ]
+    alter @vsn[sin] = [ 0.9 -0.4 1.25meg ]
+  end
+  if run = 2
+    alter @vsp[sin] = [ 0.9 0.2 2.5meg ]
+    alter @vsn[sin] = [ 0.9 -0.2 2.5meg ]
+  end
+  if run = 1
+    tran 0.5n 0.91u 0 0.5n
+  else
+    tran 0.5n 0.51u 0 0.5n
+  end
+  let vin = v(sp) - v(sn)
+  let plates = (16*(v(x1.bp16) - v(x1.bn16)) + 8*(v(x1.bp8) - v(x1.bn8)) + 4*(v(x1.bp4) - v(x1.bn4)) + 2*(v(x1.bp2) - v(x1.bn2)) + (v(x1.bp1) - v(x1.bn1)) + (v(x1.bpt) - v(x1.bnt)))/32
+  linearize vin plates
+  if run = 0
+    wrdata tracking0.dat vin plates
+  end
+  if run = 1
+    wrdata tracking1.dat vin plates
+  end
+  if run = 2
+    wrdata tracking2.dat vin plates
+  end
+  let points = points + length(vin)
+  let run = run + 1
+end
+echo "tracking_points = $&points"
 .endc
 .end
