@@ -8,16 +8,18 @@ from . import deck
 
 BOLTZMANN = 1.380649e-23
 
-# top-plate attenuation of each comparator's input: 32 sampling units over 43.3
-# units of array, Cf and summing-node parasitic in stage 1, 0.95 in stage 2
-ATTENUATION1 = 32 / 43.3
+# comp2's top-plate attenuation and the stage-2 array stay plan figures, and
+# so does the capacitance that the amplifier's input pair and comp1 add to
+# each summing node (0.25 pF of gates and 55 fF of resamp's extracted wiring)
 ATTENUATION2 = 0.95
-
-# plan figures that no short deck measures
-BETA = 0.092
 STAGE2_SAMPLING_F = 1.18e-12
-TRACKING_FREQUENCY = 1e6
-TRACKING_AMPLITUDE = 0.8
+SUMMING_NODE_DEVICES_F = 0.305e-12
+REFERENCE = 0.8
+
+TRACKING_FILES = ("tracking0.dat", "tracking1.dat", "tracking2.dat")
+TRACKING_SETTLE = 0.1e-6
+LAG_ORDERS = (0, 2, 4, 6, 8)
+LAG_ITERATIONS = 30
 
 
 @dataclass(frozen=True)
@@ -30,37 +32,124 @@ class Figure:
 
 NOMINAL = {
     "tclk": 10e-9,
-    "dac1_step": 0.05,
-    "dac1_half": 0.025,
     "dac2_step": 0.0125,
-    "beta": BETA,
     "ota_offset": 0.0,
 }
 
-def tracking_fit(data):
-    """Least-squares tracking error over one input period.
+# figures that the fit reports but the model binary does not take
+REPORTED_ONLY = ("track_fit_rms", "attenuation1")
 
-    e = c0 + c1 v + c2 v^2 + c3 v^3 - (tau + tau2 v^2 + tau4 v^4) dv/dt: the
-    gates' on-resistance, and so the lag, grows towards the ends of the range.
+
+def lag(coefficients, vin):
+    """Tracking time constant at each level and its derivative against the level."""
+    tau = sum(coefficients[f"track_tau{order or ''}"] * vin**order for order in LAG_ORDERS)
+    derivative = sum(order * coefficients[f"track_tau{order}"] * vin ** (order - 1) for order in LAG_ORDERS if order)
+    return tau, derivative
+
+
+def tracking_error(coefficients, vin, slope):
+    """e = c0 + c1 v + c2 v^2 + c3 v^3 - tau(v) dv/dt + tau(v) tau'(v) (dv/dt)^2"""
+    static = sum(coefficients[f"track_c{order}"] * vin**order for order in range(4))
+    tau, derivative = lag(coefficients, vin)
+    return static - tau * slope + tau * derivative * slope**2
+
+
+def tracking_samples(paths):
+    """Level, slope and tracking error of the bottom plates after each record's first 100 ns."""
+    levels, slopes, errors = [], [], []
+    for path in paths:
+        table = np.loadtxt(path)
+        if table.ndim != 2 or table.shape[1] < 4:
+            raise deck.DeckError(f"{path}: expected columns time vin time plates")
+        time, vin, plates = table[:, 0], table[:, 1], table[:, 3]
+        window = time >= time[0] + TRACKING_SETTLE
+        if window.sum() < 200:
+            raise deck.DeckError(f"{path}: {window.sum()} points after the plates settle")
+        slope = np.gradient(vin, time, edge_order=2)
+        levels.append(vin[window])
+        slopes.append(slope[window])
+        errors.append((plates - vin)[window])
+    return np.concatenate(levels), np.concatenate(slopes), np.concatenate(errors)
+
+
+def tracking_fit(paths):
+    """Least-squares tracking error over the sine records of the tracking deck.
+
+    The gates' on-resistance, and so the lag, grows towards the ends of the
+    range. The second-order term of a level-dependent lag is not linear in
+    the coefficients, so it is taken from the previous pass until the lag
+    stops moving.
     """
-    table = np.loadtxt(data)
-    if table.ndim != 2 or table.shape[1] < 4:
-        raise deck.DeckError(f"{data}: expected columns time vin time plates")
-    time, vin, plates = table[:, 0], table[:, 1], table[:, 3]
-    window = time >= time[-1] - 1 / TRACKING_FREQUENCY
-    if window.sum() < 200:
-        raise deck.DeckError(f"{data}: {window.sum()} points in the last input period")
-    time, vin, plates = time[window], vin[window], plates[window]
+    vin, slope, error = tracking_samples(paths)
+    names = [f"track_c{order}" for order in range(4)] + [f"track_tau{order or ''}" for order in LAG_ORDERS]
+    basis = np.column_stack([vin**order for order in range(4)] + [-slope * vin**order for order in LAG_ORDERS])
 
-    # the source's slope is known exactly, the bottom plates lag behind it
-    phase = 2 * math.pi * TRACKING_FREQUENCY * time
-    slope = TRACKING_AMPLITUDE * 2 * math.pi * TRACKING_FREQUENCY * np.cos(phase)
-    error = plates - vin
-    basis = np.column_stack([np.ones_like(vin), vin, vin**2, vin**3, -slope, -slope * vin**2, -slope * vin**4])
-    coefficients, *_ = np.linalg.lstsq(basis, error, rcond=None)
-    rms = float(np.sqrt(np.mean((basis @ coefficients - error) ** 2)))
-    names = ("track_c0", "track_c1", "track_c2", "track_c3", "track_tau", "track_tau2", "track_tau4")
-    return dict(zip(names, map(float, coefficients))), rms
+    # columns scaled to one, since the slope is near 1e7 V/s
+    scale = np.abs(basis).max(axis=0)
+    second = np.zeros_like(vin)
+    for _ in range(LAG_ITERATIONS):
+        solution, *_ = np.linalg.lstsq(basis / scale, error - second, rcond=None)
+        coefficients = dict(zip(names, map(float, solution / scale)))
+        tau, derivative = lag(coefficients, vin)
+        previous, second = second, tau * derivative * slope**2
+        if np.max(np.abs(second - previous)) < 1e-7:
+            break
+    else:
+        raise deck.DeckError("the tracking fit's second-order lag did not converge")
+    if not all(math.isfinite(value) for value in coefficients.values()):
+        raise deck.DeckError("the tracking fit is not finite")
+    rms = float(np.sqrt(np.mean((tracking_error(coefficients, vin, slope) - error) ** 2)))
+    return coefficients, rms
+
+
+def array_fit(capacitances):
+    """DAC weights, comp1 attenuation and feedback factor of the stage-1 array.
+
+    Each plate's own-side capacitance is taken less its coupling to the twin
+    plate of the other side, which moves the other way. The residue is
+    C_S / Cf (vin - vdac) with vdac = -0.8 V plus the weight of each set bit,
+    2 x 0.8 V x C_bit / C_S, where C_S holds the five bits and the termination.
+    """
+    results = {}
+    for side in ("p", "n"):
+        def plate(name):
+            return capacitances[f"plate_{side}{name}"] - capacitances[f"plate_cross_{side}{name}"]
+
+        bits = [plate(weight) for weight in ("16", "8", "4", "2", "1")]
+        sampling = sum(bits) + plate("t")
+        feedback = capacitances[f"feedback_{side}"] - capacitances[f"feedback_cross_{side}"]
+        node = capacitances[f"total_{side}"] + capacitances[f"top_cross_{side}"] + SUMMING_NODE_DEVICES_F * 1e15
+        results[side] = {
+            **{f"dac1_bit{4 - index}": 2 * REFERENCE * bit / sampling for index, bit in enumerate(bits)},
+            "dac1_half": 2 * REFERENCE * plate("h") / sampling,
+            "attenuation1": sampling / node,
+            "beta": feedback / node,
+        }
+    return {name: (results["p"][name] + results["n"][name]) / 2 for name in results["p"]}
+
+
+ARRAY_FIGURES = [
+    f"{kind}_{side}{plate}"
+    for side in ("p", "n")
+    for kind in ("plate", "plate_cross")
+    for plate in ("16", "8", "4", "2", "1", "t", "h")
+] + [f"{kind}_{side}" for side in ("p", "n") for kind in ("total", "feedback", "feedback_cross", "top_cross")]
+
+
+def residue_fit(residue, tracking, weights):
+    """Residue gain, offset and settling error from the residue deck's three figures.
+
+    The deck samples through the input gates, so the tracking error at each
+    of its inputs is taken out before the model adds it back at sampling.
+    Both inputs sit on d1 = 16 with the half unit flipped.
+    """
+    sampled_high = 0.075 + tracking_error(tracking, 0.075, 0.0)
+    sampled_low = 0.025 + tracking_error(tracking, 0.025, 0.0)
+    level = -REFERENCE + weights["dac1_bit4"] + weights["dac1_half"]
+    gain = (residue["residue_settled"] - residue["residue_zero"]) / (sampled_high - sampled_low)
+    offset = residue["residue_zero"] - gain * (sampled_low - level)
+    settle = (residue["residue_settled"] - residue["residue_end"]) / residue["residue_settled"]
+    return {"res_gain": gain, "res_offset": offset, "settle_error": settle}
 
 
 def _run(name, body, folder, root):
@@ -72,6 +161,7 @@ def fit(folder, root, noise=True):
     """Fitted model parameters at signoff's corner, with the deck behind each."""
     folder = Path(folder)
     jobs = {
+        "array": "benches/model_array.sp",
         "tracking": "benches/model_tracking.sp",
         "residue": "benches/model_residue.sp",
         "comp_offset": "benches/comp_offset.sp",
@@ -81,10 +171,13 @@ def fit(folder, root, noise=True):
         jobs["noise_comp"] = "benches/model_noise_comp.sp"
 
     # one after another, each in a folder of its own
+    # ngspice goes on when wrdata fails, so no record of an earlier run may stay
     results = {}
     for name, body in jobs.items():
         place = folder / name
         place.mkdir(exist_ok=True)
+        for record in TRACKING_FILES:
+            (place / record).unlink(missing_ok=True)
         results[name] = (place, _run(name, body, place, root))
 
     figures = []
@@ -94,42 +187,31 @@ def fit(folder, root, noise=True):
             raise deck.DeckError(f"{source}: fitted {name} is not finite")
         figures.append(Figure(name, value, unit, source))
 
+    # stage-1 array
+    place, text = results["array"]
+    array = array_fit(deck.figures(text, ARRAY_FIGURES, "model_array"))
+    for name, value in array.items():
+        add(name, value, "V" if name.startswith("dac1") else "V/V", "model_array")
+
     # sampling switch
     place, text = results["tracking"]
     deck.figures(text, ["tracking_points"], "model_tracking")
-    tracking, rms = tracking_fit(place / "tracking.dat")
-    units = {
-        "track_c0": "V",
-        "track_c1": "V/V",
-        "track_c2": "1/V",
-        "track_c3": "1/V2",
-        "track_tau": "s",
-        "track_tau2": "s/V2",
-        "track_tau4": "s/V4",
-    }
+    tracking, rms = tracking_fit([place / name for name in TRACKING_FILES])
+    units = {"track_c0": "V", "track_c1": "V/V", "track_c2": "1/V", "track_c3": "1/V2", "track_tau": "s"}
     for name, value in tracking.items():
-        add(name, value, units[name], "model_tracking")
+        add(name, value, units.get(name, f"s/V{name.removeprefix('track_tau')}"), "model_tracking")
     add("track_fit_rms", rms, "V", "model_tracking")
 
-    # residue: the tracking error at each input is taken out of gain and offset
+    # residue amplifier
     place, text = results["residue"]
     residue = deck.figures(text, ["residue_end", "residue_settled", "residue_zero"], "model_residue")
-
-    def tracked(vin):
-        return sum(tracking[f"track_c{order}"] * vin**order for order in range(4))
-
-    sampled_high = 0.075 + tracked(0.075)
-    sampled_low = 0.025 + tracked(0.025)
-    gain = (residue["residue_settled"] - residue["residue_zero"]) / (sampled_high - sampled_low)
-    offset = residue["residue_zero"] - gain * (sampled_low - 0.025)
-    add("res_gain", gain, "V/V", "model_residue")
-    add("res_offset", offset, "V", "model_residue")
-    add("settle_error", (residue["residue_settled"] - residue["residue_end"]) / residue["residue_settled"], "", "model_residue")
+    for name, value in residue_fit(residue, tracking, array).items():
+        add(name, value, "V" if name == "res_offset" else "V/V" if name == "res_gain" else "", "model_residue")
 
     # comparators: one cell in both stages, its offset at its own inputs
     place, text = results["comp_offset"]
     comparator = deck.figures(text, ["offset_mv"], "comp_offset")["offset_mv"] * 1e-3
-    add("comp1_offset", comparator / ATTENUATION1, "V", "comp_offset")
+    add("comp1_offset", comparator / array["attenuation1"], "V", "comp_offset")
     add("comp2_offset", comparator / ATTENUATION2, "V", "comp_offset")
 
     if noise:
@@ -150,7 +232,7 @@ def parameters(figures, quiet=False):
     """The model's parameter set; QUIET leaves every noise source out."""
     values = dict(NOMINAL)
     for figure in figures:
-        if figure.name != "track_fit_rms":
+        if figure.name not in REPORTED_ONLY:
             values[figure.name] = figure.value
     for name in ("ktc_noise", "res_noise", "comp1_noise", "comp2_noise", "ktc2_noise"):
         if quiet or name not in values:
@@ -159,5 +241,8 @@ def parameters(figures, quiet=False):
 
 
 def write_parameters(values, path):
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise deck.DeckError(f"model parameter {name} is {value}")
     lines = [f"{name} {value:.9e}" for name, value in sorted(values.items())]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -35,8 +35,14 @@ module dorsap_model;
   real track_tau;
   real track_tau2;
   real track_tau4;
+  real track_tau6;
+  real track_tau8;
   real ktc_noise;
-  real dac1_step;
+  real dac1_bit4;
+  real dac1_bit3;
+  real dac1_bit2;
+  real dac1_bit1;
+  real dac1_bit0;
   real dac1_half;
   real comp1_offset;
   real comp1_noise;
@@ -170,8 +176,14 @@ module dorsap_model;
     track_tau    = take("track_tau");
     track_tau2   = take("track_tau2");
     track_tau4   = take("track_tau4");
+    track_tau6   = take("track_tau6");
+    track_tau8   = take("track_tau8");
     ktc_noise    = take("ktc_noise");
-    dac1_step    = take("dac1_step");
+    dac1_bit4    = take("dac1_bit4");
+    dac1_bit3    = take("dac1_bit3");
+    dac1_bit2    = take("dac1_bit2");
+    dac1_bit1    = take("dac1_bit1");
+    dac1_bit0    = take("dac1_bit0");
     dac1_half    = take("dac1_half");
     comp1_offset = take("comp1_offset");
     comp1_noise  = take("comp1_noise");
@@ -230,6 +242,10 @@ module dorsap_model;
   bit running     = 1'b0;
   bit complete    = 1'b0;
   bit sh1_before  = 1'b0;
+  real residues[$];
+
+  // stage-1 residue of each conversion, as stage 2 takes it
+  always @(negedge sh2) if (running && sh2 === 1'b0 && residues.size() < sampled) residues.push_back(residue);
 
   always @(negedge clk) if (running) begin
     cycle_count++;
@@ -285,7 +301,9 @@ module dorsap_model;
     running = 1'b1;
 
     wait (complete);
-    foreach (codes[i]) $fdisplay(codes_fd, "%0d %0d %0d", i, codes[i], overrange[i]);
+    if (residues.size() < codes.size())
+      $fatal(1, "%0d residues for %0d codes", residues.size(), codes.size());
+    foreach (codes[i]) $fdisplay(codes_fd, "%0d %0d %0d %.9e", i, codes[i], overrange[i], residues[i]);
     $fclose(codes_fd);
     $finish;
   end

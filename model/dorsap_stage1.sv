@@ -15,8 +15,14 @@ module dorsap_stage1 (
   input  real        track_tau,
   input  real        track_tau2,
   input  real        track_tau4,
+  input  real        track_tau6,
+  input  real        track_tau8,
   input  real        ktc_noise,
-  input  real        dac1_step,
+  input  real        dac1_bit4,
+  input  real        dac1_bit3,
+  input  real        dac1_bit2,
+  input  real        dac1_bit1,
+  input  real        dac1_bit0,
   input  real        dac1_half,
   input  real        comp1_offset,
   input  real        comp1_noise,
@@ -41,25 +47,38 @@ module dorsap_stage1 (
   end
 
   // sampling at the top-plate switch opening
+  // The lag tau(v) grows towards the ends of the range, and its second-order
+  // term tau(v) tau'(v) slope^2 is a few LSB at the Nyquist slope.
+  real tau;
+  real tau_derivative;
   real e_track;
   real n_ktc;
   real vs = 0.0;
 
   always @(negedge sh1) if (sh1 === 1'b0) begin
+    tau            = track_tau + track_tau2 * vin ** 2 + track_tau4 * vin ** 4
+                     + track_tau6 * vin ** 6 + track_tau8 * vin ** 8;
+    tau_derivative = 2 * track_tau2 * vin + 4 * track_tau4 * vin ** 3
+                     + 6 * track_tau6 * vin ** 5 + 8 * track_tau8 * vin ** 7;
     e_track = track_c0 + track_c1 * vin + track_c2 * vin ** 2 + track_c3 * vin ** 3
-              - (track_tau + track_tau2 * vin ** 2 + track_tau4 * vin ** 4) * slope;
+              - tau * slope + tau * tau_derivative * slope ** 2;
     n_ktc   = ktc_noise * noise.draw();
     vs      = vin + e_track + n_ktc;
   end
 
-  // DAC level, the half unit flips after the last bit
-  // The half unit is added in a statement of its own because Verilator
+  // DAC level from the weight of each bit, the half unit flips after the last bit
+  // Each weight is added in a statement of its own because Verilator
   // regroups -0.8 + a + b as -0.8 + (a + b), which rounds a tie differently
   // from Icarus.
   real vdac;
 
   always @* begin
-    vdac = -0.8 + b1 * dac1_step;
+    vdac = -0.8;
+    if (b1[4]) vdac = vdac + dac1_bit4;
+    if (b1[3]) vdac = vdac + dac1_bit3;
+    if (b1[2]) vdac = vdac + dac1_bit2;
+    if (b1[1]) vdac = vdac + dac1_bit1;
+    if (b1[0]) vdac = vdac + dac1_bit0;
     if (hb) vdac = vdac + dac1_half;
   end
 

@@ -5,35 +5,173 @@ import pytest
 
 from dorsap import deck, fit
 
+# the tracking deck's three records: frequency and differential amplitude
+RECORDS = ((2.5e6, 0.8), (1.25e6, 0.8), (2.5e6, 0.4))
 
-def tracking_data(path, c2=0.0, tau=0.0):
-    time = np.arange(0, 1.5e-6, 0.5e-9)
-    phase = 2 * math.pi * fit.TRACKING_FREQUENCY * time
-    vin = fit.TRACKING_AMPLITUDE * np.sin(phase)
-    slope = fit.TRACKING_AMPLITUDE * 2 * math.pi * fit.TRACKING_FREQUENCY * np.cos(phase)
-    plates = vin + c2 * vin**2 - tau * slope
-    np.savetxt(path, np.column_stack([time, vin, time, plates]))
-    return path
+
+def lag_coefficients(**given):
+    coefficients = {f"track_c{order}": 0.0 for order in range(4)}
+    coefficients.update({f"track_tau{order or ''}": 0.0 for order in fit.LAG_ORDERS})
+    coefficients.update(given)
+    return coefficients
+
+
+def tracking_data(folder, coefficients):
+    paths = []
+    for index, (frequency, amplitude) in enumerate(RECORDS):
+        time = np.arange(0, 0.51e-6 if frequency > 2e6 else 0.91e-6, 0.5e-9)
+        phase = 2 * math.pi * frequency * time
+        vin = amplitude * np.sin(phase)
+        slope = amplitude * 2 * math.pi * frequency * np.cos(phase)
+        plates = vin + fit.tracking_error(coefficients, vin, slope)
+        path = folder / f"tracking{index}.dat"
+        np.savetxt(path, np.column_stack([time, vin, time, plates]))
+        paths.append(path)
+    return paths
 
 
 def test_tracking_fit_finds_lag_and_bow(tmp_path):
-    coefficients, rms = fit.tracking_fit(tracking_data(tmp_path / "t.dat", c2=2e-3, tau=1e-9))
+    truth = lag_coefficients(track_c2=2e-3, track_tau=1e-9)
+    coefficients, rms = fit.tracking_fit(tracking_data(tmp_path, truth))
     assert coefficients["track_tau"] == pytest.approx(1e-9, rel=1e-3)
     assert coefficients["track_c2"] == pytest.approx(2e-3, rel=1e-3)
     assert abs(coefficients["track_c1"]) < 1e-6
-    assert rms < 1e-9
+    assert rms < 1e-7
+
+
+def test_tracking_fit_level_dependent_lag_and_its_second_order_term(tmp_path):
+    truth = lag_coefficients(track_tau=1.9e-9, track_tau2=-1.3e-8, track_tau4=5e-8, track_tau6=-9e-8, track_tau8=6e-8)
+    coefficients, rms = fit.tracking_fit(tracking_data(tmp_path, truth))
+    for name in ("track_tau", "track_tau2", "track_tau4"):
+        assert coefficients[name] == pytest.approx(truth[name], rel=2e-2)
+    assert rms < 5e-6
 
 
 def test_tracking_fit_sign_of_lag(tmp_path):
-    coefficients, _ = fit.tracking_fit(tracking_data(tmp_path / "t.dat", tau=-2e-9))
+    coefficients, _ = fit.tracking_fit(tracking_data(tmp_path, lag_coefficients(track_tau=-2e-9)))
     assert coefficients["track_tau"] == pytest.approx(-2e-9, rel=1e-3)
+
+
+def test_tracking_error_lags_a_rising_input():
+    coefficients = lag_coefficients(track_tau=1e-9)
+    assert fit.tracking_error(coefficients, 0.0, 1e7) == pytest.approx(-10e-3)
+    assert fit.tracking_error(coefficients, 0.0, -1e7) == pytest.approx(10e-3)
 
 
 def test_tracking_fit_short_record_fails(tmp_path):
     path = tmp_path / "t.dat"
     np.savetxt(path, np.zeros((10, 4)))
     with pytest.raises(deck.DeckError):
-        fit.tracking_fit(path)
+        fit.tracking_fit([path])
+
+
+def test_tracking_fit_missing_record_fails(tmp_path):
+    paths = tracking_data(tmp_path, lag_coefficients(track_tau=1e-9))
+    paths[1].unlink()
+    with pytest.raises(OSError):
+        fit.tracking_fit(paths)
+
+
+def test_tracking_fit_refuses_nan(tmp_path):
+    paths = tracking_data(tmp_path, lag_coefficients(track_tau=1e-9))
+    table = np.loadtxt(paths[0])
+    table[300, 3] = np.nan
+    np.savetxt(paths[0], table)
+    with pytest.raises(deck.DeckError):
+        fit.tracking_fit(paths)
+
+
+def array_figures(unit=56e-15, parasitic=61e-15, half=0.5, feedback=4, n_scale=1.0):
+    """Capacitances of the model_array deck, in fF, for an array of the given shape."""
+    figures = {}
+    for side, scale in (("p", 1.0), ("n", n_scale)):
+        counts = {"16": 16, "8": 8, "4": 4, "2": 2, "1": 1, "t": 1, "h": half}
+        for plate, count in counts.items():
+            figures[f"plate_{side}{plate}"] = count * unit * scale * 1e15
+            figures[f"plate_cross_{side}{plate}"] = 0.0
+        figures[f"feedback_{side}"] = feedback * unit * scale * 1e15
+        figures[f"feedback_cross_{side}"] = 0.0
+        figures[f"top_cross_{side}"] = 0.0
+        figures[f"total_{side}"] = (32.5 + feedback) * unit * scale * 1e15 + parasitic * 1e15
+    assert set(figures) == set(fit.ARRAY_FIGURES)
+    return figures
+
+
+def test_array_fit_ideal_weights():
+    array = fit.array_fit(array_figures())
+    for bit, weight in zip((4, 3, 2, 1, 0), (0.8, 0.4, 0.2, 0.1, 0.05)):
+        assert array[f"dac1_bit{bit}"] == pytest.approx(weight, rel=1e-12)
+    assert array["dac1_half"] == pytest.approx(0.025, rel=1e-12)
+    node = 36.5 * 56e-15 + 61e-15 + fit.SUMMING_NODE_DEVICES_F
+    assert array["attenuation1"] == pytest.approx(32 * 56e-15 / node, rel=1e-9)
+    assert array["beta"] == pytest.approx(4 * 56e-15 / node, rel=1e-9)
+
+
+def test_array_fit_weights_follow_each_bit():
+    figures = array_figures()
+    figures["plate_p16"] *= 1.02
+    figures["plate_n16"] *= 1.02
+    array = fit.array_fit(figures)
+    sampling = 32 + 16 * 0.02
+    assert array["dac1_bit4"] == pytest.approx(1.6 * 16.32 / sampling, rel=1e-9)
+    assert array["dac1_bit0"] == pytest.approx(1.6 / sampling, rel=1e-9)
+
+
+def test_array_fit_takes_cross_coupling_off_the_weight():
+    figures = array_figures()
+    for side in "pn":
+        figures[f"plate_cross_{side}h"] = 0.5 * 56e-15 * 1e15 * 0.1
+    assert fit.array_fit(figures)["dac1_half"] == pytest.approx(0.025 * 0.9, rel=1e-9)
+
+
+def test_array_fit_averages_the_sides():
+    # a uniform scale of one side leaves every ratio alone
+    array = fit.array_fit(array_figures(n_scale=1.05, parasitic=0.0))
+    assert array["dac1_bit4"] == pytest.approx(0.8, rel=1e-12)
+
+
+def residue_figures(gain, offset, settle, tracking, weights):
+    level = -0.8 + weights["dac1_bit4"] + weights["dac1_half"]
+    high = 0.075 + fit.tracking_error(tracking, 0.075, 0.0)
+    low = 0.025 + fit.tracking_error(tracking, 0.025, 0.0)
+    settled = gain * (high - level) + offset
+    return {
+        "residue_settled": settled,
+        "residue_zero": gain * (low - level) + offset,
+        "residue_end": settled * (1 - settle),
+    }
+
+
+@pytest.mark.parametrize("gain, offset, settle", [(7.94, -1.7e-3, 2e-4), (8.0, 2e-3, -5e-4), (16.0, 0.0, 1e-2)])
+def test_residue_fit_known_answer(gain, offset, settle):
+    tracking = lag_coefficients(track_c0=1e-4, track_c1=-1e-3, track_c2=2e-3)
+    weights = fit.array_fit(array_figures())
+    weights["dac1_half"] = 0.0249
+    result = fit.residue_fit(residue_figures(gain, offset, settle, tracking, weights), tracking, weights)
+    assert result["res_gain"] == pytest.approx(gain, rel=1e-9)
+    assert result["res_offset"] == pytest.approx(offset, abs=1e-12)
+    assert result["settle_error"] == pytest.approx(settle, rel=1e-9)
+
+
+def test_residue_fit_settling_error_is_positive_when_short():
+    weights = fit.array_fit(array_figures())
+    residue = {"residue_settled": 0.4, "residue_end": 0.399, "residue_zero": 0.0}
+    assert fit.residue_fit(residue, lag_coefficients(), weights)["settle_error"] == pytest.approx(2.5e-3)
+
+
+def test_parameters_leave_reported_figures_out():
+    figures = [fit.Figure("track_fit_rms", 1e-4, "V", "t"), fit.Figure("attenuation1", 0.74, "V/V", "a"),
+               fit.Figure("beta", 0.09, "V/V", "a")]
+    values = fit.parameters(figures)
+    assert "track_fit_rms" not in values and "attenuation1" not in values
+    assert values["beta"] == 0.09
+    assert values["ktc_noise"] == 0.0
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_write_parameters_refuses_a_non_finite_value(tmp_path, bad):
+    with pytest.raises(deck.DeckError, match="res_gain"):
+        fit.write_parameters({"beta": 0.09, "res_gain": bad}, tmp_path / "p")
 
 
 def test_figures_read_each_name_once():
