@@ -12,11 +12,13 @@ from .spectrum import CYCLES, POINTS, spectrum
 RATE = 5e6
 AMPLITUDE = 0.8 * 10 ** (-1 / 20)
 BINARY = "build/model/dorsap_model"
+NYQUIST_CYCLES = 1999
+SWEEP_CYCLES = (211, 601, 1001, 1399, 1801, 1999)
 
 # plus and minus 3 sigma: comp1 at 3 x 3.5 mV at its inputs (the design row),
 # the amplifier at the redundancy budget's 7 mV at the converter input
-COMP1_3SIGMA = 3 * 3.5e-3 / fit.ATTENUATION1
-OTA_3SIGMA = 7e-3 * 8 * fit.BETA
+COMP1_3SIGMA_AT_INPUTS = 3 * 3.5e-3
+OTA_3SIGMA = 7e-3
 
 
 class ModelError(RuntimeError):
@@ -29,8 +31,27 @@ def sine(points=POINTS, cycles=CYCLES, rate=RATE, amplitude=AMPLITUDE):
     return amplitude * np.sin(phase), amplitude * 2 * math.pi * frequency * np.cos(phase)
 
 
+def read_codes(text, count, name):
+    """Code, overrange flag and stage-1 residue of each conversion, from the model's codes file."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) != count:
+        raise ModelError(f"model run {name}: {len(rows)} codes for {count} inputs")
+    output = []
+    for position, row in enumerate(rows):
+        try:
+            if len(row) != 4 or int(row[0]) != position:
+                raise ValueError
+            code, overrange, residue = int(row[1]), int(row[2]), float(row[3])
+        except ValueError:
+            raise ModelError(f"model run {name}: line {position + 1} is '{' '.join(row)}'") from None
+        if not 0 <= code <= 1023 or overrange not in (0, 1) or not math.isfinite(residue):
+            raise ModelError(f"model run {name}: line {position + 1} is out of range")
+        output.append((code, overrange, residue))
+    return output
+
+
 def convert(values, vins, slopes, folder, root, name, seed=1):
-    """Codes and overrange flags of the model, one for each input, in order."""
+    """Code, overrange flag and stage-1 residue of the model, one for each input, in order."""
     folder = Path(folder)
     binary = Path(root, BINARY)
     if not binary.is_file():
@@ -47,60 +68,95 @@ def convert(values, vins, slopes, folder, root, name, seed=1):
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"model run {name} exited with {result.returncode}: {result.stderr.strip()[-400:]}")
+    return read_codes(codes.read_text(), len(vins), name)
 
-    rows = [line.split() for line in codes.read_text().splitlines() if line.strip()]
-    if len(rows) != len(vins):
-        raise ModelError(f"model run {name}: {len(rows)} codes for {len(vins)} inputs")
-    output = []
-    for position, row in enumerate(rows):
-        if len(row) != 3 or int(row[0]) != position:
-            raise ModelError(f"model run {name}: line {position + 1} is '{' '.join(row)}'")
-        code, overrange = int(row[1]), int(row[2])
-        if not 0 <= code <= 1023 or overrange not in (0, 1):
-            raise ModelError(f"model run {name}: line {position + 1} is out of range")
-        output.append((code, overrange))
-    return output
+
+def offset_cases(values, attenuation1):
+    """The model's parameters with comp1 and the amplifier at plus and minus 3 sigma."""
+    comp1 = COMP1_3SIGMA_AT_INPUTS / attenuation1
+    ota = OTA_3SIGMA * 8 * values["beta"]
+    cases = {}
+    for comp1_sign in (1, -1):
+        for ota_sign in (1, -1):
+            shifted = dict(values)
+            shifted["comp1_offset"] += comp1_sign * comp1
+            shifted["ota_offset"] += ota_sign * ota
+            cases[f"offsets_{'p' if comp1_sign > 0 else 'm'}{'p' if ota_sign > 0 else 'm'}"] = shifted
+    return cases
+
+
+def worst(cases):
+    """Name and value of the lowest SNDR among named cases."""
+    if not cases:
+        raise ModelError("no case to pick the worst of")
+    name = min(cases, key=lambda key: cases[key])
+    if not math.isfinite(cases[name]):
+        raise ModelError(f"case {name} gave {cases[name]}")
+    return name, cases[name]
 
 
 def fitted_table(figures):
     return [f"fit {item.name} {item.value:.6e} {item.unit or '-'} {item.source}" for item in figures]
 
 
+def tone(values, cycles, folder, root, name):
+    vins, slopes = sine(cycles=cycles)
+    codes = [code for code, _, _ in convert(values, vins, slopes, folder, root, name)]
+    return codes, spectrum(codes, cycles=cycles)
+
+
 def sndr_bench(folder, root):
+    folder = Path(folder)
     figures = fit.fit(folder, root)
     values = fit.parameters(figures)
-    (Path(folder) / "fit.csv").write_text(
+    (folder / "fit.csv").write_text(
         "name,value,unit,source\n" + "".join(f"{f.name},{f.value:.9e},{f.unit},{f.source}\n" for f in figures)
     )
-    vins, slopes = sine()
+    fitted = {figure.name: figure.value for figure in figures}
 
-    codes = [code for code, _ in convert(values, vins, slopes, folder, root, "sine")]
-    result = spectrum(codes)
-    np.savetxt(Path(folder) / "sine.codes.txt", codes, fmt="%d")
+    codes, result = tone(values, CYCLES, folder, root, "sine")
+    np.savetxt(folder / "sine.codes.txt", codes, fmt="%d")
+    codes, nyquist = tone(values, NYQUIST_CYCLES, folder, root, "nyquist")
+    np.savetxt(folder / "nyquist.codes.txt", codes, fmt="%d")
+
+    # SNDR against frequency, the two tones above reused
+    sweep = {CYCLES: result, NYQUIST_CYCLES: nyquist}
+    for cycles in SWEEP_CYCLES:
+        if cycles not in sweep:
+            sweep[cycles] = tone(values, cycles, folder, root, f"sweep_{cycles}")[1]
+    (folder / "sweep.csv").write_text(
+        "cycles,frequency_hz,sndr_db,snr_db,sfdr_db\n"
+        + "".join(
+            f"{cycles},{cycles / POINTS * RATE:.1f},{case.sndr_db:.3f},{case.snr_db:.3f},{case.sfdr_db:.3f}\n"
+            for cycles, case in sorted(sweep.items())
+        )
+    )
 
     # the offsets that the redundancy must absorb, at both signs
-    worst = math.inf
-    cases = []
-    for comp1_sign in (1, -1):
-        for ota_sign in (1, -1):
-            shifted = dict(values)
-            shifted["comp1_offset"] += comp1_sign * COMP1_3SIGMA
-            shifted["ota_offset"] += ota_sign * OTA_3SIGMA
-            name = f"offsets_{'p' if comp1_sign > 0 else 'm'}{'p' if ota_sign > 0 else 'm'}"
-            case = spectrum([code for code, _ in convert(shifted, vins, slopes, folder, root, name)])
-            cases.append((name, case.sndr_db))
-            worst = min(worst, case.sndr_db)
+    vins, slopes = sine()
+    cases = {}
+    for name, shifted in offset_cases(values, fitted["attenuation1"]).items():
+        codes = [code for code, _, _ in convert(shifted, vins, slopes, folder, root, name)]
+        cases[name] = spectrum(codes).sndr_db
+    _, lowest = worst(cases)
 
     lines = fitted_table(figures)
-    lines += [f"case {name} sndr {value:.3f} dB" for name, value in cases]
+    lines += [f"case {name} sndr {value:.3f} dB" for name, value in cases.items()]
+    lines += [f"sweep {cycles} {cycles / POINTS * RATE:.0f} Hz sndr {case.sndr_db:.3f} dB" for cycles, case in sorted(sweep.items())]
     lines += [
         f"sndr_db = {result.sndr_db:.3f}",
         f"snr_db = {result.snr_db:.3f}",
         f"sfdr_db = {result.sfdr_db:.3f}",
         f"enob = {result.enob:.3f}",
-        f"sndr_offsets_db = {worst:.3f}",
+        f"sndr_offsets_db = {lowest:.3f}",
+        f"sndr_nyquist_db = {nyquist.sndr_db:.3f}",
+        f"snr_nyquist_db = {nyquist.snr_db:.3f}",
+        f"sfdr_nyquist_db = {nyquist.sfdr_db:.3f}",
     ]
     return lines
+
+
+SUMMARY_FIGURES = ["sndr_db", "snr_db", "sfdr_db", "sndr_offsets_db", "sndr_nyquist_db", "snr_nyquist_db", "sfdr_nyquist_db"]
 
 
 def summary(runs, corners):
@@ -112,7 +168,7 @@ def summary(runs, corners):
         rows = (folder / "fit.csv").read_text().splitlines()[1:]
         tables[corner] = {row.split(",")[0]: row.split(",") for row in rows}
         log = (folder / "command.log").read_text()
-        results[corner] = deck.figures(log, ["sndr_db", "snr_db", "sfdr_db", "sndr_offsets_db"], f"model_sndr {corner}")
+        results[corner] = deck.figures(log, SUMMARY_FIGURES, f"model_sndr {corner}")
 
     names = list(tables[corners[0]])
     lines = [f"{'figure':<14}" + "".join(f"{corner:>14}" for corner in corners) + "  unit   deck"]
@@ -121,7 +177,7 @@ def summary(runs, corners):
         values = "".join(f"{float(tables[corner][name][1]):>14.4e}" for corner in corners)
         lines.append(f"{name:<14}{values}  {unit or '-':<6} {source}")
     lines.append("")
-    for figure in ["sndr_db", "snr_db", "sfdr_db", "sndr_offsets_db"]:
+    for figure in SUMMARY_FIGURES:
         lines.append(f"{figure:<16}" + "".join(f"{results[corner][figure]:>12.2f}" for corner in corners))
     return lines
 
