@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,16 +9,62 @@ from .post import report
 from .record import measured, parse
 
 
+LSB = 1.6 / 1024
+INTERSTAGE_GAIN = 8
+
+
+def rising(conversions):
+    """Refuse codes that fall as the input rises, as a reversed bit order or input polarity would give."""
+    ordered = sorted(conversions, key=lambda record: record.vin)
+    for lower, upper in zip(ordered, ordered[1:]):
+        if upper.code < lower.code:
+            raise ValueError(
+                f"code {upper.code} at {upper.vin:.6f} V is below code {lower.code} at {lower.vin:.6f} V"
+            )
+
+
+def largest(differences):
+    """The largest of the absolute differences, and where it is."""
+    if not differences:
+        raise ValueError("no conversion to compare")
+    magnitudes = [abs(value) for value in differences]
+    if not all(math.isfinite(value) for value in magnitudes):
+        raise ValueError("a difference is not finite")
+    position = max(range(len(magnitudes)), key=magnitudes.__getitem__)
+    return position, magnitudes[position]
+
+
+def residue_lsb(transistor, model):
+    """Model residue less the transistors', referred to the converter input, in LSB."""
+    return (model - transistor) / INTERSTAGE_GAIN / LSB
+
+
+def compare(conversions, outputs):
+    """Lines of the code and residue comparison, then the two worst figures."""
+    if len(conversions) != len(outputs):
+        raise ValueError(f"{len(outputs)} model conversions for {len(conversions)} measured")
+    lines = []
+    codes, residues = [], []
+    for record, (code, _, residue) in zip(conversions, outputs):
+        codes.append(record.code - code)
+        residues.append(residue_lsb(record.vres, residue))
+        lines.append(
+            f"model {record.vin:.6f} code {record.code} {code} residue {record.vres:.6f} {residue:.6f} "
+            f"{residues[-1]:+.3f} LSB"
+        )
+    _, code_difference = largest(codes)
+    _, residue_difference = largest(residues)
+    return lines + [f"model_diff_lsb = {code_difference}", f"model_residue_lsb = {residue_difference:.4f}"]
+
+
 def agreement(conversions, folder, root):
-    """Largest code difference between the transistors and the model fitted at this corner."""
+    """Codes and stage-1 residues of the transistors against the model fitted at this corner."""
     place = Path(folder) / "model"
     place.mkdir(exist_ok=True)
     values = fit.parameters(fit.fit(place, root, noise=False), quiet=True)
     vins = [record.vin for record in conversions]
-    codes = model.convert(values, vins, [0.0] * len(vins), place, root, "dc")
-    lines = [f"model {record.vin:.6f} {record.code} {code}" for record, (code, _) in zip(conversions, codes)]
-    difference = max(abs(record.code - code) for record, (code, _) in zip(conversions, codes))
-    return lines + [f"model_diff_lsb = {difference}"]
+    outputs = model.convert(values, vins, [0.0] * len(vins), place, root, "dc")
+    return compare(conversions, outputs)
 
 
 def main(argv=None):
@@ -31,10 +78,12 @@ def main(argv=None):
         text = deck.run(deck.write("run", arguments.deck, folder, root), folder, root, timeout=2700)
         lines = [f"analog_mw = {deck.figures(text, ['analog_mw'], arguments.deck)['analog_mw']}"]
         lines += report(text)
+        conversions = measured(parse(text))
+        rising(conversions)
 
         # the model is fitted once, at the typical corner without mismatch
         if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
-            lines += agreement(measured(parse(text)), folder, root)
+            lines += agreement(conversions, folder, root)
     except (deck.DeckError, model.ModelError, ValueError, OSError) as error:
         print(f"{arguments.deck}: {error}", file=sys.stderr)
         return 1

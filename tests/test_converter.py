@@ -1,0 +1,79 @@
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from dorsap import converter
+from dorsap.record import measured, parse
+
+CASES = Path(__file__).parent / "cases"
+LSB = 1.6 / 1024
+
+
+def conversions():
+    return measured(parse((CASES / "converter_ideal.log").read_text()))
+
+
+def reversed_bits(code):
+    return int(f"{code:010b}"[::-1], 2)
+
+
+def test_codes_rise_with_the_input():
+    converter.rising(conversions())
+
+
+@pytest.mark.parametrize("mistake", [reversed_bits, lambda code: 1023 - code])
+def test_reversed_bit_order_or_input_polarity_is_refused(mistake):
+    wrong = [dataclasses.replace(record, code=mistake(record.code)) for record in conversions()]
+    with pytest.raises(ValueError, match="is below code"):
+        converter.rising(wrong)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_difference_in_either_order(order):
+    position, value = converter.largest([0.1, -0.3, 0.2][::order])
+    assert value == pytest.approx(0.3)
+    assert position == 1
+
+
+def test_largest_difference_refuses_nan_and_nothing():
+    with pytest.raises(ValueError):
+        converter.largest([0.1, float("nan")])
+    with pytest.raises(ValueError):
+        converter.largest([])
+
+
+def test_residue_is_referred_to_the_input():
+    assert converter.residue_lsb(0.1, 0.1 + 8 * LSB) == pytest.approx(1.0)
+    assert converter.residue_lsb(0.1 + 8 * LSB, 0.1) == pytest.approx(-1.0)
+
+
+def figures(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+
+
+def test_identical_model_scores_zero():
+    records = conversions()
+    outputs = [(record.code, 0, record.vres) for record in records]
+    result = figures(converter.compare(records, outputs))
+    assert result["model_diff_lsb"] == 0
+    assert result["model_residue_lsb"] == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_unequal_model_shows_its_worst_difference(sign):
+    records = conversions()
+    shifts = [0.05, -0.1, 0.3 * sign, 0.0, 0.12, -0.2, 0.0, 0.01]
+    outputs = [
+        (record.code + (2 if index == 4 else 0), 0, record.vres + shift * 8 * LSB)
+        for index, (record, shift) in enumerate(zip(records, shifts))
+    ]
+    result = figures(converter.compare(records, outputs))
+    assert result["model_diff_lsb"] == 2
+    assert result["model_residue_lsb"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_compare_refuses_a_short_model_run():
+    records = conversions()
+    with pytest.raises(ValueError, match="7 model conversions"):
+        converter.compare(records, [(record.code, 0, record.vres) for record in records[:7]])
