@@ -11,6 +11,7 @@ from .record import measured, parse
 
 LSB = 1.6 / 1024
 INTERSTAGE_GAIN = 8
+STAGE2_STEP = 0.0125
 
 
 def rising(conversions):
@@ -39,18 +40,47 @@ def residue_lsb(transistor, model):
     return (model - transistor) / INTERSTAGE_GAIN / LSB
 
 
-def compare(conversions, outputs):
-    """Lines of the code and residue comparison, then the two worst figures."""
+def stage1_decision(code, residue):
+    """Stage-1 code behind an output code and the residue that stage 2 took, D = 32 D1 + D2 - 16."""
+    return round((code + 16 - (residue + 0.4) / STAGE2_STEP) / 32)
+
+
+def dac_level(values, decision):
+    level = -0.8 + values["dac1_half"]
+    for bit in range(5):
+        if decision >> bit & 1:
+            level += values[f"dac1_bit{bit}"]
+    return level
+
+
+def moved_residue(values, residue, decision, target):
+    """The model's residue had stage 1 decided TARGET in place of DECISION."""
+    gain = (1 - values["settle_error"]) * values["res_gain"]
+    return residue + gain * (dac_level(values, decision) - dac_level(values, target))
+
+
+def compare(conversions, outputs, values):
+    """Lines of the code and residue comparison, then the two worst figures.
+
+    Next to a stage-1 threshold the transistors and the model may decide
+    differently, and the redundancy gives the same code with residues a whole
+    step apart. The model's residue is then moved to the transistors' decision.
+    """
     if len(conversions) != len(outputs):
         raise ValueError(f"{len(outputs)} model conversions for {len(conversions)} measured")
     lines = []
     codes, residues = [], []
     for record, (code, _, residue) in zip(conversions, outputs):
+        decision = stage1_decision(code, residue)
+        target = stage1_decision(record.code, record.vres)
+        if not 0 <= target <= 31:
+            raise ValueError(f"code {record.code} with residue {record.vres} V gives stage-1 code {target}")
+        moved = moved_residue(values, residue, decision, target)
         codes.append(record.code - code)
-        residues.append(residue_lsb(record.vres, residue))
+        residues.append(residue_lsb(record.vres, moved))
         lines.append(
-            f"model {record.vin:.6f} code {record.code} {code} residue {record.vres:.6f} {residue:.6f} "
-            f"{residues[-1]:+.3f} LSB"
+            f"model {record.vin:.6f} code {record.code} {code} stage1 {target} {decision} "
+            f"residue {record.vres:.6f} {moved:.6f} {residues[-1]:+.3f} LSB"
         )
     _, code_difference = largest(codes)
     _, residue_difference = largest(residues)
@@ -64,7 +94,7 @@ def agreement(conversions, folder, root):
     values = fit.parameters(fit.fit(place, root, noise=False), quiet=True)
     vins = [record.vin for record in conversions]
     outputs = model.convert(values, vins, [0.0] * len(vins), place, root, "dc")
-    return compare(conversions, outputs)
+    return compare(conversions, outputs, values)
 
 
 def main(argv=None):

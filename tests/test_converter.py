@@ -48,6 +48,39 @@ def test_residue_is_referred_to_the_input():
     assert converter.residue_lsb(0.1 + 8 * LSB, 0.1) == pytest.approx(-1.0)
 
 
+IDEAL = {
+    "dac1_bit4": 0.8,
+    "dac1_bit3": 0.4,
+    "dac1_bit2": 0.2,
+    "dac1_bit1": 0.1,
+    "dac1_bit0": 0.05,
+    "dac1_half": 0.025,
+    "res_gain": 8.0,
+    "settle_error": 0.0,
+}
+
+
+@pytest.mark.parametrize("decision", [0, 1, 6, 16, 19, 31])
+@pytest.mark.parametrize("residue", [-0.21, -0.05, 0.0, 0.11, 0.2])
+def test_stage1_decision_from_code_and_residue(decision, residue):
+    fine = int((residue + 0.4) // 0.0125)
+    assert converter.stage1_decision(32 * decision + fine - 16, residue) == decision
+
+
+def test_dac_level_takes_each_bit_with_its_own_weight():
+    values = dict(IDEAL, dac1_bit4=0.81, dac1_bit0=0.049)
+    assert converter.dac_level(values, 0) == pytest.approx(-0.775)
+    assert converter.dac_level(values, 17) == pytest.approx(-0.8 + 0.81 + 0.049 + 0.025)
+    assert converter.dac_level(values, 6) == pytest.approx(-0.8 + 0.3 + 0.025)
+
+
+def test_residue_moved_by_one_stage1_step():
+    assert converter.moved_residue(IDEAL, -0.19, 19, 20) == pytest.approx(-0.19 - 0.4)
+    assert converter.moved_residue(IDEAL, 0.21, 0, 1) == pytest.approx(0.21 - 0.4)
+    assert converter.moved_residue(IDEAL, 0.21, 1, 0) == pytest.approx(0.21 + 0.4)
+    assert converter.moved_residue(IDEAL, 0.1, 7, 7) == 0.1
+
+
 def figures(lines):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
 
@@ -55,7 +88,7 @@ def figures(lines):
 def test_identical_model_scores_zero():
     records = conversions()
     outputs = [(record.code, 0, record.vres) for record in records]
-    result = figures(converter.compare(records, outputs))
+    result = figures(converter.compare(records, outputs, IDEAL))
     assert result["model_diff_lsb"] == 0
     assert result["model_residue_lsb"] == 0
 
@@ -68,12 +101,21 @@ def test_unequal_model_shows_its_worst_difference(sign):
         (record.code + (2 if index == 4 else 0), 0, record.vres + shift * 8 * LSB)
         for index, (record, shift) in enumerate(zip(records, shifts))
     ]
-    result = figures(converter.compare(records, outputs))
+    result = figures(converter.compare(records, outputs, IDEAL))
     assert result["model_diff_lsb"] == 2
     assert result["model_residue_lsb"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_other_stage1_decision_is_compared_at_the_transistors_decision():
+    records = conversions()
+    outputs = [(record.code, 0, record.vres) for record in records]
+    # the model took one step more at the first input, so its residue is a step lower
+    outputs[0] = (records[0].code, 0, records[0].vres - 0.4 + 0.2 * 8 * LSB)
+    result = figures(converter.compare(records, outputs, IDEAL))
+    assert result["model_residue_lsb"] == pytest.approx(0.2, abs=1e-3)
 
 
 def test_compare_refuses_a_short_model_run():
     records = conversions()
     with pytest.raises(ValueError, match="7 model conversions"):
-        converter.compare(records, [(record.code, 0, record.vres) for record in records[:7]])
+        converter.compare(records, [(record.code, 0, record.vres) for record in records[:7]], IDEAL)
