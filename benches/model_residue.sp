@@ -27,5 +27,51 @@ tran 0.1n 400n 0 0.5n
 let res = v(outp) - v(outn)
 meas tran res_zero find res at=390n
 echo "residue_zero = $&res_zero"
+
+* four more levels across the range, each at its step's centre, at the end of the amplify phase
+alter vsp dc=0.5625
+alter vsn dc=1.2375
+alter @vb0[pwl] = [ 0 0 45n 0 45.1n 0 ]
+alter @vb1[pwl] = [ 0 0 45n 0 45.1n $&logic_high ]
+alter @vb2[pwl] = [ 0 0 45n 0 45.1n 0 ]
+alter @vb3[pwl] = [ 0 0 45n 0 45.1n 0 ]
+alter @vb4[pwl] = [ 0 0 45n 0 45.1n 0 ]
+tran 0.1n 205n 0 0.5n
+let res = v(outp) - v(outn)
+meas tran level_1 find res at=200n
+echo "residue_level_1 = $&level_1"
+alter vsp dc=0.7375
+alter vsn dc=1.0625
+alter @vb0[pwl] = [ 0 0 45n 0 45.1n $&logic_high ]
+alter @vb1[pwl] = [ 0 0 45n 0 45.1n 0 ]
+alter @vb2[pwl] = [ 0 0 45n 0 45.1n 0 ]
+alter @vb3[pwl] = [ 0 0 45n 0 45.1n $&logic_high ]
+alter @vb4[pwl] = [ 0 0 45n 0 45.1n 0 ]
+tran 0.1n 205n 0 0.5n
+let res = v(outp) - v(outn)
+meas tran level_2 find res at=200n
+echo "residue_level_2 = $&level_2"
+alter vsp dc=1.0875
+alter vsn dc=0.7125
+alter @vb0[pwl] = [ 0 0 45n 0 45.1n $&logic_high ]
+alter @vb1[pwl] = [ 0 0 45n 0 45.1n $&logic_high ]
+alter @vb2[pwl] = [ 0 0 45n 0 45.1n $&logic_high ]
+alter @vb3[pwl] = [ 0 0 45n 0 45.1n 0 ]
+alter @vb4[pwl] = [ 0 0 45n 0 45.1n $&logic_high ]
+tran 0.1n 205n 0 0.5n
+let res = v(outp) - v(outn)
+meas tran level_3 find res at=200n
+echo "residue_level_3 = $&level_3"
+alter vsp dc=1.2625
+alter vsn dc=0.5375
+alter @vb0[pwl] = [ 0 0 45n 0 45.1n 0 ]
+alter @vb1[pwl] = [ 0 0 45n 0 45.1n $&logic_high ]
+alter @vb2[pwl] = [ 0 0 45n 0 45.1n $&logic_high ]
+alter @vb3[pwl] = [ 0 0 45n 0 45.1n $&logic_high ]
+alter @vb4[pwl] = [ 0 0 45n 0 45.1n $&logic_high ]
+tran 0.1n 205n 0 0.5n
+let res = v(outp) - v(outn)
+meas tran level_4 find res at=200n
+echo "residue_level_4 = $&level_4"
 .endc
 .end

@@ -45,18 +45,10 @@ def stage1_decision(code, residue):
     return round((code + 16 - (residue + 0.4) / STAGE2_STEP) / 32)
 
 
-def dac_level(values, decision):
-    level = -0.8 + values["dac1_half"]
-    for bit in range(5):
-        if decision >> bit & 1:
-            level += values[f"dac1_bit{bit}"]
-    return level
-
-
 def moved_residue(values, residue, decision, target):
     """The model's residue had stage 1 decided TARGET in place of DECISION."""
     gain = (1 - values["settle_error"]) * values["res_gain"]
-    return residue + gain * (dac_level(values, decision) - dac_level(values, target))
+    return residue + gain * (fit.dac_level(values, decision) - fit.dac_level(values, target))
 
 
 def compare(conversions, outputs, values):

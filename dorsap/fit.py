@@ -37,7 +37,7 @@ NOMINAL = {
 }
 
 # figures that the fit reports but the model binary does not take
-REPORTED_ONLY = ("track_fit_rms", "attenuation1")
+REPORTED_ONLY = ("track_fit_rms", "attenuation1", "sample_c0", "sample_c1", "sample_c2", "sample_c3")
 
 
 def lag(coefficients, vin):
@@ -128,6 +128,12 @@ def array_fit(capacitances):
     return {name: (results["p"][name] + results["n"][name]) / 2 for name in results["p"]}
 
 
+# stage-1 code and input of the residue deck's further levels, at their step's centre
+RESIDUE_LEVELS = ((2, -0.675), (9, -0.325), (23, 0.375), (30, 0.725))
+RESIDUE_FIGURES = ["residue_end", "residue_settled", "residue_zero"] + [
+    f"residue_level_{index}" for index in range(1, len(RESIDUE_LEVELS) + 1)
+]
+
 ARRAY_FIGURES = [
     f"{kind}_{side}{plate}"
     for side in ("p", "n")
@@ -150,6 +156,34 @@ def residue_fit(residue, tracking, weights):
     offset = residue["residue_zero"] - gain * (sampled_low - level)
     settle = (residue["residue_settled"] - residue["residue_end"]) / residue["residue_settled"]
     return {"res_gain": gain, "res_offset": offset, "settle_error": settle}
+
+
+def dac_level(weights, code):
+    level = -REFERENCE + weights["dac1_half"]
+    for bit in range(5):
+        if code >> bit & 1:
+            level += weights[f"dac1_bit{bit}"]
+    return level
+
+
+def sampling_fit(residue, tracking, weights):
+    """Static sampling error that the tracking deck cannot see, as a cubic in the input.
+
+    The tracking deck never opens the top-plate switch, so an error made at
+    the sampling edge shows only in the residue. The residue deck's levels
+    across the range give it, against the zero point where the offset is fitted.
+    """
+    amplifier = residue_fit(residue, tracking, weights)
+    gain = (1 - amplifier["settle_error"]) * amplifier["res_gain"]
+    levels = [(16, 0.025, residue["residue_zero"])]
+    levels += [(code, vin, residue[f"residue_level_{index}"]) for index, (code, vin) in enumerate(RESIDUE_LEVELS, 1)]
+    inputs, errors = [], []
+    for code, vin, value in levels:
+        sampled = (value - amplifier["res_offset"]) / gain + dac_level(weights, code)
+        inputs.append(vin)
+        errors.append(sampled - vin - tracking_error(tracking, vin, 0.0))
+    polynomial = np.polyfit(inputs, errors, 3)[::-1]
+    return {f"track_c{order}": float(value) for order, value in enumerate(polynomial)}
 
 
 def _run(name, body, folder, root):
@@ -199,12 +233,18 @@ def fit(folder, root, noise=True):
     tracking, rms = tracking_fit([place / name for name in TRACKING_FILES])
     units = {"track_c0": "V", "track_c1": "V/V", "track_c2": "1/V", "track_c3": "1/V2", "track_tau": "s"}
     for name, value in tracking.items():
-        add(name, value, units.get(name, f"s/V{name.removeprefix('track_tau')}"), "model_tracking")
+        if name.startswith("track_tau"):
+            add(name, value, units.get(name, f"s/V{name.removeprefix('track_tau')}"), "model_tracking")
     add("track_fit_rms", rms, "V", "model_tracking")
 
-    # residue amplifier
+    # residue amplifier, after the sampling error that only the residue shows
     place, text = results["residue"]
-    residue = deck.figures(text, ["residue_end", "residue_settled", "residue_zero"], "model_residue")
+    residue = deck.figures(text, RESIDUE_FIGURES, "model_residue")
+    sampling = sampling_fit(residue, tracking, array)
+    for name, value in sampling.items():
+        add(name.replace("track", "sample"), value, units[name], "model_residue")
+        tracking[name] += value
+        add(name, tracking[name], units[name], "model_tracking+model_residue")
     for name, value in residue_fit(residue, tracking, array).items():
         add(name, value, "V" if name == "res_offset" else "V/V" if name == "res_gain" else "", "model_residue")
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from dorsap import converter
+from dorsap import converter, fit
 from dorsap.record import measured, parse
 
 CASES = Path(__file__).parent / "cases"
@@ -69,9 +69,9 @@ def test_stage1_decision_from_code_and_residue(decision, residue):
 
 def test_dac_level_takes_each_bit_with_its_own_weight():
     values = dict(IDEAL, dac1_bit4=0.81, dac1_bit0=0.049)
-    assert converter.dac_level(values, 0) == pytest.approx(-0.775)
-    assert converter.dac_level(values, 17) == pytest.approx(-0.8 + 0.81 + 0.049 + 0.025)
-    assert converter.dac_level(values, 6) == pytest.approx(-0.8 + 0.3 + 0.025)
+    assert fit.dac_level(values, 0) == pytest.approx(-0.775)
+    assert fit.dac_level(values, 17) == pytest.approx(-0.8 + 0.81 + 0.049 + 0.025)
+    assert fit.dac_level(values, 6) == pytest.approx(-0.8 + 0.3 + 0.025)
 
 
 def test_residue_moved_by_one_stage1_step():

@@ -153,6 +153,30 @@ def test_residue_fit_known_answer(gain, offset, settle):
     assert result["settle_error"] == pytest.approx(settle, rel=1e-9)
 
 
+def test_sampling_fit_finds_an_error_only_the_residue_shows():
+    tracking = lag_coefficients(track_c1=-6e-5, track_c3=4e-5)
+    weights = fit.array_fit(array_figures())
+    sampling = lag_coefficients(track_c1=-5e-4, track_c2=1e-4, track_c3=3e-4)
+    truth = {name: tracking[name] + sampling[name] for name in tracking}
+    gain, offset = 7.96, 0.85e-3
+    residue = residue_figures(gain, offset, 0.0, truth, weights)
+    for index, (code, vin) in enumerate(fit.RESIDUE_LEVELS, start=1):
+        sampled = vin + fit.tracking_error(truth, vin, 0.0)
+        residue[f"residue_level_{index}"] = gain * (sampled - fit.dac_level(weights, code)) + offset
+    found = lag_coefficients(**fit.sampling_fit(residue, tracking, weights))
+    # the zero point takes the error at 25 mV into the offset
+    for vin in (-0.7, -0.3, 0.2, 0.7):
+        want = fit.tracking_error(sampling, vin, 0.0) - fit.tracking_error(sampling, 0.025, 0.0)
+        assert fit.tracking_error(found, vin, 0.0) == pytest.approx(want, abs=2e-6)
+
+
+def test_dac_level_of_a_code():
+    weights = fit.array_fit(array_figures())
+    assert fit.dac_level(weights, 16) == pytest.approx(0.025)
+    assert fit.dac_level(weights, 31) == pytest.approx(0.775)
+    assert fit.dac_level(weights, 1) == pytest.approx(-0.725)
+
+
 def test_residue_fit_settling_error_is_positive_when_short():
     weights = fit.array_fit(array_figures())
     residue = {"residue_settled": 0.4, "residue_end": 0.399, "residue_zero": 0.0}
