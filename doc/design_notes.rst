@@ -367,7 +367,8 @@ Model
 -----
 
 The model is fitted by ``model_sndr`` (``python3 -m dorsap.model sndr``) at
-the run's corner from five decks on signoff's header and netlist:
+the run's corner from six decks on signoff's header and netlist:
+``model_array`` (capacitances of the extracted stage-1 array),
 ``model_tracking`` (tracking error against input level and slope),
 ``model_residue`` (residue gain, offset and settling error),
 ``comp_offset`` (comparator offset), ``model_noise_stages`` (kT/C and
@@ -433,6 +434,84 @@ Model bench over its time budget
    the two-core clean-clone CI run of commit 87bcccb, ``model_sndr`` took
    3 min 11 s at ff_cold against 19 min 46 s for the converter, 0.16 of a
    converter run.
+
+Tracking fit short of the Nyquist slope
+   The tracking deck drove a 1 MHz full-scale sine, a quarter of the
+   Nyquist slope, so the fit was extrapolated for any tone above about
+   600 kHz. The deck now runs three sines in turn: full scale at 2.5 MHz
+   (12.6 V/us), full scale at 1.25 MHz and half scale at 2.5 MHz, which
+   cover the levels and slopes that a tone up to the Nyquist frequency can
+   reach. Each starts with the input gates in hold for 10 ns, since a
+   bootstrapped gate charges its boost capacitor only in hold, and the fit
+   drops the first 100 ns of each record. The residue deck holds for its
+   first 10 ns too.
+
+Tracking residual at the Nyquist slope
+   On these records the lag tau + tau2 v^2 + tau4 v^4 left 0.72 mV rms and
+   2.7 mV peak unexplained at ss_cold, and 0.062 mV rms at tt. Terms in
+   v x slope, slope^2 and v x slope^2 took off less than 0.02 mV, and the
+   residual changed sign with the slope at a given level. That is the
+   second-order term of a lag that depends on the level, tau(v) tau'(v)
+   slope^2, which is odd in v for an even tau. The lag now runs to v^8 and
+   the model adds that term, which leaves 0.17 mV rms (0.78 mV peak) at
+   ss_cold and 0.017 mV at tt. The term is not linear in the coefficients,
+   so the fit repeats the least-squares step with it taken from the
+   previous pass until it moves by less than 0.1 uV.
+
+Tracking fit ill-conditioned with slope terms
+   The slope is near 1e7 V/s, so a column in slope^2 is 1e14 times the
+   constant column, and adding one made the least-squares residual larger
+   instead of smaller. The fit now scales every column to a largest value
+   of one before solving.
+
+Tracking records lost to a file name
+   ``wrdata tracking$&run.dat`` read ``&run.dat`` as a variable name, and
+   ngspice wrote every record to a file named ``tracking`` and went on
+   without an error. The deck now writes three fixed names, and the fit
+   deletes them before the run, so a missing record stops the fit.
+
+Slope at the ends of a record
+   The fit takes the slope from the recorded source with numpy's gradient.
+   Its one-sided difference at the last point put 1 uV rms into a fit of
+   exact synthetic data. The gradient now uses second-order ends.
+
+Stage-1 array from the extracted layout
+   The DAC steps, the half unit, comp1's attenuation and beta were plan
+   figures. A short AC deck on the extracted dac1 (``benches/model_array.sp``)
+   now reads the capacitance from each top plate to every bottom plate and
+   to Cf, each less its coupling to the twin plate of the other side. The
+   weight of a bit is 1.6 V x C_bit / C_S, with C_S the five bits and the
+   termination. At tt the bits give 799.99, 399.67, 200.12, 100.10 and
+   50.06 mV and the half unit 24.90 mV, and 25.35 mV at high capacitance.
+   The residue offset is now fitted against the model's own level at
+   D1 = 16 with the half unit.
+
+Residue agreement next to a stage-1 threshold
+   The converter's inputs at -0.749219 V and 0.199219 V lie 0.78 mV from a
+   stage-1 threshold, and at tt the transistors decided one step below the
+   model at both. The codes agreed, but the residues were a whole step
+   apart (32 LSB at the input). The stage-1 code of each side is recovered
+   from its output code and residue, and the model's residue is moved to
+   the transistors' decision with the model's own weights before the two
+   are compared.
+
+Sampling error that only the residue shows
+   With the array's weights the model's residue was within 0.197 LSB of
+   the transistors' at the 8 inputs at tt (``converter``, referred to the
+   input), with the plan's weights 0.30 LSB and unfitted (gain 8, no
+   offset, no tracking error) 0.40 LSB. What remained grew with the input:
+   -0.11 to -0.20 LSB below 0 V and +0.12 to +0.15 LSB above. The residue
+   deck at D1 = 15 and 16 with a 0 V input agreed with the model to
+   0.026 LSB, so the bit weights were not the cause, while at D1 = 6 and
+   25 (-0.46 and +0.48 V) it disagreed with the model as the converter did
+   and agreed with the converter to 0.03 LSB. The error is therefore made
+   at sampling and is linear and cubic in the input (about -0.08 % and
+   +0.1 % per V^2 at tt). The tracking deck cannot see it, because it never
+   opens the top-plate switch. The residue deck now also runs four levels
+   at the centres of steps 2, 9, 23 and 30, and the fit adds a cubic in
+   the input from them to the tracking deck's static error, then fits the
+   gain and offset again. The agreement at tt is then 0.051 LSB, with the
+   four levels matched to 0.005 LSB. The deck takes about 80 s more at tt.
 
 Model and logic bench
 ---------------------
