@@ -458,6 +458,16 @@ Tracking residual at the Nyquist slope
    so the fit repeats the least-squares step with it taken from the
    previous pass until it moves by less than 0.1 uV.
 
+Near-Nyquist SNDR short at the slow corners
+   With the tracking fitted to the Nyquist slope, ``model_sndr`` gives
+   59.6, 42.9, 51.3 and 59.9 dB at tt, ss_cold, ss_hot and ff_cold for a
+   -1 dBFS tone at 2.44 MHz (1999 cycles in 4096), against 56 dB. The SFDR
+   at ss_cold is 44.1 dB, and the SNDR there falls from 58.3 dB at
+   257.6 kHz through 52.6 dB at 734 kHz (``sweep.csv``). The input gates'
+   lag spreads from about 1.9 ns at mid-range to more than twice that at
+   the ends of the range, so the slope becomes distortion. The cure is the
+   bootstrapped input gate, and the row stays pending until s1sw has it.
+
 Tracking fit ill-conditioned with slope terms
    The slope is near 1e7 V/s, so a column in slope^2 is 1e14 times the
    constant column, and adding one made the least-squares residual larger
