@@ -463,10 +463,11 @@ Near-Nyquist SNDR short at the slow corners
    59.6, 42.9, 51.3 and 59.9 dB at tt, ss_cold, ss_hot and ff_cold for a
    -1 dBFS tone at 2.44 MHz (1999 cycles in 4096), against 56 dB. The SFDR
    at ss_cold is 44.1 dB, and the SNDR there falls from 58.3 dB at
-   257.6 kHz through 52.6 dB at 734 kHz (``sweep.csv``). The input gates'
-   lag spreads from about 1.9 ns at mid-range to more than twice that at
-   the ends of the range, so the slope becomes distortion. The cure is the
-   bootstrapped input gate, and the row stays pending until s1sw has it.
+   257.6 kHz through 52.6 dB at 734 kHz (``sweep.csv``). The fitted lag
+   there is 1.9 ns at mid-range and falls to about 0.6 ns from 0.6 V
+   outwards, so the slope becomes distortion. At tt it stays within 0.48
+   to 0.56 ns. The cure is the bootstrapped input gate, and the row stays
+   pending until s1sw has it.
 
 Tracking fit ill-conditioned with slope terms
    The slope is near 1e7 V/s, so a column in slope^2 is 1e14 times the
