@@ -75,10 +75,10 @@ def tracking_samples(paths):
 def tracking_fit(paths):
     """Least-squares tracking error over the sine records of the tracking deck.
 
-    The gates' on-resistance, and so the lag, grows towards the ends of the
-    range. The second-order term of a level-dependent lag is not linear in
-    the coefficients, so it is taken from the previous pass until the lag
-    stops moving.
+    The gates' on-resistance, and so the lag, moves with the input level.
+    The second-order term of a level-dependent lag is not linear in the
+    coefficients, so it is taken from the previous pass until the lag stops
+    moving.
     """
     vin, slope, error = tracking_samples(paths)
     names = [f"track_c{order}" for order in range(4)] + [f"track_tau{order or ''}" for order in LAG_ORDERS]

@@ -47,8 +47,8 @@ module dorsap_stage1 (
   end
 
   // sampling at the top-plate switch opening
-  // The lag tau(v) grows towards the ends of the range, and its second-order
-  // term tau(v) tau'(v) slope^2 is a few LSB at the Nyquist slope.
+  // The lag tau(v) moves with the input level, and its second-order term
+  // tau(v) tau'(v) slope^2 is a few LSB at the Nyquist slope.
   real tau;
   real tau_derivative;
   real e_track;
