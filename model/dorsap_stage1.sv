@@ -48,7 +48,7 @@ module dorsap_stage1 (
 
   // sampling at the top-plate switch opening
   // The lag tau(v) moves with the input level, and its second-order term
-  // tau(v) tau'(v) slope^2 is a few LSB at the Nyquist slope.
+  // tau(v) tau'(v) slope^2 reaches half an LSB at the Nyquist slope at ss_cold.
   real tau;
   real tau_derivative;
   real e_track;
