@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import deck, fit, model
+from . import build, deck, fit, model
 from .post import report
 from .record import measured, parse
 
@@ -96,6 +96,7 @@ def main(argv=None):
     root = Path.cwd()
 
     try:
+        build.check(root, build.LOGIC)
         folder = deck.environment("SIGNOFF_DIR")
         text = deck.run(deck.write("run", arguments.deck, folder, root), folder, root, timeout=2700)
         lines = [f"analog_mw = {deck.figures(text, ['analog_mw'], arguments.deck)['analog_mw']}"]

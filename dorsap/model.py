@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck, fit
+from . import build, deck, fit
 from .spectrum import CYCLES, POINTS, spectrum
 
 RATE = 5e6
@@ -53,9 +53,8 @@ def read_codes(text, count, name):
 def convert(values, vins, slopes, folder, root, name, seed=1):
     """Code, overrange flag and stage-1 residue of the model, one for each input, in order."""
     folder = Path(folder)
+    build.check(root, build.MODEL)
     binary = Path(root, BINARY)
-    if not binary.is_file():
-        raise ModelError(f"{binary} is missing: run make model-binary")
     parameters = folder / f"{name}.params"
     inputs = folder / f"{name}.input"
     codes = folder / f"{name}.codes"
