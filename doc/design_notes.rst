@@ -235,6 +235,32 @@ Input list through .csparam
    list with a warning. Each input is now its own parameter, and the list is
    composed in the control section after the transient.
 
+Settling bench without the previous stage-2 code
+   ``settling`` held stage 2 tracking through the whole run, so dac2's
+   bottom plates already sat on the amplifier outputs when amplification
+   started. In the converter they hold the previous stage-2 code until c10
+   rise, and up to 62 units are then switched onto each output at once.
+   Stage 2 now samples at 10 ns, holds a code until 100 ns and then tracks,
+   as the controller drives it. The code is the one that dumps most charge
+   against the step, 0 for the +0.4 V residue and 63 for a second run at
+   -0.4 V, and the row takes the worse of the two. The error grew from
+   0.0183 % to 0.0273 % at ss_cold and 0.0264 % at ss_hot, and stays at
+   0.0009 % at tt and 5e-5 % at ff_cold (``settling``, extracted core,
+   transmission-gate inputs), against the 0.1 % limit. Both signs settle
+   alike within 0.001 %.
+
+Converter CPU time
+   ``.option klu`` in the converter took its run at tt from 17.0 to 12.2
+   CPU minutes together with one warm-up conversion fewer, with the same 8
+   codes and residues within 0.26 mV at the amplifier output (``converter``
+   at tt, run beside each other on the loaded machine). With one warm-up,
+   the bias and CMFB levels moved by less than the 5 mV that the bench
+   allows between the end of the warm-up and the end of the last
+   conversion. ``settling`` and ``centering`` also take KLU, with figures
+   equal to four digits and 28 % and 7 % less CPU. ``comp_offset`` and
+   ``startup`` ran slower with it, so they keep the default solver, and no
+   .noise deck uses it.
+
 Converter offset and gain error finer than the codes resolve
    The 8 DC inputs sit at code centres, so their integer codes hold the
    offset only to about half an LSB and the gain error to about 0.1 %, yet
