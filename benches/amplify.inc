@@ -15,7 +15,7 @@ rsn sn inn 100
 
 * logic lines, 100 ps edges: sample at 40 ns, code at 45 ns, half unit at 95 ns, amplify from 100 ns
 vsh1 sh1 0 pwl(0 {dvdd} 40n {dvdd} 40.1n 0)
-vtrk1 trk1 0 pwl(0 {dvdd} 45n {dvdd} 45.1n 0)
+vtrk1 trk1 0 pwl(0 0 5n 0 5.1n {dvdd} 45n {dvdd} 45.1n 0) $ hold first, which charges the boost capacitors
 vb4 b4 0 pwl(0 0 45n 0 45.1n {dvdd*d4})
 vb3 b3 0 pwl(0 0 45n 0 45.1n {dvdd*d3})
 vb2 b2 0 pwl(0 0 45n 0 45.1n {dvdd*d2})

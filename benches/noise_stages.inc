@@ -18,6 +18,14 @@ rsn sn inn 100
 xbiastrack vdd 0 ibiastrack bias
 xtrack vdd 0 inp inn vrefp vrefn vcm ibiastrack high low low low low low low high high low trackc1p trackc1n trackoutp trackoutn stage1
 
+* the boost capacitors reach only capacitors and open switches while tracking;
+* this holds their top plates at the level a hold phase leaves, 0.9 of the
+* supply above the well (bootstrap bench), and is open at every noise frequency
+bboostp boostdcp 0 v = v(xtrack.xsw.wellp) + 0.9*v(vdd)
+lboostp boostdcp xtrack.xsw.boostp 1e9
+bboostn boostdcn 0 v = v(xtrack.xsw.welln) + 0.9*v(vdd)
+lboostn boostdcn xtrack.xsw.boostn 1e9
+
 * charge frozen on each top plate at the sampling edge over the 32 sampling
 * units: legs, cf, half unit and 6.8 units of parasitics to ground
 bsampledp sampledp 0 v = (16*v(xtrack.topp,xtrack.bp16) + 8*v(xtrack.topp,xtrack.bp8) + 4*v(xtrack.topp,xtrack.bp4) +

@@ -9,9 +9,7 @@ vsig sig 0 0.9
 esig1 sig1 0 sig 0 1
 vdel1 sig1 sigp 0
 
-* stage-1 16-unit leg and stage-2 32-unit leg, tracking
-xleg1 vdd 0 sig sig hi lo hi lo bot1 botn1 bpleg wi=8 wr=4
-vm1 sigp bot1 0
+* stage-2 32-unit leg, tracking
 xleg2 vdd 0 sig sig hi lo hi lo bot2 botn2 bpleg wi=3 wr=2
 vm2 sigp2 bot2 0
 esig2 sigp2 0 sigp 0 1
@@ -37,13 +35,11 @@ set num_threads=1
 dc vsig 0.5 1.3 0.01
 alter vdel1 dc=1m
 dc vsig 0.5 1.3 0.01
-let r1 = 1m/abs(i(vm1) - dc1.i(vm1))/1k
 let r2 = 1m/abs(i(vm2) - dc1.i(vm2))/1k
 let r3 = 1m/abs(i(vm3) - dc1.i(vm3))/1k
 let r4 = 1m/abs(i(vm4) - dc1.i(vm4))/1k
 let r5 = 1m/abs(i(vm5) - dc1.i(vm5))/1k
 let r6 = 1m/abs(i(vm6) - dc1.i(vm6))/1k
-meas dc ron_input_kohm max r1 from=0.5 to=1.3
 meas dc ron_residue_kohm max r2 from=0.7 to=1.1
 meas dc ron_summing_kohm max r3 from=0.85 to=0.95
 meas dc ron_stage2_top_kohm max r4 from=0.85 to=0.95
