@@ -1,8 +1,9 @@
 * stage-1 bottom-plate switches
 .subckt s1sw vdd vss inp inn vrefp vrefn trk b4 b3 b2 b1 b0 hb bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh
 
-* bootstrap timing: bootd falls 0.5 ns after bootb rises, so in hold the well
-* is pulled down while the gate node still follows it
+* bootstrap timing
+* In hold, bootd falls about 0.5 ns after bootb rises, so the well is pulled
+* down while the gate node still follows it through xbgp.
 XBI1N bootb trk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load on the bridge
 XBI1P bootb trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nmos
 XBD1N bootl trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, for the delay
@@ -18,16 +19,16 @@ XBN2P bootd bootl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * p-well (deep n-well on vdd) of every device whose gate is boosted: it follows
 * the input while tracking and sits on vss in hold, so no gate sees more than
 * the capacitor's voltage.
-XBCP boostp wellp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.84 pF, ten times the gate node's load
+XBCP boostp wellp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.84 pF, ten times the load on its top plate and the gate node, so the gate drive is 0.9 vdd
 XBTP boostp gatep vdd boostp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges the capacitor in hold, 160 ns available
 XBGP gatep passp boostp boostp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the gate node follows the well down at the start of hold
 XBUP passp bootd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns xbgp off and xbdp on in hold
 XBSP passp bootd wellp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ starts the boost, only one small gate to pull
 XBFP passp gatep wellp wellp sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps passp on the input above the reach of xbsp; long, so xbup overrides it in hold
 XBDP gatep passp wellp wellp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges the gate node in hold
-XBIP wellp gatep inp wellp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lifts the well to the input in about 1 ns
+XBIP wellp gatep inp wellp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, so the gate node rises no faster than the 16-unit plates follow the input
 XBBP wellp bootb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, so the well falls no faster than the gate node can follow it
-XBRP wellp bootd inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the well on the input while the gate node rises
+XBRP wellp bootd inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the well from being pulled below vss as the gate node takes its charge
 
 * n-side bootstrap
 XBCN boostn welln sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matched to xbcp
