@@ -193,6 +193,105 @@ Output reset resistance read from the wrong current
    and gave 0.06 kohm at ss_cold and 20 kohm at ff_cold. The bench now takes
    the resistance from the change in current between two sweeps 1 mV apart.
 
+Bootstrapped input gates
+------------------------
+
+Each side of s1sw drives the input gates of its six legs (single NMOS,
+nfet_01v8) from one boosted gate node. While tracking, the gate node sits
+on the top plate of a 0.84 pF MIM capacitor (xbcp, xbcn) whose bottom plate
+follows the input, so the gate drive is about 0.9 of the supply at every
+level. The bottom plate is also the isolated p-well (deep n-well on vdd) of
+every device with a boosted gate, which is at the input while tracking and
+at vss in hold, so no gate sees more than the capacitor's voltage. In hold,
+xbtp recharges the capacitor to vdd, xbbp pulls the well to vss and xbdp
+ties the gate node to the well. The timing stage delays bootd by 0.35 to
+1.3 ns in hold (xbd1p into the 34 fF MIM xbdc), so the well falls while the
+gate node still follows it through xbgp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Role
+   * - xtp16 ... xtpt
+     - 4, 2, 1, 0.5, 0.42, 0.42 / 0.15
+     - input gates, 0.13 to 0.30 kohm for the 16-unit leg
+   * - xbcp
+     - 20 x 20 MIM
+     - boost capacitor, ten times its top plate's and gate node's load
+   * - xbgp
+     - 4 / 0.15
+     - top plate to gate node while tracking
+   * - xbtp
+     - 1 / 0.15
+     - recharges the top plate in hold
+   * - xbip, xbrp
+     - 0.5 / 0.15, 0.42 / 0.15
+     - well to the input, boosted and at the start of tracking
+   * - xbbp
+     - 1 / 0.15
+     - well to vss in hold
+   * - xbdp, xbsp, xbup, xbfp
+     - 1, 0.5, 1 / 0.15 and 0.42 / 8
+     - gate node discharge and control of xbgp
+
+``bootstrap`` gives 1.03 to 1.05 of the corner's supply as the largest
+voltage between two terminals, in every case an edge coupled through a
+gate-drain capacitance, and a gate drive of 1.47 to 1.82 V (0.89 to 0.91 of
+the supply) over the input range and 0.2 V past it. ``input_gate`` gives
+0.13 to 0.30 kohm for the 16-unit leg with a spread of 1.3 to 7.0 ohm over
+0.5 to 1.3 V, where the transmission gate spread over 1 kohm.
+
+Hold state never reached
+   In the first cut the keeper that ties xbgp's gate to the well while
+   tracking (xbfp) was as strong as the pull-up xbup. In hold it held that
+   gate at mid-rail, so xbgp stayed on, the gate node stayed boosted and
+   xbdp never turned on. The keeper is now 0.42/8 um, which is enough to
+   follow the well within a nanosecond.
+
+Well pulled below vss at the start of tracking
+   The gate node takes its charge from the capacitor's top plate, and the
+   floating well followed the top plate down to -0.29 V, which put 2.08 V
+   across xbsp and xbup at tt. xbrp and xbrn now tie the well to the input
+   while bootd is high, which keeps it within 0.1 V of vss.
+
+Gate node left above a falling well
+   At the start of hold the well fell faster than the gate node could
+   follow, and the input gates saw 2.0 to 2.2 V between gate and body. The
+   fix delays bootd so that xbgp stays on while the well falls, widens xbgp
+   to 4 um and narrows xbbp to 1 um.
+
+Well held at the input through a hold
+   With xbip at 4 um and xbbp at 1 um, ``bootstrap`` at ss_cold showed the
+   well held at the input against xbbp with the input at 1.5 V, and the gate
+   node stayed boosted until the input moved. xbip is now 0.5 um, so xbbp
+   wins at every corner.
+
+Gate node ahead of the plates
+   With the input at 1.5 V the gate node rose faster than the 2-unit plates
+   followed the input, and the gate led its plate by 1.73 V at ss_cold. The
+   narrower xbip slows the well and with it the gate node to the plates'
+   pace.
+
+Delay stage driven past the rails
+   A delay stage with long devices and a MOS gate capacitor as its load was
+   pulled to -0.2 V by the coupled edge, because the gate capacitor is off
+   near vss, and the node inside the NAND's series pair went to -0.34 V.
+   The load is now a MIM capacitor, and the slow input drives the upper
+   device of the series pair.
+
+Input gate resistance scattered
+   A 1 mV step with the current read at one instant gave a scatter of 6 %
+   between levels. The bench now uses 10 mV and averages the current over
+   the last 5 ns of each tracking phase, which leaves a monotonic curve.
+
+Switch bench too slow with the bootstrapped leg
+   The input gate needs a transient after a hold, and in ``switches`` that
+   transient carried the amplifier's extracted layout and ran for over
+   10 minutes at tt. The gate has its own bench, ``input_gate``, with s1sw
+   alone (about 75 s a corner).
+
 Testbenches
 -----------
 

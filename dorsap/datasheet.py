@@ -14,8 +14,8 @@ from .spectrum import spectrum
 
 DRAWN = ("resamp", "dac1")
 LEVELS = {
-    "stage1": ("s1sw", "bpleg", "dac1", "resamp", "comp"),
-    "stage2": ("s2sw", "dac2", "comp"),
+    "stage1": ("s1sw", "dac1", "resamp", "comp"),
+    "stage2": ("s2sw", "bpleg", "dac2", "comp"),
     "dorsap": ("bias", "stage1", "stage2"),
 }
 

@@ -2,12 +2,12 @@
 .subckt s1sw vdd vss inp inn vrefp vrefn trk b4 b3 b2 b1 b0 hb bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh
 
 * bootstrap timing
-* In hold, bootd falls about 0.5 ns after bootb rises, so the well is pulled
+* In hold, bootd falls 0.35 to 1.3 ns after bootb rises, so the well is pulled
 * down while the gate node still follows it through xbgp.
 XBI1N bootb trk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load on the bridge
 XBI1P bootb trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nmos
 XBD1N bootl trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, for the delay
-XBD1P bootl trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kit minimum, 0.5 ns into xbdc at ss_cold
+XBD1P bootl trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kit minimum, 1.3 ns into xbdc at ss_cold
 XBDC bootl vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF sets the delay; linear, so it damps the edges coupled through xbd1n and xbd1p at both levels
 XBN1N bootd bootl bootn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the inverter nmos; the slow input on top keeps bootn from being pulled below vss
 XBN2N bootn bootb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xbn1n
