@@ -241,7 +241,10 @@ voltage between two terminals, in every case an edge coupled through a
 gate-drain capacitance, and a gate drive of 1.47 to 1.82 V (0.89 to 0.91 of
 the supply) over the input range and 0.2 V past it. ``input_gate`` gives
 0.13 to 0.30 kohm for the 16-unit leg with a spread of 1.3 to 7.0 ohm over
-0.5 to 1.3 V, where the transmission gate spread over 1 kohm.
+0.5 to 1.3 V, where the transmission gate spread over 1 kohm. The converter
+gives the eight ideal codes at tt and ss_cold. ``centering`` at ff_cold rose
+from 5.04 to 6.88 mV against its 8 mV limit with these gates, for a reason
+not yet found.
 
 Hold state never reached
    In the first cut the keeper that ties xbgp's gate to the well while
