@@ -38,22 +38,36 @@ foreach device $devices
 end
 tran 0.1n 2100n 0 0.2n
 
-* largest voltage between any two terminals, over the whole run
+* settled levels: the last 2.5 ns of every tracking and hold phase after the
+* supply has risen, away from the overshoot of the control edges
+let phase = time - 200n - 190n*floor((time - 200n)/190n)
+let settled = (time ge 100n) & (((phase ge 27n) & (phase le 29.5n)) | ((phase ge 187n) & (phase le 189.5n)))
+
+* largest voltage between any two terminals, over the whole run and settled
 let stress = vecmax(abs(v(xdut.boostp) - v(xdut.wellp)))
 let stress = max(stress, vecmax(abs(v(xdut.boostn) - v(xdut.welln))))
+let steady = vecmax(settled*abs(v(xdut.boostp) - v(xdut.wellp)))
+let steady = max(steady, vecmax(settled*abs(v(xdut.boostn) - v(xdut.welln))))
 set worst = capacitors
+set worst_steady = capacitors
 foreach device $devices
   let vgs = @m.xdut.{$device}[vgs]
   let vds = @m.xdut.{$device}[vds]
   let vbs = @m.xdut.{$device}[vbs]
-  let largest = max(vecmax(abs(vgs)), vecmax(abs(vds)))
-  let largest = max(largest, vecmax(abs(vbs)))
-  let largest = max(largest, vecmax(abs(vgs - vds)))
-  let largest = max(largest, vecmax(abs(vgs - vbs)))
-  let largest = max(largest, vecmax(abs(vds - vbs)))
+  let across = max(abs(vgs), abs(vds))
+  let across = max(across, abs(vbs))
+  let across = max(across, abs(vgs - vds))
+  let across = max(across, abs(vgs - vbs))
+  let across = max(across, abs(vds - vbs))
+  let largest = vecmax(across)
+  let largest_steady = vecmax(settled*across)
   if largest > stress
     let stress = largest
     set worst = $device
+  end
+  if largest_steady > steady
+    let steady = largest_steady
+    set worst_steady = $device
   end
 end
 let supply = vecmax(v(vdd))
@@ -81,7 +95,10 @@ while cycle < 10
 end
 let drive_min_ratio = lowest/supply
 let stress_ratio = stress/supply
-echo "largest stress on $worst"
+let steady_stress_ratio = steady/supply
+echo "largest stress on $worst, settled on $worst_steady"
+echo "steady_stress_v = $&steady"
+echo "steady_stress_ratio = $&steady_stress_ratio"
 echo "stress_v = $&stress"
 echo "stress_ratio = $&stress_ratio"
 echo "drive_min_v = $&lowest"

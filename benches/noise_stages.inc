@@ -20,11 +20,14 @@ xtrack vdd 0 inp inn vrefp vrefn vcm ibiastrack high low low low low low low hig
 
 * the boost capacitors reach only capacitors and open switches while tracking;
 * this holds their top plates at the level a hold phase leaves, 0.9 of the
-* supply above the well (bootstrap bench), and is open at every noise frequency
+* supply above the well (bootstrap bench). 1 Tohm with the 0.84 pF boost
+* capacitor has its corner at 0.2 Hz, far below the 1 kHz start of every
+* noise run. An inductor here made the comparator's transient, which runs on
+* the same netlist, stop with a time step too small at ss_cold and ff_cold.
 bboostp boostdcp 0 v = v(xtrack.xsw.wellp) + 0.9*v(vdd)
-lboostp boostdcp xtrack.xsw.boostp 1e9
+rboostp boostdcp xtrack.xsw.boostp 1e12
 bboostn boostdcn 0 v = v(xtrack.xsw.welln) + 0.9*v(vdd)
-lboostn boostdcn xtrack.xsw.boostn 1e9
+rboostn boostdcn xtrack.xsw.boostn 1e12
 
 * charge frozen on each top plate at the sampling edge over the 32 sampling
 * units: legs, cf, half unit and 6.8 units of parasitics to ground
