@@ -17,6 +17,7 @@ module dorsap_stage1 (
   input  real        track_tau4,
   input  real        track_tau6,
   input  real        track_tau8,
+  input  real        track_delay,
   input  real        ktc_noise,
   input  real        dac1_bit4,
   input  real        dac1_bit3,
@@ -47,8 +48,11 @@ module dorsap_stage1 (
   end
 
   // sampling at the top-plate switch opening
-  // The lag tau(v) moves with the input level, and its second-order term
-  // tau(v) tau'(v) slope^2 reaches half an LSB at the Nyquist slope at ss_cold.
+  // The switch opens track_delay after the sh1 edge, so the input is taken
+  // that much later. The lag tau(v) moves with the input level, and its
+  // second-order term tau(v) tau'(v) slope^2 reaches half an LSB at the
+  // Nyquist slope at ss_cold.
+  real u;
   real tau;
   real tau_derivative;
   real e_track;
@@ -56,14 +60,15 @@ module dorsap_stage1 (
   real vs = 0.0;
 
   always @(negedge sh1) if (sh1 === 1'b0) begin
-    tau            = track_tau + track_tau2 * vin ** 2 + track_tau4 * vin ** 4
-                     + track_tau6 * vin ** 6 + track_tau8 * vin ** 8;
-    tau_derivative = 2 * track_tau2 * vin + 4 * track_tau4 * vin ** 3
-                     + 6 * track_tau6 * vin ** 5 + 8 * track_tau8 * vin ** 7;
-    e_track = track_c0 + track_c1 * vin + track_c2 * vin ** 2 + track_c3 * vin ** 3
+    u              = vin + track_delay * slope;
+    tau            = track_tau + track_tau2 * u ** 2 + track_tau4 * u ** 4
+                     + track_tau6 * u ** 6 + track_tau8 * u ** 8;
+    tau_derivative = 2 * track_tau2 * u + 4 * track_tau4 * u ** 3
+                     + 6 * track_tau6 * u ** 5 + 8 * track_tau8 * u ** 7;
+    e_track = track_c0 + track_c1 * u + track_c2 * u ** 2 + track_c3 * u ** 3
               - tau * slope + tau * tau_derivative * slope ** 2;
     n_ktc   = ktc_noise * noise.draw();
-    vs      = vin + e_track + n_ktc;
+    vs      = u + e_track + n_ktc;
   end
 
   // DAC level from the weight of each bit, the half unit flips after the last bit

@@ -33,6 +33,7 @@ def ideal(**given):
         "track_tau4": 0.0,
         "track_tau6": 0.0,
         "track_tau8": 0.0,
+        "track_delay": 0.0,
         "ktc_noise": 0.0,
         "dac1_bit4": 0.8,
         "dac1_bit3": 0.4,
@@ -59,7 +60,7 @@ def ideal(**given):
 
 def expected(values, vin, slope=0.0):
     """Code and residue from the conversion equations, with the model's own tracking error."""
-    sampled = vin + fit.tracking_error(values, vin, slope)
+    sampled = fit.sampled(values, vin, slope)
     weights = [values[f"dac1_bit{bit}"] for bit in (4, 3, 2, 1, 0)]
     level, coarse = -0.8, 0
     for position, weight in enumerate(weights):
@@ -107,6 +108,21 @@ def test_model_lags_a_slope(binary, tmp_path):
     # a 12 V/us slope through 1.8 ns moves the sampled input by about 14 LSB
     still = model.convert(values, vins[:1], [0.0], tmp_path, ROOT, "still")
     assert outputs[0][0] - still[0][0] == pytest.approx(-1.2e7 * 1.8e-9 / LSB, abs=2)
+
+
+def test_model_samples_when_the_plates_open(binary, tmp_path):
+    values = ideal(track_tau=0.6e-9, track_tau2=2e-9, track_delay=0.25e-9)
+    vins, slopes = [0.3111, -0.0517], [1.1e7, -1.2e7]
+    outputs = model.convert(values, vins, slopes, tmp_path, ROOT, "delay")
+    for vin, slope, (code, _, residue) in zip(vins, slopes, outputs):
+        want_code, want_residue = expected(values, vin, slope)
+        assert residue == pytest.approx(want_residue, abs=1e-9)
+        assert code == want_code
+    # a delay as long as the lag leaves the sample on the input at its edge
+    values = ideal(track_tau=0.6e-9, track_delay=0.6e-9)
+    outputs = model.convert(values, vins, slopes, tmp_path, ROOT, "cancel")
+    for vin, (_, _, residue) in zip(vins, outputs):
+        assert residue == pytest.approx(expected(ideal(), vin)[1], abs=1e-9)
 
 
 def test_model_refuses_a_nan_parameter(binary, tmp_path):

@@ -44,6 +44,7 @@ module tb_logic_bench;
   real track_tau4   = 0.0;
   real track_tau6   = 0.0;
   real track_tau8   = 0.0;
+  real track_delay  = 0.0;
   real ktc_noise    = 0.0;
   real dac1_bit4    = 0.8;
   real dac1_bit3    = 0.4;
