@@ -26,7 +26,7 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-save v(sp) v(sn) v(x1.bp16) v(x1.bn16) v(x1.bp8) v(x1.bn8) v(x1.bp4) v(x1.bn4) v(x1.bp2) v(x1.bn2) v(x1.bp1) v(x1.bn1) v(x1.bpt) v(x1.bnt)
+save v(sp) v(sn) v(vrefp) v(vrefn) v(x1.topp) v(x1.topn) v(x1.cfp) v(x1.cfn) v(x1.bph) v(x1.bnh) v(x1.bp16) v(x1.bn16) v(x1.bp8) v(x1.bn8) v(x1.bp4) v(x1.bn4) v(x1.bp2) v(x1.bn2) v(x1.bp1) v(x1.bn1) v(x1.bpt) v(x1.bnt)
 let points = 0
 
 * full scale at 2.5 mhz, full scale at 1.25 mhz, half scale at 2.5 mhz
@@ -46,16 +46,20 @@ while run < 3
     tran 0.5n 0.51u 0 0.5n
   end
   let vin = v(sp) - v(sn)
+  * charge that the top plates would hold if their switches opened now, over
+  * the 32 sampling units: legs, cf, the half unit's swing about its reference
+  * and 6.8 units of parasitics to ground, as in benches/noise_stages.inc
   let plates = (16*(v(x1.bp16) - v(x1.bn16)) + 8*(v(x1.bp8) - v(x1.bn8)) + 4*(v(x1.bp4) - v(x1.bn4)) + 2*(v(x1.bp2) - v(x1.bn2)) + (v(x1.bp1) - v(x1.bn1)) + (v(x1.bpt) - v(x1.bnt)))/32
-  linearize vin plates
+  let charge = plates + (4*v(x1.cfp,x1.cfn) + 0.5*(v(x1.bph,x1.bnh) - v(vrefn,vrefp)) - 43.3*v(x1.topp,x1.topn))/32
+  linearize vin charge
   if run = 0
-    wrdata tracking0.dat vin plates
+    wrdata tracking0.dat vin charge
   end
   if run = 1
-    wrdata tracking1.dat vin plates
+    wrdata tracking1.dat vin charge
   end
   if run = 2
-    wrdata tracking2.dat vin plates
+    wrdata tracking2.dat vin charge
   end
   let points = points + length(vin)
   let run = run + 1

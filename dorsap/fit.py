@@ -54,21 +54,27 @@ def tracking_error(coefficients, vin, slope):
     return static - tau * slope + tau * derivative * slope**2
 
 
+def sampled(coefficients, vin, slope):
+    """vs = u + e(u, dv/dt), with u = vin + delay dv/dt the input when the top plates open"""
+    opening = vin + coefficients["track_delay"] * slope
+    return opening + tracking_error(coefficients, opening, slope)
+
+
 def tracking_samples(paths):
-    """Level, slope and tracking error of the bottom plates after each record's first 100 ns."""
+    """Level, slope and tracking error of the array's charge after each record's first 100 ns."""
     levels, slopes, errors = [], [], []
     for path in paths:
         table = np.loadtxt(path)
         if table.ndim != 2 or table.shape[1] < 4:
-            raise deck.DeckError(f"{path}: expected columns time vin time plates")
-        time, vin, plates = table[:, 0], table[:, 1], table[:, 3]
+            raise deck.DeckError(f"{path}: expected columns time vin time charge")
+        time, vin, charge = table[:, 0], table[:, 1], table[:, 3]
         window = time >= time[0] + TRACKING_SETTLE
         if window.sum() < 200:
-            raise deck.DeckError(f"{path}: {window.sum()} points after the plates settle")
+            raise deck.DeckError(f"{path}: {window.sum()} points after the array settles")
         slope = np.gradient(vin, time, edge_order=2)
         levels.append(vin[window])
         slopes.append(slope[window])
-        errors.append((plates - vin)[window])
+        errors.append((charge - vin)[window])
     return np.concatenate(levels), np.concatenate(slopes), np.concatenate(errors)
 
 
@@ -100,6 +106,46 @@ def tracking_fit(paths):
         raise deck.DeckError("the tracking fit is not finite")
     rms = float(np.sqrt(np.mean((tracking_error(coefficients, vin, slope) - error) ** 2)))
     return coefficients, rms
+
+
+DELAY_FIGURES = [f"delay_{ramp}_{name}" for ramp in ("rise", "fall") for name in ("level", "slope", "held", "drift")]
+# the delay deck reads the held charge 1 ns after the middle of the sh1
+# edge, and again 1 ns later for its drift
+DELAY_READ = 1e-9
+DELAY_ITERATIONS = 20
+
+
+def delay_fit(ramps, coefficients):
+    """Delay from the sh1 edge to the top plates opening, from a rising and a falling ramp.
+
+    The charge that a ramp leaves is compared with the continuous fit at the
+    ramp's level and slope. It still drifts a little once the plates float,
+    so that drift is taken back to the opening. The two ramps cross the same
+    level at the edge, so the charge injected as the plates open drops out
+    of their difference.
+    """
+    def held(ramp, delay):
+        drift = ramps[f"delay_{ramp}_drift"] * (DELAY_READ - delay) / DELAY_READ
+        return ramps[f"delay_{ramp}_held"] - drift
+
+    def model(ramp, delay):
+        level, slope = ramps[f"delay_{ramp}_level"], ramps[f"delay_{ramp}_slope"]
+        return sampled(dict(coefficients, track_delay=delay), level, slope)
+
+    span = ramps["delay_rise_slope"] - ramps["delay_fall_slope"]
+    if not span > 1e6:
+        raise deck.DeckError(f"model_delay: the ramps' slopes {ramps['delay_rise_slope']:.4g} and {ramps['delay_fall_slope']:.4g} V/s do not differ")
+    delay = 0.0
+    for _ in range(DELAY_ITERATIONS):
+        miss = (held("rise", delay) - held("fall", delay)) - (model("rise", delay) - model("fall", delay))
+        delay += miss / span
+        if abs(miss) < 1e-8:
+            break
+    else:
+        raise deck.DeckError("model_delay: the sampling delay did not converge")
+    if not abs(delay) < DELAY_READ:
+        raise deck.DeckError(f"model_delay: a sampling delay of {delay * 1e9:.3f} ns lies beyond the charge's reading")
+    return delay
 
 
 def array_fit(capacitances):
@@ -197,6 +243,7 @@ def fit(folder, root, noise=True):
     jobs = {
         "array": "benches/model_array.sp",
         "tracking": "benches/model_tracking.sp",
+        "delay": "benches/model_delay.sp",
         "residue": "benches/model_residue.sp",
         "comp_offset": "benches/comp_offset.sp",
     }
@@ -236,6 +283,9 @@ def fit(folder, root, noise=True):
         if name.startswith("track_tau"):
             add(name, value, units.get(name, f"s/V{name.removeprefix('track_tau')}"), "model_tracking")
     add("track_fit_rms", rms, "V", "model_tracking")
+    place, text = results["delay"]
+    delay = delay_fit(deck.figures(text, DELAY_FIGURES, "model_delay"), tracking)
+    add("track_delay", delay, "s", "model_delay+model_tracking")
 
     # residue amplifier, after the sampling error that only the residue shows
     place, text = results["residue"]

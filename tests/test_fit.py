@@ -58,6 +58,52 @@ def test_tracking_error_lags_a_rising_input():
     assert fit.tracking_error(coefficients, 0.0, -1e7) == pytest.approx(10e-3)
 
 
+def test_sampled_takes_the_input_when_the_plates_open():
+    coefficients = lag_coefficients(track_c1=-1e-3, track_tau=1e-9, track_delay=0.2e-9)
+    # u = 0.1 + 0.2 ns x 1e7 V/s = 0.102 V
+    assert fit.sampled(coefficients, 0.1, 1e7) == pytest.approx(0.102 * (1 - 1e-3) - 10e-3)
+    assert fit.sampled(coefficients, 0.1, 0.0) == pytest.approx(0.1 * (1 - 1e-3))
+
+
+def ramp_figures(coefficients, delay, slope=12.6e6, injected=0.4e-3, drift=0.15e-3):
+    """The delay deck's figures for a model sampling DELAY after the edge, with charge injection and drift."""
+    figures = {}
+    truth = dict(coefficients, track_delay=delay)
+    for ramp, sign in (("rise", 1), ("fall", -1)):
+        held = fit.sampled(truth, 0.0, sign * slope) + injected
+        figures[f"delay_{ramp}_level"] = 0.0
+        figures[f"delay_{ramp}_slope"] = sign * slope
+        figures[f"delay_{ramp}_drift"] = sign * drift
+        figures[f"delay_{ramp}_held"] = held + sign * drift * (fit.DELAY_READ - delay) / fit.DELAY_READ
+    assert set(figures) == set(fit.DELAY_FIGURES)
+    return figures
+
+
+@pytest.mark.parametrize("delay", [0.23e-9, 0.0, -0.09e-9])
+def test_delay_fit_known_answer(delay):
+    coefficients = lag_coefficients(track_c1=-6e-5, track_tau=0.6e-9, track_tau2=0.3e-9, track_tau8=1e-10)
+    assert fit.delay_fit(ramp_figures(coefficients, delay), coefficients) == pytest.approx(delay, abs=1e-13)
+
+
+def test_delay_fit_is_the_lag_that_the_continuous_fit_misses():
+    # 0.5 mV more lag on each ramp at 12.6 V/us is 40 ps less delay
+    coefficients = lag_coefficients(track_tau=0.6e-9)
+    figures = ramp_figures(coefficients, 0.2e-9)
+    figures["delay_rise_held"] -= 0.5e-3
+    figures["delay_fall_held"] += 0.5e-3
+    assert fit.delay_fit(figures, coefficients) == pytest.approx(0.2e-9 - 0.5e-3 / 12.6e6, rel=1e-6)
+
+
+def test_delay_fit_refuses_equal_slopes_and_a_delay_past_the_reading():
+    coefficients = lag_coefficients(track_tau=0.6e-9)
+    figures = ramp_figures(coefficients, 0.2e-9)
+    with pytest.raises(deck.DeckError, match="differ"):
+        fit.delay_fit(dict(figures, delay_fall_slope=figures["delay_rise_slope"]), coefficients)
+    figures["delay_rise_held"] += 20e-3
+    with pytest.raises(deck.DeckError, match="beyond"):
+        fit.delay_fit(figures, coefficients)
+
+
 def test_tracking_fit_short_record_fails(tmp_path):
     path = tmp_path / "t.dat"
     np.savetxt(path, np.zeros((10, 4)))
