@@ -10,20 +10,8 @@ from . import deck, fit
 from .linearity import LSB
 
 
-# model's tracking error, the one place that follows dorsap.fit
-def fitted_tracking(data):
-    coefficients, _ = fit.tracking_fit(data)
-    return coefficients
-
-
-def tracking_error(coefficients, vin, slope):
-    level = sum(coefficients[f"track_c{order}"] * vin**order for order in range(4))
-    lag = coefficients["track_tau"] + coefficients["track_tau2"] * vin**2 + coefficients["track_tau4"] * vin**4
-    return level - lag * slope
-
-
 def without_slope(coefficients):
-    return {name: 0.0 if name.startswith("track_tau") else value for name, value in coefficients.items()}
+    return {name: 0.0 if name.startswith(("track_tau", "track_delay")) else value for name, value in coefficients.items()}
 
 
 # 5 MS/s timing, one conversion per 20 clocks from its c0 rise
@@ -87,7 +75,7 @@ def predicted_levels(coefficients, phases_deg=PHASES_DEG):
         angle = math.radians(degrees)
         vin = AMPLITUDE * math.sin(angle)
         slope = AMPLITUDE * 2 * math.pi * SINE_FREQUENCY * math.cos(angle)
-        levels.append(round(vin + tracking_error(coefficients, vin, slope), 5))
+        levels.append(round(fit.sampled(coefficients, vin, slope), 5))
     return levels
 
 
@@ -257,8 +245,8 @@ def analyse(conversions, time, vin, plates, top, coefficients):
                 vin=level,
                 slope=slope,
                 sampled=float(value),
-                predicted=level + tracking_error(coefficients, level, slope),
-                static=level + tracking_error(static, level, slope),
+                predicted=fit.sampled(coefficients, level, slope),
+                static=fit.sampled(static, level, slope),
                 top=float(np.interp(conversion.sampling, time, top)),
             )
         )
@@ -293,10 +281,23 @@ def _simulate(name, source, folder, root, parameters=None):
     return place, deck.run(path, place, root, timeout=900)
 
 
-def bench(folder, root):
+def fitted(folder, root):
+    """The model's tracking error and sampling delay, from the fit's own two decks."""
+    place = Path(folder) / "tracking"
+    place.mkdir(exist_ok=True)
+    for record in fit.TRACKING_FILES:
+        (place / record).unlink(missing_ok=True)
     place, text = _simulate("tracking", "benches/model_tracking.sp", folder, root)
     deck.figures(text, ["tracking_points"], "model_tracking")
-    coefficients = fitted_tracking(place / "tracking.dat")
+    coefficients, _ = fit.tracking_fit([place / name for name in fit.TRACKING_FILES])
+    place, text = _simulate("delay", "benches/model_delay.sp", folder, root)
+    ramps = deck.figures(text, fit.DELAY_FIGURES, "model_delay")
+    coefficients["track_delay"] = fit.delay_fit(ramps, coefficients)
+    return coefficients
+
+
+def bench(folder, root):
+    coefficients = fitted(folder, root)
 
     conversions = schedule(predicted_levels(coefficients))
     source = Path(folder) / "frontend_body.sp"

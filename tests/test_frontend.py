@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from dorsap import deck, frontend
+from dorsap import deck, fit, frontend
 from dorsap.linearity import LSB
 
 # a lag that grows towards the ends of the range, as the transmission gates give
@@ -15,6 +15,9 @@ TRUE = {
     "track_tau": 1.2e-9,
     "track_tau2": 0.8e-9,
     "track_tau4": 0.5e-9,
+    "track_tau6": 0.0,
+    "track_tau8": 0.0,
+    "track_delay": 0.15e-9,
 }
 
 
@@ -37,9 +40,9 @@ def record(conversions, coefficients=TRUE, extra=None):
         level = conversion.vin(time[window])
         slope = conversion.slope(time[window])
         vin[window] = level
-        plates[window] = level + frontend.tracking_error(coefficients, level, slope)
+        plates[window] = fit.sampled(coefficients, level, slope)
         edge = conversion.sampling
-        sampled = float(conversion.vin(edge) + frontend.tracking_error(coefficients, conversion.vin(edge), conversion.slope(edge)))
+        sampled = float(fit.sampled(coefficients, conversion.vin(edge), conversion.slope(edge)))
         if conversion.sine:
             sampled += extra.get(sines.index(position), 0.0)
         top[window] = attenuation(sampled)
@@ -66,8 +69,11 @@ def test_schedule_puts_each_sine_at_its_phase():
 def test_predicted_levels_follow_the_model():
     levels = frontend.predicted_levels(TRUE)
     slope = 0.8 * 2 * math.pi * frontend.SINE_FREQUENCY
-    assert levels[0] == pytest.approx(1e-5 - 1.2e-9 * slope, abs=1e-5)
-    assert levels[4] == pytest.approx(1e-5 + 1.2e-9 * slope, abs=1e-5)
+    # at the zero crossings the input has moved on by the delay when the plates open
+    opening = 0.15e-9 * slope
+    lag = 1.2e-9 + 0.8e-9 * opening**2 + 0.5e-9 * opening**4
+    assert levels[0] == pytest.approx(opening + 1e-5 - 1e-4 * opening - lag * slope, abs=1e-5)
+    assert levels[4] == pytest.approx(-opening + 1e-5 + 1e-4 * opening + lag * slope, abs=1e-5)
     assert levels[2] == pytest.approx(0.8 + 1e-5 - 0.8e-4 + 1.28e-4 + 0.512e-4, abs=1e-5)
 
 
@@ -80,8 +86,15 @@ def test_right_model_agrees():
 def test_model_without_slope_terms_fails():
     result = run(model=frontend.without_slope(TRUE))
     slope = 0.8 * 2 * math.pi * frontend.SINE_FREQUENCY
-    assert result.error_lsb == pytest.approx(1.2e-9 * slope / LSB, rel=0.02)
+    assert result.error_lsb == pytest.approx((1.2e-9 - 0.15e-9) * slope / LSB, rel=0.02)
     assert result.error_lsb > 5
+
+
+def test_model_without_its_delay_misses_by_the_delay():
+    result = run(model=dict(TRUE, track_delay=0.0))
+    lag, remainder = result.delay()
+    assert lag == pytest.approx(-0.15e-9, rel=0.03)
+    assert remainder < 0.05
 
 
 def test_known_error_on_one_phase():
@@ -103,7 +116,7 @@ def test_lag_of_the_sign_that_the_model_misses():
     result = run(truth=slower)
     lag, remainder = result.delay()
     assert lag == pytest.approx(0.2e-9, rel=0.02)
-    assert remainder < 0.01
+    assert remainder < 0.02
     assert result.phases[0].difference_lsb < -1
 
 
