@@ -51,15 +51,16 @@ while run < 3
   * and 6.8 units of parasitics to ground, as in benches/noise_stages.inc
   let plates = (16*(v(x1.bp16) - v(x1.bn16)) + 8*(v(x1.bp8) - v(x1.bn8)) + 4*(v(x1.bp4) - v(x1.bn4)) + 2*(v(x1.bp2) - v(x1.bn2)) + (v(x1.bp1) - v(x1.bn1)) + (v(x1.bpt) - v(x1.bnt)))/32
   let charge = plates + (4*v(x1.cfp,x1.cfn) + 0.5*(v(x1.bph,x1.bnh) - v(vrefn,vrefp)) - 43.3*v(x1.topp,x1.topn))/32
-  linearize vin charge
+  let top = v(x1.topp,x1.topn)
+  linearize vin charge top
   if run = 0
-    wrdata tracking0.dat vin charge
+    wrdata tracking0.dat vin charge top
   end
   if run = 1
-    wrdata tracking1.dat vin charge
+    wrdata tracking1.dat vin charge top
   end
   if run = 2
-    wrdata tracking2.dat vin charge
+    wrdata tracking2.dat vin charge top
   end
   let points = points + length(vin)
   let run = run + 1

@@ -37,7 +37,7 @@ NOMINAL = {
 }
 
 # figures that the fit reports but the model binary does not take
-REPORTED_ONLY = ("track_fit_rms", "attenuation1", "sample_c0", "sample_c1", "sample_c2", "sample_c3")
+REPORTED_ONLY = ("track_fit_rms", "top_units", "attenuation1", "sample_c0", "sample_c1", "sample_c2", "sample_c3")
 
 
 def lag(coefficients, vin):
@@ -60,14 +60,19 @@ def sampled(coefficients, vin, slope):
     return opening + tracking_error(coefficients, opening, slope)
 
 
-def tracking_samples(paths):
-    """Level, slope and tracking error of the array's charge after each record's first 100 ns."""
+def tracking_samples(paths, top_weight=0.0):
+    """Level, slope and tracking error of the array's charge after each record's first 100 ns.
+
+    TOP_WEIGHT is what the deck's charge leaves out for each volt across the
+    summing nodes (see top_weight).
+    """
     levels, slopes, errors = [], [], []
     for path in paths:
         table = np.loadtxt(path)
-        if table.ndim != 2 or table.shape[1] < 4:
-            raise deck.DeckError(f"{path}: expected columns time vin time charge")
-        time, vin, charge = table[:, 0], table[:, 1], table[:, 3]
+        if table.ndim != 2 or table.shape[1] < 6:
+            raise deck.DeckError(f"{path}: expected columns time vin time charge time top")
+        time, vin = table[:, 0], table[:, 1]
+        charge = table[:, 3] + top_weight * table[:, 5]
         window = time >= time[0] + TRACKING_SETTLE
         if window.sum() < 200:
             raise deck.DeckError(f"{path}: {window.sum()} points after the array settles")
@@ -78,7 +83,7 @@ def tracking_samples(paths):
     return np.concatenate(levels), np.concatenate(slopes), np.concatenate(errors)
 
 
-def tracking_fit(paths):
+def tracking_fit(paths, top_weight=0.0):
     """Least-squares tracking error over the sine records of the tracking deck.
 
     The gates' on-resistance, and so the lag, moves with the input level.
@@ -86,7 +91,7 @@ def tracking_fit(paths):
     coefficients, so it is taken from the previous pass until the lag stops
     moving.
     """
-    vin, slope, error = tracking_samples(paths)
+    vin, slope, error = tracking_samples(paths, top_weight)
     names = [f"track_c{order}" for order in range(4)] + [f"track_tau{order or ''}" for order in LAG_ORDERS]
     basis = np.column_stack([vin**order for order in range(4)] + [-slope * vin**order for order in LAG_ORDERS])
 
@@ -108,25 +113,41 @@ def tracking_fit(paths):
     return coefficients, rms
 
 
-DELAY_FIGURES = [f"delay_{ramp}_{name}" for ramp in ("rise", "fall") for name in ("level", "slope", "held", "drift")]
-# the delay deck reads the held charge 1 ns after the middle of the sh1
-# edge, and again 1 ns later for its drift
-DELAY_READ = 1e-9
+RAMPS = ("rise", "fall")
+DELAY_FIGURES = [
+    f"delay_{ramp}_{name}" for ramp in RAMPS for name in ("level", "slope", "held", "held_later", "top", "top_later")
+]
+# the decks weigh the summing nodes with 43.3 of the 32 sampling units
+TOP_UNITS = 43.3
 DELAY_ITERATIONS = 20
+DELAY_LIMIT = 1e-9
 
 
-def delay_fit(ramps, coefficients):
+def top_weight(ramps):
+    """Charge for each volt across the summing nodes that the decks' weight leaves out, over the sampling units.
+
+    The decks' weight for the summing nodes is an estimate. Once the top
+    plates float their charge is fixed, so the charge that the delay deck
+    reads moves between its two readings only by this error times the
+    summing nodes' swing.
+    """
+    moved = np.array([ramps[f"delay_{ramp}_held_later"] - ramps[f"delay_{ramp}_held"] for ramp in RAMPS])
+    swing = np.array([ramps[f"delay_{ramp}_top_later"] - ramps[f"delay_{ramp}_top"] for ramp in RAMPS])
+    if not np.min(np.abs(swing)) > 1e-4:
+        raise deck.DeckError(f"model_delay: the summing nodes moved {np.min(np.abs(swing)) * 1e3:.4f} mV once the plates floated")
+    return float(-np.sum(moved * swing) / np.sum(swing**2))
+
+
+def delay_fit(ramps, coefficients, weight=0.0):
     """Delay from the sh1 edge to the top plates opening, from a rising and a falling ramp.
 
-    The charge that a ramp leaves is compared with the continuous fit at the
-    ramp's level and slope. It still drifts a little once the plates float,
-    so that drift is taken back to the opening. The two ramps cross the same
-    level at the edge, so the charge injected as the plates open drops out
-    of their difference.
+    The charge that each ramp leaves on the floating top plates is compared
+    with the continuous fit at the ramp's level and slope. The two ramps
+    cross the same level at the edge, so the charge injected as the plates
+    open drops out of their difference.
     """
-    def held(ramp, delay):
-        drift = ramps[f"delay_{ramp}_drift"] * (DELAY_READ - delay) / DELAY_READ
-        return ramps[f"delay_{ramp}_held"] - drift
+    def held(ramp):
+        return ramps[f"delay_{ramp}_held"] + weight * ramps[f"delay_{ramp}_top"]
 
     def model(ramp, delay):
         level, slope = ramps[f"delay_{ramp}_level"], ramps[f"delay_{ramp}_slope"]
@@ -134,17 +155,19 @@ def delay_fit(ramps, coefficients):
 
     span = ramps["delay_rise_slope"] - ramps["delay_fall_slope"]
     if not span > 1e6:
-        raise deck.DeckError(f"model_delay: the ramps' slopes {ramps['delay_rise_slope']:.4g} and {ramps['delay_fall_slope']:.4g} V/s do not differ")
+        raise deck.DeckError(
+            f"model_delay: the ramps' slopes {ramps['delay_rise_slope']:.4g} and {ramps['delay_fall_slope']:.4g} V/s do not differ"
+        )
     delay = 0.0
     for _ in range(DELAY_ITERATIONS):
-        miss = (held("rise", delay) - held("fall", delay)) - (model("rise", delay) - model("fall", delay))
+        miss = (held("rise") - held("fall")) - (model("rise", delay) - model("fall", delay))
         delay += miss / span
         if abs(miss) < 1e-8:
             break
     else:
         raise deck.DeckError("model_delay: the sampling delay did not converge")
-    if not abs(delay) < DELAY_READ:
-        raise deck.DeckError(f"model_delay: a sampling delay of {delay * 1e9:.3f} ns lies beyond the charge's reading")
+    if not abs(delay) < DELAY_LIMIT:
+        raise deck.DeckError(f"model_delay: a sampling delay of {delay * 1e9:.3f} ns lies beyond the charge's first reading")
     return delay
 
 
@@ -275,17 +298,19 @@ def fit(folder, root, noise=True):
         add(name, value, "V" if name.startswith("dac1") else "V/V", "model_array")
 
     # sampling switch
+    place, text = results["delay"]
+    ramps = deck.figures(text, DELAY_FIGURES, "model_delay")
+    weight = top_weight(ramps)
+    add("top_units", TOP_UNITS - 32 * weight, "", "model_delay")
     place, text = results["tracking"]
     deck.figures(text, ["tracking_points"], "model_tracking")
-    tracking, rms = tracking_fit([place / name for name in TRACKING_FILES])
+    tracking, rms = tracking_fit([place / name for name in TRACKING_FILES], weight)
     units = {"track_c0": "V", "track_c1": "V/V", "track_c2": "1/V", "track_c3": "1/V2", "track_tau": "s"}
     for name, value in tracking.items():
         if name.startswith("track_tau"):
             add(name, value, units.get(name, f"s/V{name.removeprefix('track_tau')}"), "model_tracking")
     add("track_fit_rms", rms, "V", "model_tracking")
-    place, text = results["delay"]
-    delay = delay_fit(deck.figures(text, DELAY_FIGURES, "model_delay"), tracking)
-    add("track_delay", delay, "s", "model_delay+model_tracking")
+    add("track_delay", delay_fit(ramps, tracking, weight), "s", "model_delay+model_tracking")
 
     # residue amplifier, after the sampling error that only the residue shows
     place, text = results["residue"]

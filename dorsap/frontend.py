@@ -287,12 +287,13 @@ def fitted(folder, root):
     place.mkdir(exist_ok=True)
     for record in fit.TRACKING_FILES:
         (place / record).unlink(missing_ok=True)
-    place, text = _simulate("tracking", "benches/model_tracking.sp", folder, root)
-    deck.figures(text, ["tracking_points"], "model_tracking")
-    coefficients, _ = fit.tracking_fit([place / name for name in fit.TRACKING_FILES])
     place, text = _simulate("delay", "benches/model_delay.sp", folder, root)
     ramps = deck.figures(text, fit.DELAY_FIGURES, "model_delay")
-    coefficients["track_delay"] = fit.delay_fit(ramps, coefficients)
+    weight = fit.top_weight(ramps)
+    place, text = _simulate("tracking", "benches/model_tracking.sp", folder, root)
+    deck.figures(text, ["tracking_points"], "model_tracking")
+    coefficients, _ = fit.tracking_fit([place / name for name in fit.TRACKING_FILES], weight)
+    coefficients["track_delay"] = fit.delay_fit(ramps, coefficients, weight)
     return coefficients
 
 

@@ -16,16 +16,21 @@ def lag_coefficients(**given):
     return coefficients
 
 
-def tracking_data(folder, coefficients):
+def top(slope):
+    # summing nodes 1 mV apart for each V/us
+    return 1e-9 * slope
+
+
+def tracking_data(folder, coefficients, top_weight=0.0):
     paths = []
     for index, (frequency, amplitude) in enumerate(RECORDS):
         time = np.arange(0, 0.51e-6 if frequency > 2e6 else 0.91e-6, 0.5e-9)
         phase = 2 * math.pi * frequency * time
         vin = amplitude * np.sin(phase)
         slope = amplitude * 2 * math.pi * frequency * np.cos(phase)
-        plates = vin + fit.tracking_error(coefficients, vin, slope)
+        charge = vin + fit.tracking_error(coefficients, vin, slope)
         path = folder / f"tracking{index}.dat"
-        np.savetxt(path, np.column_stack([time, vin, time, plates]))
+        np.savetxt(path, np.column_stack([time, vin, time, charge - top_weight * top(slope), time, top(slope)]))
         paths.append(path)
     return paths
 
@@ -47,6 +52,15 @@ def test_tracking_fit_level_dependent_lag_and_its_second_order_term(tmp_path):
     assert rms < 5e-6
 
 
+def test_tracking_fit_adds_the_summing_nodes_weight(tmp_path):
+    truth = lag_coefficients(track_c1=-6e-5, track_tau=0.6e-9)
+    coefficients, rms = fit.tracking_fit(tracking_data(tmp_path, truth, top_weight=0.04), 0.04)
+    assert coefficients["track_tau"] == pytest.approx(0.6e-9, rel=1e-3)
+    # left out, the weight reads as 0.04 x 1 ns more lag
+    coefficients, _ = fit.tracking_fit(tracking_data(tmp_path, truth, top_weight=0.04))
+    assert coefficients["track_tau"] == pytest.approx(0.64e-9, rel=1e-3)
+
+
 def test_tracking_fit_sign_of_lag(tmp_path):
     coefficients, _ = fit.tracking_fit(tracking_data(tmp_path, lag_coefficients(track_tau=-2e-9)))
     assert coefficients["track_tau"] == pytest.approx(-2e-9, rel=1e-3)
@@ -65,24 +79,43 @@ def test_sampled_takes_the_input_when_the_plates_open():
     assert fit.sampled(coefficients, 0.1, 0.0) == pytest.approx(0.1 * (1 - 1e-3))
 
 
-def ramp_figures(coefficients, delay, slope=12.6e6, injected=0.4e-3, drift=0.15e-3):
-    """The delay deck's figures for a model sampling DELAY after the edge, with charge injection and drift."""
+def ramp_figures(coefficients, delay, slope=12.6e6, injected=0.4e-3, weight=0.04):
+    """The delay deck's figures for a model sampling DELAY after the edge, with charge injection.
+
+    The top plates swing 0.5 ns x slope by the first reading and as far again
+    by the second, and the deck's charge is short by WEIGHT times that swing.
+    """
     figures = {}
     truth = dict(coefficients, track_delay=delay)
     for ramp, sign in (("rise", 1), ("fall", -1)):
         held = fit.sampled(truth, 0.0, sign * slope) + injected
+        top = sign * 0.5e-9 * slope
         figures[f"delay_{ramp}_level"] = 0.0
         figures[f"delay_{ramp}_slope"] = sign * slope
-        figures[f"delay_{ramp}_drift"] = sign * drift
-        figures[f"delay_{ramp}_held"] = held + sign * drift * (fit.DELAY_READ - delay) / fit.DELAY_READ
+        figures[f"delay_{ramp}_top"] = top
+        figures[f"delay_{ramp}_top_later"] = 2 * top
+        figures[f"delay_{ramp}_held"] = held - weight * top
+        figures[f"delay_{ramp}_held_later"] = held - weight * 2 * top
     assert set(figures) == set(fit.DELAY_FIGURES)
     return figures
+
+
+def test_top_weight_from_the_floating_charge():
+    figures = ramp_figures(lag_coefficients(track_tau=0.6e-9), 0.2e-9, weight=0.041)
+    assert fit.top_weight(figures) == pytest.approx(0.041, rel=1e-9)
+    for ramp in fit.RAMPS:
+        figures[f"delay_{ramp}_top_later"] = figures[f"delay_{ramp}_top"]
+    with pytest.raises(deck.DeckError, match="summing nodes"):
+        fit.top_weight(figures)
 
 
 @pytest.mark.parametrize("delay", [0.23e-9, 0.0, -0.09e-9])
 def test_delay_fit_known_answer(delay):
     coefficients = lag_coefficients(track_c1=-6e-5, track_tau=0.6e-9, track_tau2=0.3e-9, track_tau8=1e-10)
-    assert fit.delay_fit(ramp_figures(coefficients, delay), coefficients) == pytest.approx(delay, abs=1e-13)
+    figures = ramp_figures(coefficients, delay)
+    assert fit.delay_fit(figures, coefficients, 0.04) == pytest.approx(delay, abs=1e-13)
+    # without the top plates' weight the delay comes out 0.04 x 0.5 ns short
+    assert fit.delay_fit(figures, coefficients) == pytest.approx(delay - 0.02e-9, rel=1e-3, abs=1e-13)
 
 
 def test_delay_fit_is_the_lag_that_the_continuous_fit_misses():
@@ -91,22 +124,22 @@ def test_delay_fit_is_the_lag_that_the_continuous_fit_misses():
     figures = ramp_figures(coefficients, 0.2e-9)
     figures["delay_rise_held"] -= 0.5e-3
     figures["delay_fall_held"] += 0.5e-3
-    assert fit.delay_fit(figures, coefficients) == pytest.approx(0.2e-9 - 0.5e-3 / 12.6e6, rel=1e-6)
+    assert fit.delay_fit(figures, coefficients, 0.04) == pytest.approx(0.2e-9 - 0.5e-3 / 12.6e6, rel=1e-6)
 
 
 def test_delay_fit_refuses_equal_slopes_and_a_delay_past_the_reading():
     coefficients = lag_coefficients(track_tau=0.6e-9)
     figures = ramp_figures(coefficients, 0.2e-9)
     with pytest.raises(deck.DeckError, match="differ"):
-        fit.delay_fit(dict(figures, delay_fall_slope=figures["delay_rise_slope"]), coefficients)
-    figures["delay_rise_held"] += 20e-3
+        fit.delay_fit(dict(figures, delay_fall_slope=figures["delay_rise_slope"]), coefficients, 0.04)
+    figures["delay_rise_held"] += 30e-3
     with pytest.raises(deck.DeckError, match="beyond"):
-        fit.delay_fit(figures, coefficients)
+        fit.delay_fit(figures, coefficients, 0.04)
 
 
 def test_tracking_fit_short_record_fails(tmp_path):
     path = tmp_path / "t.dat"
-    np.savetxt(path, np.zeros((10, 4)))
+    np.savetxt(path, np.zeros((10, 6)))
     with pytest.raises(deck.DeckError):
         fit.tracking_fit([path])
 
