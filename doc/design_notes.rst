@@ -426,10 +426,11 @@ Model
 -----
 
 The model is fitted by ``model_sndr`` (``python3 -m dorsap.model sndr``) at
-the run's corner from six decks on signoff's header and netlist:
+the run's corner from seven decks on signoff's header and netlist:
 ``model_array`` (capacitances of the extracted stage-1 array),
-``model_tracking`` (tracking error against input level and slope),
-``model_residue`` (residue gain, offset and settling error),
+``model_tracking`` (tracking error of the charge across the array against
+input level and slope), ``model_delay`` (delay from the sh1 edge to the
+top plates opening), ``model_residue`` (residue gain, offset and settling error),
 ``comp_offset`` (comparator offset), ``model_noise_stages`` (kT/C and
 amplifier .noise estimates) and ``model_noise_comp`` (the comparator's
 .noise estimate over its integration window). The last two hold the two
@@ -544,6 +545,44 @@ Slope at the ends of a record
    The fit takes the slope from the recorded source with numpy's gradient.
    Its one-sided difference at the last point put 1 uV rms into a fit of
    exact synthetic data. The gradient now uses second-order ends.
+
+Tracking fit blind to the summing-node switch
+   The tracking deck read the bottom plates against the source, but the
+   charge that stage 1 holds is the voltage across the array when the
+   top-plate switch opens. The array's charging current also drops across
+   the summing-node switch to VCM, and the switch opens some time after the
+   sh1 line's edge. ``frontend`` found the sample 0.95 ns behind the model
+   at ss_cold (7.35 LSB) and 0.36 ns at ss_hot on the transmission gates.
+   The tracking deck now records the charge that the top plates would hold
+   if they opened, over the 32 sampling units: the legs, Cf, the half unit's
+   swing about its reference and the summing nodes, as in
+   ``benches/noise_stages.inc``. A short deck (``benches/model_delay.sp``)
+   samples a rising and a falling ramp of 12.6 V/us through 0 V at an sh1
+   edge, and the fit takes the delay (``track_delay``) at which the
+   continuous fit matches the difference of the two held charges, so the
+   charge injected at the opening drops out. The model takes the input
+   ``track_delay`` after its sh1 event, u = vin + delay x slope, and
+   evaluates the tracking error at u. ``frontend`` on the bootstrapped gates
+   then gives 0.09 LSB at ss_cold, with a delay of 0.44 ns after the middle
+   of the edge and a charge lag of 1.73 ns.
+
+Summing-node weight of the charge
+   The decks weigh the voltage across the summing nodes with 43.3 sampling
+   units, the estimate of the noise bench. With that weight the charge read
+   after the plates float still moved by 0.39 mV a nanosecond at ss_cold,
+   against the 9.8 mV that the summing nodes moved, and ``frontend`` gave
+   0.42 LSB at ss_cold (a residual lead of 52 ps). The held charge cannot
+   move, so the delay deck reads it twice, 1 and 2 ns after the edge, and
+   the fit takes the missing weight from the ratio of the two changes. At
+   ss_cold the summing nodes weigh 42.0 units. Each record's charge is
+   corrected by that weight before the tracking and delay fits.
+
+Front-end bench kept its own tracking error
+   ``dorsap.frontend`` evaluated a lag of three terms without its
+   second-order term and read one tracking record, while the merged fit
+   runs three records and a lag to v^8, so the bench stopped at its fit.
+   It now runs the fit's own delay and tracking decks and predicts with
+   ``dorsap.fit.sampled``, the equation of the model.
 
 Stage-1 array from the extracted layout
    The DAC steps, the half unit, comp1's attenuation and beta were plan
