@@ -664,9 +664,45 @@ Tracking fit blind to the summing-node switch
    continuous fit matches the difference of the two held charges, so the
    charge injected at the opening drops out. The model takes the input
    ``track_delay`` after its sh1 event, u = vin + delay x slope, and
-   evaluates the tracking error at u. ``frontend`` on the bootstrapped gates
-   then gives 0.09 LSB at ss_cold, with a delay of 0.44 ns after the middle
-   of the edge and a charge lag of 1.73 ns.
+   evaluates the tracking error at u.
+
+   On the bootstrapped gates the fit gives these figures, and ``frontend``
+   and ``model_sndr`` (-1 dBFS at 2.44 MHz) these results:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - track_tau (ns)
+        - track_delay (ns)
+        - frontend (LSB)
+        - Near-Nyquist SNDR (dB)
+      * - tt
+        - 0.62
+        - 0.23
+        - 0.035
+        - 60.19
+      * - ss_cold
+        - 1.73
+        - 0.44
+        - 0.089
+        - 60.42
+      * - ss_hot
+        - 1.29
+        - 0.38
+        - 0.032
+        - 60.29
+      * - ff_cold
+        - 0.38
+        - 0.17
+        - 0.041
+        - 60.17
+
+   The SNDR at 257.6 kHz is 60.23, 60.39, 60.27 and 60.11 dB in the same
+   order. The delay deck takes 30 to 55 s a corner. With about seven
+   simulations on the eight cores, ``model_sndr`` took 4.8 to 6.8 minutes,
+   of which the residue deck took 3 to 4.5, and ``frontend`` 3.1 to
+   3.7 minutes.
 
 Summing-node weight of the charge
    The decks weigh the voltage across the summing nodes with 43.3 sampling
@@ -675,9 +711,10 @@ Summing-node weight of the charge
    against the 9.8 mV that the summing nodes moved, and ``frontend`` gave
    0.42 LSB at ss_cold (a residual lead of 52 ps). The held charge cannot
    move, so the delay deck reads it twice, 1 and 2 ns after the edge, and
-   the fit takes the missing weight from the ratio of the two changes. At
-   ss_cold the summing nodes weigh 42.0 units. Each record's charge is
-   corrected by that weight before the tracking and delay fits.
+   the fit takes the missing weight from the ratio of the two changes. The
+   summing nodes weigh 42.8, 42.0, 42.0 and 43.8 units at tt, ss_cold,
+   ss_hot and ff_cold (``top_units`` in ``fit.csv``). Each record's charge
+   is corrected by that weight before the tracking and delay fits.
 
 Front-end bench kept its own tracking error
    ``dorsap.frontend`` evaluated a lag of three terms without its
