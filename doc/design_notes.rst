@@ -702,7 +702,9 @@ Tracking fit blind to the summing-node switch
    order. The delay deck takes 30 to 55 s a corner. With about seven
    simulations on the eight cores, ``model_sndr`` took 4.8 to 6.8 minutes,
    of which the residue deck took 3 to 4.5, and ``frontend`` 3.1 to
-   3.7 minutes.
+   3.7 minutes. The DC inputs of ``converter`` do not move, so the delay
+   and the summing nodes' weight leave them alone: at tt the model's codes
+   equal the transistors' and its residue is within 0.042 LSB.
 
 Summing-node weight of the charge
    The decks weigh the voltage across the summing nodes with 43.3 sampling
