@@ -554,10 +554,11 @@ Model
 -----
 
 The model is fitted by ``model_sndr`` (``python3 -m dorsap.model sndr``) at
-the run's corner from six decks on signoff's header and netlist:
+the run's corner from seven decks on signoff's header and netlist:
 ``model_array`` (capacitances of the extracted stage-1 array),
-``model_tracking`` (tracking error against input level and slope),
-``model_residue`` (residue gain, offset and settling error),
+``model_tracking`` (tracking error of the charge across the array against
+input level and slope), ``model_delay`` (delay from the sh1 edge to the
+top plates opening), ``model_residue`` (residue gain, offset and settling error),
 ``comp_offset`` (comparator offset), ``model_noise_stages`` (kT/C and
 amplifier .noise estimates) and ``model_noise_comp`` (the comparator's
 .noise estimate over its integration window). The last two hold the two
@@ -672,6 +673,83 @@ Slope at the ends of a record
    The fit takes the slope from the recorded source with numpy's gradient.
    Its one-sided difference at the last point put 1 uV rms into a fit of
    exact synthetic data. The gradient now uses second-order ends.
+
+Tracking fit blind to the summing-node switch
+   The tracking deck read the bottom plates against the source, but the
+   charge that stage 1 holds is the voltage across the array when the
+   top-plate switch opens. The array's charging current also drops across
+   the summing-node switch to VCM, and the switch opens some time after the
+   sh1 line's edge. ``frontend`` found the sample 0.95 ns behind the model
+   at ss_cold (7.35 LSB) and 0.36 ns at ss_hot on the transmission gates.
+   The tracking deck now records the charge that the top plates would hold
+   if they opened, over the 32 sampling units: the legs, Cf, the half unit's
+   swing about its reference and the summing nodes, as in
+   ``benches/noise_stages.inc``. A short deck (``benches/model_delay.sp``)
+   samples a rising and a falling ramp of 12.6 V/us through 0 V at an sh1
+   edge, and the fit takes the delay (``track_delay``) at which the
+   continuous fit matches the difference of the two held charges, so the
+   charge injected at the opening drops out. The model takes the input
+   ``track_delay`` after its sh1 event, u = vin + delay x slope, and
+   evaluates the tracking error at u.
+
+   On the bootstrapped gates the fit gives these figures, and ``frontend``
+   and ``model_sndr`` (-1 dBFS at 2.44 MHz) these results:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - track_tau (ns)
+        - track_delay (ns)
+        - frontend (LSB)
+        - Near-Nyquist SNDR (dB)
+      * - tt
+        - 0.62
+        - 0.23
+        - 0.035
+        - 60.19
+      * - ss_cold
+        - 1.73
+        - 0.44
+        - 0.089
+        - 60.42
+      * - ss_hot
+        - 1.29
+        - 0.38
+        - 0.032
+        - 60.29
+      * - ff_cold
+        - 0.38
+        - 0.17
+        - 0.041
+        - 60.17
+
+   The SNDR at 257.6 kHz is 60.23, 60.39, 60.27 and 60.11 dB in the same
+   order. The delay deck takes 30 to 55 s a corner. With about seven
+   simulations on the eight cores, ``model_sndr`` took 4.8 to 6.8 minutes,
+   of which the residue deck took 3 to 4.5, and ``frontend`` 3.1 to
+   3.7 minutes. The DC inputs of ``converter`` do not move, so the delay
+   and the summing nodes' weight leave them alone: at tt the model's codes
+   equal the transistors' and its residue is within 0.042 LSB.
+
+Summing-node weight of the charge
+   The decks weigh the voltage across the summing nodes with 43.3 sampling
+   units, the estimate of the noise bench. With that weight the charge read
+   after the plates float still moved by 0.39 mV a nanosecond at ss_cold,
+   against the 9.8 mV that the summing nodes moved, and ``frontend`` gave
+   0.42 LSB at ss_cold (a residual lead of 52 ps). The held charge cannot
+   move, so the delay deck reads it twice, 1 and 2 ns after the edge, and
+   the fit takes the missing weight from the ratio of the two changes. The
+   summing nodes weigh 42.8, 42.0, 42.0 and 43.8 units at tt, ss_cold,
+   ss_hot and ff_cold (``top_units`` in ``fit.csv``). Each record's charge
+   is corrected by that weight before the tracking and delay fits.
+
+Front-end bench kept its own tracking error
+   ``dorsap.frontend`` evaluated a lag of three terms without its
+   second-order term and read one tracking record, while the merged fit
+   runs three records and a lag to v^8, so the bench stopped at its fit.
+   It now runs the fit's own delay and tracking decks and predicts with
+   ``dorsap.fit.sampled``, the equation of the model.
 
 Stage-1 array from the extracted layout
    The DAC steps, the half unit, comp1's attenuation and beta were plan
