@@ -24,6 +24,8 @@ cloadn outn 0 1p
 
 * the logic lines and the input's steps follow, written by dorsap.frontend
 
+.option klu
+
 .control
 set num_threads=1
 save v(sp) v(sn) v(x1.topp) v(x1.topn) v(x1.bp16) v(x1.bn16) v(x1.bp8) v(x1.bn8) v(x1.bp4) v(x1.bn4) v(x1.bp2) v(x1.bn2) v(x1.bp1) v(x1.bn1) v(x1.bpt) v(x1.bnt)

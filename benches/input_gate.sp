@@ -30,6 +30,8 @@ cn2 bn2 0 0.11p
 cn1 bn1 0 53f
 cnt bnt 0 53f
 
+.option klu
+
 .control
 set num_threads=1
 save i(vm)

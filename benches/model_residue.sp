@@ -9,6 +9,8 @@ stage-1 residue gain, offset and settling error, for the model fit
 .include benches/amplify.inc
 .csparam logic_high = {dvdd}
 
+.option klu
+
 .control
 set num_threads=1
 

@@ -24,6 +24,8 @@ x1 vdd 0 inp inn vrefp vrefn vcm ibias trk1 low low low low low low sh1 rst low 
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+.option klu
+
 .control
 set num_threads=1
 save v(sp) v(sn) v(vrefp) v(vrefn) v(x1.topp) v(x1.topn) v(x1.cfp) v(x1.cfn) v(x1.bph) v(x1.bnh) v(x1.bp16) v(x1.bn16) v(x1.bp8) v(x1.bn8) v(x1.bp4) v(x1.bn4) v(x1.bp2) v(x1.bn2) v(x1.bp1) v(x1.bn1) v(x1.bpt) v(x1.bnt)

@@ -359,9 +359,13 @@ Converter CPU time
    the bias and CMFB levels moved by less than the 5 mV that the bench
    allows between the end of the warm-up and the end of the last
    conversion. ``settling`` and ``centering`` also take KLU, with figures
-   equal to four digits and 28 % and 7 % less CPU. ``comp_offset`` and
-   ``startup`` ran slower with it, so they keep the default solver, and no
-   .noise deck uses it.
+   equal to four digits and 28 % and 7 % less CPU. So do the model's
+   transient decks, ``frontend`` and ``input_gate``: at ss_cold
+   ``model_sndr``, ``frontend``, ``input_gate`` and ``bootstrap`` gave the
+   same figures and took 622 instead of 711 CPU seconds together, except
+   ``bootstrap``, whose settled stress rose from 1.0003 to 1.0007 of the
+   supply with KLU, so it keeps the default solver. ``comp_offset`` and
+   ``startup`` ran slower with it, and no .noise deck uses it.
 
 Converter offset and gain error finer than the codes resolve
    The 8 DC inputs sit at code centres, so their integer codes hold the
@@ -857,6 +861,28 @@ Comparator clock enables not timed
    only a final multiplexer into sar1, would save about 0.5 ns. The row
    ``logic_typical_slack_200mhz`` is a stretch row, like the 10 MS/s rows
    that it serves, and stays missed.
+
+Project
+-------
+
+Targets that simulated an undrawn core
+   On a fresh clone ``make typical`` stopped after 30 s because
+   ``build/layout/resamp.gds`` did not exist. It built the controller and
+   the model but not the drawn cells that the configuration simulates, and
+   ``make corners``, ``make mismatch``, ``make crossed`` and ``make model``
+   had the same gap. CI never saw it, since ``make test`` draws the core
+   first. Each of them now depends on ``core``, and
+   ``tests/test_make_targets.py`` reads make's dry run (``make -n -B``) of
+   every simulating target and fails unless the layout of every cell that a
+   configuration lists, the model binary and the d_cosim library are built
+   before the first simulation.
+
+Datasheet on a fresh machine
+   ``make datasheet`` stopped with "No module named 'matplotlib'", which
+   neither ``.ci/run`` nor any make step installed. ``.ci/run`` installs it
+   now and runs ``make datasheet`` on the signoff runs that ``make test``
+   has just made, and ``pyproject.toml`` lists it as the ``datasheet``
+   extra.
 
 Recorded runs
 -------------

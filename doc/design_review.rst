@@ -55,10 +55,11 @@ First review
        ss_cold (80 kohm at 0.9 V for 10/0.15 and 20/0.15 um).
      - serious
      - Every gate that passes a level between about 0.7 and 1.1 V is made
-       of nfet_01v8_lvt and pfet_01v8_lvt.
-     - ``switches`` at every corner, rows ``switch_*_ron``. The planted fault
-       ``tests/faults/standard_vt_input_gate.patch`` must fail
-       ``switch_input_ron``. ``converter`` at ss_cold.
+       of nfet_01v8_lvt and pfet_01v8_lvt. The stage-1 input gates are
+       now bootstrapped NMOS instead (case S13).
+     - ``switches`` at every corner, rows ``switch_*_ron``, and
+       ``input_gate`` for the stage-1 input gate (row
+       ``switch_input_ron``). ``converter`` at ss_cold.
    * - R5
      - At the locked 6 mV comp1 limit the redundancy sums to 27.7 mV
        against 25 mV, and no corner run carries mismatch.
@@ -77,8 +78,8 @@ First review
      - serious
      - VALID stays low until a conversion has passed both stages. While
        RST_N is low every reset switch is closed. The converter bench runs
-       two warm-up conversions, stops if the bias or CMFB node moves by more
-       than 5 mV between the second and the last conversion, and
+       one warm-up conversion, stops if the bias or CMFB node moves by more
+       than 5 mV between its end and the end of the last conversion, and
        ``dorsap.post`` refuses a log whose operating point fell back to a
        transient one.
      - ``logic_bench`` and ``logic_reset`` (VALID after reset), pytest
@@ -311,3 +312,92 @@ Review of the plan for the core, the model and the flow
        were simulated from their schematics, read from the bench's deck or
        its cell list.
      - ``make datasheet`` (column Netlist of its performance table).
+
+Review of the signed-off converter
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ``settling`` held stage 2 tracking throughout, so dac2 never dumped
+       its previous code on the amplifier. With code 0 held until 100 ns
+       against a +0.4 V residue the error was 0.0491 % at ss_cold against
+       0.0116 % reported.
+     - serious
+     - Stage 2 samples, holds the code that opposes the step (0 for
+       +0.4 V, 63 for -0.4 V) until c10 rise and then tracks, as the
+       controller drives it. The row takes the worse sign.
+     - ``settling`` at every corner (row ``residue_settling``), both signs.
+   * - S5
+     - The model agreement row compared codes at code centres against a
+       whole code, so an unfitted model scored 0 and a residue gain 8 %
+       off still passed.
+     - serious
+     - The model writes its stage-1 residue, and the converter bench
+       compares it with the transistors' residue at every measured
+       conversion at tt, referred to the input, moving the model to the
+       transistors' stage-1 decision where an input lies next to a
+       threshold. The model's unit tests take inputs off code centres and
+       with a slope.
+     - ``converter`` at tt (row ``model_residue_agreement``, 0.25 LSB) and
+       pytest ``tests/test_model.py`` and ``tests/test_converter.py``.
+   * - S6
+     - The model's stage-1 array was ideal, its steps, beta and the
+       comparator attenuation plan constants.
+     - serious
+     - ``model_array`` measures the weight of every stage-1 bit, the half
+       unit, comp1's attenuation and beta on the extracted dac1 at the
+       run's corner. The constants left are named in the datasheet.
+     - ``model_sndr`` and ``converter`` at tt, which fit through it.
+   * - S7
+     - Offset, gain error and line distance were printed to 0.0001 LSB
+       from integer codes that resolve about half an LSB.
+     - minor
+     - Offset and gain error come from fine codes formed with the residue,
+       which resolve about 0.01 LSB, and are printed to 0.01 LSB and
+       0.001 %. ``inl_lsb`` stays on the codes, beside
+       ``residue_inl_lsb`` from the fine codes.
+     - ``converter`` and pytest ``tests/test_linearity.py``.
+   * - S8
+     - The fit, the model agreement and two worst-case picks had no tests,
+       so a factor of 2 in the residue gain, a flipped sign, the model
+       compared with itself and a reversed code sum all passed.
+     - serious
+     - Unit tests with known answers and unequal values in both orders, a
+       NaN in a fitted parameter refused, and the converter bench refuses
+       codes that fall as the input rises.
+     - pytest ``tests/test_fit.py``, ``tests/test_model.py`` and
+       ``tests/test_converter.py``.
+   * - S9
+     - The command benches ran whatever model binary and d_cosim library
+       they found.
+     - minor
+     - ``dorsap.build.check`` refuses a missing build or one older than its
+       sources, in the converter, the model and ``converter_10m``'s post.
+       Every make target that simulates builds the model, the library and
+       the drawn cells first.
+     - pytest ``tests/test_build.py`` and ``tests/test_make_targets.py``
+       (make's dry run of every simulating target).
+   * - S13
+     - The SNDR fell with the input frequency at the slow corners: 43 dB at
+       ss_cold for a 2.44 MHz tone, because the transmission gates' level
+       dependent resistance turned the input's slope into distortion.
+     - serious
+     - Each side's stage-1 input gates are NMOS driven from one
+       bootstrapped gate node, with their isolated p-well switched to the
+       input while tracking, so no terminal pair sees more than the supply.
+       The model's tracking fit reads the charge across the array up to the
+       full-scale Nyquist slope, with the sampling delay from a ramp deck.
+     - ``model_sndr`` at every corner (row ``model_sndr_nyquist``),
+       ``frontend`` at every corner (row ``frontend_tracking_model``),
+       ``input_gate`` (rows ``switch_input_ron``, ``switch_input_spread``)
+       and ``bootstrap`` (rows ``bootstrap_stress``,
+       ``bootstrap_steady_stress``) with the planted fault
+       ``tests/faults/input_gate_body_on_vss.patch``.

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import fit
 from .deck import expand
 from .linearity import fit_line
 from .record import measured, parse
@@ -330,7 +331,7 @@ def write(run, core, output, pictures, root, label):
         "# DORSAP datasheet",
         "",
         "DORSAP is a 10-bit, 5 MS/s SAR-assisted pipeline ADC on SKY130. Stage 1 samples the input "
-        "on a 5-bit binary MIM array, resolves 5 bits on it and hands its residue to a folded-cascode "
+        "on a 5-bit binary MIM array through bootstrapped NMOS gates, resolves 5 bits on it and hands its residue to a folded-cascode "
         "amplifier closed at a gain of 8, which leaves one bit of redundancy. Stage 2 resolves the "
         "residue to 6 bits on half the reference, and the controller forms D = 32 D1 + D2 - 16.",
         "",
@@ -385,6 +386,22 @@ def write(run, core, output, pictures, root, label):
         "VALID is low after reset until the first conversion that has passed both stages. OVR is "
         "high when the stage-2 code is 0 or 63, that is when the residue reached the end of the "
         "stage-2 range.",
+        "",
+        "## Model",
+        "",
+        "The real-number model is fitted at each corner from block decks on the same netlists as the "
+        "transistor benches: the stage-1 tracking error and sampling delay, the weight of every "
+        "stage-1 bit, comp1's attenuation and beta from the extracted array, the residue gain, "
+        "offset and settling error, both comparators' offsets and the .noise estimates. These "
+        "figures are not measured and stay at their design values:",
+        "",
+        "| Quantity | Value |",
+        "|---|---|",
+        f"| comp2's top-plate attenuation | {fit.ATTENUATION2} |",
+        f"| Stage-2 sampling capacitance, for its kT/C | {fit.STAGE2_SAMPLING_F * 1e12:.2f} pF |",
+        f"| Input pair and comp1 on each summing node | {fit.SUMMING_NODE_DEVICES_F * 1e12:.3f} pF |",
+        f"| Reference span, VREFP - VREFN | {fit.REFERENCE} V |",
+        f"| Stage-2 step | {fit.NOMINAL['dac2_step'] * 1e3:.1f} mV |",
         "",
         "## Plots",
         "",

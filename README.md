@@ -1,6 +1,6 @@
 # DORSAP
 
-DORSAP is a 10-bit, 5 MS/s SAR-assisted pipeline ADC on SKY130 for the telemetry path of an optical-link transceiver, where it digitises laser bias, received power and eye-sampling levels. Stage 1 samples the input on its own capacitor array, resolves 5 bits on that array by successive approximation and hands its residue to a residue amplifier closed at a gain of 8, half the 16 that a 5-bit stage would need. The halved gain nearly doubles the amplifier's feedback factor and leaves one bit of redundancy. Stage 2 resolves the amplified residue to 6 bits on half the reference, and the controller adds the overlapping codes as D = 32 D1 + D2 - 16.
+DORSAP is a 10-bit, 5 MS/s SAR-assisted pipeline ADC on SKY130 for the telemetry path of an optical-link transceiver, where it digitises laser bias, received power and eye-sampling levels. Stage 1 samples the input on its own capacitor array through bootstrapped input gates, resolves 5 bits on that array by successive approximation and hands its residue to a residue amplifier closed at a gain of 8, half the 16 that a 5-bit stage would need. The halved gain nearly doubles the amplifier's feedback factor and leaves one bit of redundancy. Stage 2 resolves the amplified residue to 6 bits on half the reference, and the controller adds the overlapping codes as D = 32 D1 + D2 - 16.
 
 ```
               VREFP VCM VREFN (10 ohm, 100 pF)
@@ -90,6 +90,10 @@ At the typical corner the converter gives these codes in the same run (`make typ
 
 The model, fitted at each corner in the same run, gives an SNDR of 60.64 dB at tt, 58.58 dB at ss_cold, 60.27 dB at ss_hot and 60.72 dB at ff_cold for a -1 dBFS sine at 257.6 kHz. At ss_cold the input gates' lag, which grows towards the ends of the input range, sets an SFDR of 63 dB. Its 8 DC codes at tt equal the transistors' codes.
 
+## Input sampling
+
+Each side's stage-1 input gates are NMOS switches driven from one bootstrapped gate node in `s1sw`. In hold a 0.84 pF MIM capacitor is charged to the supply. While tracking it stands between the input and the gate node, so the gates see about 0.9 of the supply from gate to source at every input level. The gates sit in an isolated p-well that is also the capacitor's bottom plate. The well follows the input while tracking and returns to vss in hold, so no terminal pair of any device sees more than the supply once settled, and the switches' body effect and junction capacitance no longer move with the input. The 16-unit leg's gate measures 0.13 to 0.30 kohm over the corners, and its resistance changes by at most 7 ohm over the 0.5 to 1.3 V range. The model's tracking error is fitted on the charge across the array up to the full-scale Nyquist slope of 12.6 V/us, and `frontend` compares it with what the real stage 1 samples from a 2.44 MHz full-scale sine at 5 MS/s timing.
+
 ## Layout
 
 | resamp (69 x 138 um) | dac1 (104 x 78 um) |
@@ -100,12 +104,12 @@ The model, fitted at each corner in the same run, gives an SNDR of 60.64 dB at t
 
 ## Use
 
-The two commands that a user of the IP runs first are `make typical`, which converts the 8 DC inputs on transistors at the typical corner and prints their codes, and `make test`, which is what CI runs.
+The two commands that a user of the IP runs first are `make typical`, which converts the 8 DC inputs on transistors at the typical corner and prints their codes, and `make test`, which is what CI runs. Every target that simulates builds the controller, the model and the drawn cells that its runs need, and a pytest case checks that with make's dry run of each.
 
 | Command | What it does |
 |---|---|
-| `make typical` | Builds the controller for d_cosim and the model, runs the whole converter on transistors at the typical corner, fits the model there, and prints the 8 codes against their ideal values. |
-| `make test` | Runs the pytest cases, builds everything from source (controller, model, drawn core), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. |
+| `make typical` | Builds the controller for d_cosim, the model and the drawn core, runs the whole converter on transistors at the typical corner, fits the model there, and prints the 8 codes against their ideal values. |
+| `make test` | Runs the pytest cases, builds everything from source (controller, model, drawn core), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `.ci/run` runs it and then `make datasheet`. |
 | `make model` | Fits the model at every corner from its block decks, runs the 4096-point sine through it in Verilator, and prints the fitted figures beside the deck that gave them, with the SNDR, SNR and SFDR. |
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from the whole signoff runs that `make test` leaves under `build/signoff/`. |
 | `make core` | Draws resamp and dac1 in Magic into `build/layout/`. |
@@ -117,13 +121,13 @@ The two commands that a user of the IP runs first are `make typical`, which conv
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this flow, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. Besides `signoff` the flow uses ngspice 45 with d_cosim, Verilator (for the model, and for the controller through ngspice's `vlnggen`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic and Netgen, KLayout's Python module (`$PYTHON_EXE`, for the layout pictures), GNU make, Python 3.11 with numpy and pytest (and matplotlib for `make datasheet`), and the SKY130 kit (sky130A) under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command of this flow, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. Besides `signoff` the flow uses ngspice 45 with d_cosim, Verilator (for the model, and for the controller through ngspice's `vlnggen`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic and Netgen, KLayout's Python module (`$PYTHON_EXE`, for the layout pictures), GNU make, Python 3.11 with numpy, pytest and matplotlib (for `make datasheet`), which `.ci/run` installs, and the SKY130 kit (sky130A) under `$PDK_ROOT`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One leaf cell a file (`bias`, `resamp`, `dac1`, `s1sw`, `bpleg`, `comp`, `dac2`, `s2sw`) and the upper levels `stage1.sp`, `stage2.sp` and `dorsap.sp` |
+| `spice/` | One leaf cell a file (`bias`, `resamp`, `dac1`, `s1sw` with the bootstrapped input gates, `bpleg` for stage 2's legs, `comp`, `dac2`, `s2sw`) and the upper levels `stage1.sp`, `stage2.sp` and `dorsap.sp` |
 | `layout/` | The Magic scripts of the drawn cells and the picture script |
 | `rtl/` | The controller `dorsap_ctrl.sv` and its d_cosim wrapper |
 | `model/` | The real-number SystemVerilog model, one module a stage, and its Verilator harness |
