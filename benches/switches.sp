@@ -32,9 +32,11 @@ esig6 sigp6 0 sigp 0 1
 
 .control
 set num_threads=1
-dc vsig 0.5 1.3 0.01
+* every figure lies within 0.7 to 1.1 V since the stage-1 input gate moved
+* to the input_gate bench
+dc vsig 0.7 1.1 0.01
 alter vdel1 dc=1m
-dc vsig 0.5 1.3 0.01
+dc vsig 0.7 1.1 0.01
 let r2 = 1m/abs(i(vm2) - dc1.i(vm2))/1k
 let r3 = 1m/abs(i(vm3) - dc1.i(vm3))/1k
 let r4 = 1m/abs(i(vm4) - dc1.i(vm4))/1k

@@ -365,7 +365,28 @@ Converter CPU time
    same figures and took 622 instead of 711 CPU seconds together, except
    ``bootstrap``, whose settled stress rose from 1.0003 to 1.0007 of the
    supply with KLU, so it keeps the default solver. ``comp_offset`` and
-   ``startup`` ran slower with it, and no .noise deck uses it.
+   ``startup`` ran slower with it, and no .noise deck uses it. In
+   ``switches`` it was slower too and gave 65 kohm for the stage-2 residue
+   gate at ss_cold against 5.0 kohm with the default solver, so that DC
+   bench keeps the default solver as well.
+
+Switch bench swept past its figures
+   ``switches`` still swept 0.5 to 1.3 V, the stage-1 input gate's range,
+   after that gate moved to ``input_gate``. Every remaining figure lies
+   within 0.7 to 1.1 V, so the two DC sweeps now cover only that, with the
+   same 10 mV points. The figures are equal to every printed digit at all
+   four corners, and the bench took 420 instead of about 960 CPU seconds
+   for the four (``signoff sim signoff/dorsap.toml switches``).
+
+Noise bench on the two-stage netlist
+   The ``noise`` deck ran the comparator's 12 ns transient at a 5 ps step
+   over the whole two-stage netlist of the stages' .noise runs, 200 to
+   219 s a corner in the clean-clone run of commit f30d0ea on six cores. It is now a command bench that runs the two
+   decks that the model fit already uses, ``model_noise_stages`` and
+   ``model_noise_comp``, each on its own netlist. The four figures are
+   equal to every printed digit at all four corners, and the bench takes
+   164 CPU seconds for the four corners together (``signoff sim
+   signoff/dorsap.toml noise``).
 
 Converter offset and gain error finer than the codes resolve
    The 8 DC inputs sit at code centres, so their integer codes hold the
