@@ -17,10 +17,11 @@ set num_threads=1
 * input gates in hold for the first 10 ns, then tracking for 30 ns as in a conversion
 alter @vtrk1[pwl] = [ 0 0 10n 0 10.1n $&logic_high 45n $&logic_high 45.1n 0 ]
 save v(outp) v(outn)
-tran 0.1n 1u 0 0.5n
+* settled at 400 ns: later values agree to 1 uV at tt, ss_cold and ff_cold
+tran 0.1n 400n 0 0.5n
 let res = v(outp) - v(outn)
 meas tran res_end find res at=200n
-meas tran res_fin find res at=1u
+meas tran res_fin find res at=400n
 echo "residue_end = $&res_end"
 echo "residue_settled = $&res_fin"
 

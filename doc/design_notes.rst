@@ -378,6 +378,14 @@ Switch bench swept past its figures
    four corners, and the bench took 420 instead of about 960 CPU seconds
    for the four (``signoff sim signoff/dorsap.toml switches``).
 
+Residue deck run past its settled value
+   ``model_residue`` ran its first amplify phase to 1 us for the settled
+   residue. At tt, ss_cold and ff_cold the residue at 300 ns and 400 ns
+   equals the value at 1 us to the printed microvolt, so the run now ends
+   at 400 ns. The fitted gain and settling error and every SNDR of
+   ``model_sndr`` are unchanged at the four corners, and the four runs took
+   1032 CPU seconds together.
+
 Noise bench on the two-stage netlist
    The ``noise`` deck ran the comparator's 12 ns transient at a 5 ps step
    over the whole two-stage netlist of the stages' .noise runs, 200 to
