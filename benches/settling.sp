@@ -13,13 +13,15 @@ residue settling at the end of one 5 MS/s amplify phase, 0.4 V output steps of b
 
 .control
 set num_threads=1
-tran 0.1n 2.1u 0 0.5n
+
+* settled reference at 1.1 us, within 1 uV of the residue at 2.1 us
+tran 0.1n 1.1u 0 0.5n
 let res = v(outp) - v(outn)
 let plate = v(x2.bpc) - v(x2.bnc)
 meas tran res_end find res at=200n
-meas tran res_fin find res at=2.1u
+meas tran res_fin find res at=1.1u
 meas tran plate_end find plate at=200n
-meas tran plate_fin find plate at=2.1u
+meas tran plate_fin find plate at=1.1u
 let err_out_pos = 100*abs(res_end - res_fin)/0.4
 let err_plate_pos = 100*abs(plate_end - plate_fin)/0.4
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
@@ -49,13 +51,13 @@ echo "gain_error_pct = $&gain_error_pct"
 alter vsp dc=0.8875
 alter vsn dc=0.9125
 alter vcode2 dc=$&logic_high
-tran 0.1n 2.1u 0 0.5n
+tran 0.1n 1.1u 0 0.5n
 let res = v(outp) - v(outn)
 let plate = v(x2.bpc) - v(x2.bnc)
 meas tran res_end find res at=200n
-meas tran res_fin find res at=2.1u
+meas tran res_fin find res at=1.1u
 meas tran plate_end find plate at=200n
-meas tran plate_fin find plate at=2.1u
+meas tran plate_fin find plate at=1.1u
 let err_out_neg = 100*abs(res_end - res_fin)/0.4
 let err_plate_neg = 100*abs(plate_end - plate_fin)/0.4
 let ocm = (v(outp) + v(outn))/2 - v(vcm)

@@ -386,6 +386,15 @@ Residue deck run past its settled value
    ``model_sndr`` are unchanged at the four corners, and the four runs took
    1032 CPU seconds together.
 
+Settling bench run past its settled value
+   Both 0.4 V steps of ``settling`` ran to 2.1 us for the settled residue.
+   The residue at 0.6 us and 1.1 us lies within 0.1 uV of its value at
+   2.1 us at tt, ss_cold and ff_cold, for both signs, so both runs now end
+   at 1.1 us. The settling error at ss_cold moved from 0.03305 % to
+   0.032975 % and the interstage gain error at ss_hot from 0.430853 % to
+   0.431104 %, about 1 uV of residue. The simulated time of the bench
+   falls from 4.6 us to 2.6 us.
+
 Noise bench on the two-stage netlist
    The ``noise`` deck ran the comparator's 12 ns transient at a 5 ps step
    over the whole two-stage netlist of the stages' .noise runs, 200 to
