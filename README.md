@@ -14,22 +14,22 @@ CLK, RST_N ---- dorsap_ctrl: sequencer, SAR registers, correction --------------
 
 ## Results
 
-Both configurations end with SIGNOFF PASS, and `signoff/pending` is empty. The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The model rows come from the real-number model fitted at each corner from block decks on the same netlists. One stretch row is missed: the routed controller at 200 MHz at the typical corner, by 0.54 ns, with the comparator's decision budgeted at its slowest corner (see `doc/logic_timing.rst`).
+Both configurations end with SIGNOFF PASS. `signoff/pending` holds one item of the project's own, the two-core CI time (see Run times). The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks, among them the bootstrapped input gates in `s1sw`, are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The model rows come from the real-number model fitted at each corner from block decks on the same netlists, and the model's stage-1 residue agrees with the transistors' to 0.042 LSB at tt. One stretch row is missed: the routed controller at 200 MHz at the typical corner, by 0.54 ns, with the comparator's decision budgeted at its slowest corner (see `doc/logic_timing.rst`).
 
-The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of commit 87bcccb that is timed below, copied unchanged.
+The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of commit f30d0ea on six cores that is timed below, copied unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Residue amplifier open-loop DC gain, extracted | at least 66 | 72.751 | dB | ss_hot | 72.751 | 76.192 | met on the schematic |
-| Residue settling error at the end of the 5 MS/s amplify phase, 0.4 V differential output step, extracted | at most 0.1 | 0.01825 | % | ss_hot | 7.5e-05 | 0.01825 | met on the schematic |
+| Residue settling error at the end of the 5 MS/s amplify phase, 0.4 V differential output step, extracted | at most 0.1 | 0.03305 | % | ss_cold | 5e-05 | 0.03305 | met on the schematic |
 | Stage-1 comparator offset sigma before trim, fixed-seed mismatch on the schematic | at most 6 | 2.6783 | mV | tt, sigma of 50 samples | 2.6783 | 2.6783 | met on the schematic |
-| Largest distance of the 8 corrected DC codes from their best-fit line, transistors with the extracted core | at most 1.5 | 0.6918 | LSB | ff_cold | 0.0003 | 0.6918 | met on the schematic |
+| Largest distance of the 8 corrected DC codes from their best-fit line, transistors with the extracted core | at most 1.5 | 0.63 | LSB | ff_cold | 0 | 0.63 | met on the schematic |
 | Conversions whose residue overranges stage 2, transistors with the extracted core | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
-| SNDR for a -1 dBFS input at 257.6 kHz, from the model | at least 56 | 58.577 | dB | ss_cold | 58.577 | 60.722 | met on the schematic |
-| Analog supply power at 5 MS/s, on transistors | at most 4 | 1.4138 | mW | tt | 1.4138 | 1.4138 | met on the schematic |
+| SNDR for a -1 dBFS input at 257.6 kHz, from the model | at least 56 | 60.109 | dB | ff_cold | 60.109 | 60.392 | met on the schematic |
+| Analog supply power at 5 MS/s, on transistors | at most 4 | 1.4145 | mW | tt | 1.4145 | 1.4145 | met on the schematic |
 | Largest difference between model and transistor codes over the 8 DC inputs | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Largest distance of the 8 corrected DC codes from their best-fit line at the typical corner | at most 1.5 | 0.0003 | LSB | tt | 0.0003 | 0.0003 | met on the schematic |
-| Residue amplifier differential loop phase margin at a gain of 8 with its stage-2 load | at least 60 | 87.644 | deg | ff_cold | 87.644 | 94.6 | met on the schematic |
+| Largest distance of the 8 corrected DC codes from their best-fit line at the typical corner | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Residue amplifier differential loop phase margin at a gain of 8 with its stage-2 load | at least 60 | 87.644 | deg | ff_cold | 87.644 | 94.603 | met on the schematic |
 | Residue amplifier common-mode feedback loop phase margin | at least 45 | 91.707 | deg | ff_cold | 91.707 | 112.98 | met on the schematic |
 | Bias generator start-up: time from the supply reaching its final value to the bias current within 2 % of its final value | at most 10 | 0.37839 | us | ss_cold | 0.14513 | 0.37839 | met on the schematic |
 | Self-checking logic bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
@@ -37,13 +37,13 @@ The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `bui
 | Worst setup slack of the routed logic over the slow and fast corners | at least 0 | 0.585 | ns | tt | 0.585 | 0.585 | met |
 | Worst hold slack of the routed logic over the slow and fast corners | at least 0 | 0.2123 | ns | tt | 0.2123 | 0.2123 | met |
 | Routing violations of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| SNDR for a -1 dBFS input at 257.6 kHz at the typical corner, from the model | at least 59 | 60.641 | dB | tt | 60.641 | 60.641 | met on the schematic (stretch) |
-| Largest distance of the 8 corrected DC codes from their best-fit line at 10 MS/s, on transistors | at most 1.5 | 0.0003 | LSB | tt | 0.0003 | 0.0003 | met on the schematic (stretch) |
+| SNDR for a -1 dBFS input at 257.6 kHz at the typical corner, from the model | at least 59 | 60.236 | dB | tt | 60.236 | 60.236 | met on the schematic (stretch) |
+| Largest distance of the 8 corrected DC codes from their best-fit line at 10 MS/s, on transistors | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic (stretch) |
 | Conversions that overrange stage 2 at 10 MS/s, on transistors | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic (stretch) |
-| Converter offset, untrimmed, on transistors | no limit | 0.0001 | LSB | tt | 0.0001 | 0.4994 | measured on the schematic (stretch) |
-| Converter gain error, untrimmed, on transistors | no limit | 0 | % | tt | -0.0619 | 0 | measured on the schematic (stretch) |
-| Input-referred sampling (kT/C) noise, .noise estimate | no limit | 73.67 | uV | tt | 55.371 | 73.67 | measured on the schematic (stretch) |
-| Residue amplifier noise referred to the converter input, .noise estimate | no limit | 55.665 | uV | tt | 48.874 | 60.768 | measured on the schematic (stretch) |
+| Converter offset, untrimmed, on transistors | no limit | 0.18 | LSB | tt | -0.13 | 0.51 | measured on the schematic (stretch) |
+| Converter gain error, untrimmed, on transistors | no limit | 0.015 | % | tt | 0.014 | 0.021 | measured on the schematic (stretch) |
+| Input-referred sampling (kT/C) noise, .noise estimate | no limit | 73.534 | uV | tt | 56.084 | 73.534 | measured on the schematic (stretch) |
+| Residue amplifier noise referred to the converter input, .noise estimate | no limit | 55.667 | uV | tt | 48.877 | 60.772 | measured on the schematic (stretch) |
 | Stage-1 comparator input noise, .noise estimate | no limit | 395.3 | uV | tt | 305.65 | 428.85 | measured on the schematic (stretch) |
 | Stage-2 comparator noise referred to the converter input, .noise estimate | no limit | 38.439 | uV | tt | 29.722 | 41.702 | measured on the schematic (stretch) |
 | Residue amplifier layout area | no limit | 9487.5 | um2 | the bounding box of resamp | 9487.5 | 9487.5 | measured (stretch) |
@@ -51,15 +51,21 @@ The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `bui
 | Logic core area after routing | no limit | 5675.4 | um2 | tt | 5675.4 | 5675.4 | measured (stretch) |
 | Logic power at 100 MHz from the flow's power report | no limit | 561 | uW | tt | 561 | 561 | measured (stretch) |
 | Stage-1 comparator offset sigma at its own inputs, the redundancy budget's figure: 3.5 mV there is 4.7 mV at the converter input through the top-plate attenuation of 0.74 | at most 3.5 | 2.6783 | mV | tt, sigma of 50 samples | 2.6783 | 2.6783 | met on the schematic |
-| Amplifier output common mode against VCM at the end of the amplify phase: 30 mV keeps both outputs within 0.7 to 1.1 V at the 0.4 V residue edge | at most 30 | 8.3003 | mV | ff_cold | 2.8004 | 8.3003 | met on the schematic |
-| Stage-1 residue gain against 8, from two inputs 50 mV apart: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.46991 | % | tt | 0.24525 | 0.46991 | met on the schematic |
-| Stage-1 residue gain against 8 with fast transistors at 85 C and 1.62 V: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.73324 | % | ff_cold dvdd=1.62 temp=85 vdd=1.62 | 0.73324 | 0.73324 | met on the schematic |
-| Largest distance of the 8 corrected DC codes from their best-fit line, in each of 2 fixed-seed mismatch samples | at most 1.5 | 0.0003 | LSB | tt sample 1 | 0.0003 | 0.0003 | met on the schematic |
+| Amplifier output common mode against VCM at the end of the amplify phase: 30 mV keeps both outputs within 0.7 to 1.1 V at the 0.4 V residue edge | at most 30 | 7.9558 | mV | ff_cold | 2.4801 | 7.9558 | met on the schematic |
+| Stage-1 residue gain against 8, from two inputs 50 mV apart: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.43085 | % | ss_hot | 0.32274 | 0.43085 | met on the schematic |
+| Stage-1 residue gain against 8 with fast transistors at 85 C and 1.62 V: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.66267 | % | ff_cold dvdd=1.62 temp=85 vdd=1.62 | 0.66267 | 0.66267 | met on the schematic |
+| Largest distance of the 8 corrected DC codes from their best-fit line, in each of 2 fixed-seed mismatch samples; the codes sit at mid-code inputs, so the figure resolves about half an LSB | at most 1.5 | 0.63 | LSB | tt sample 1 | 0 | 0.63 | met on the schematic |
 | Conversions whose residue overranges stage 2, in each of 2 fixed-seed mismatch samples | at most 0 | 0 | conversions | tt sample 1 | 0 | 0 | met on the schematic |
-| Worst model SNDR with comp1 at plus and minus 3 sigma of the 3.5 mV design row, referred to the input through the top-plate attenuation, and the amplifier's offset at plus and minus the redundancy budget's 7 mV | at least 56 | 58.622 | dB | ss_cold | 58.622 | 60.689 | met on the schematic |
+| Worst model SNDR with comp1 at plus and minus 3 sigma of the 3.5 mV design row, referred to the input through the top-plate attenuation, and the amplifier's offset at plus and minus the redundancy budget's 7 mV | at least 56 | 60.105 | dB | ff_cold | 60.105 | 60.376 | met on the schematic |
+| Largest difference between the input that stage 1 samples at 5 MS/s timing, from its charge at 8 phases of a 2.44 MHz full-scale sine, and the model's tracking error fitted at the same corner, referred to the input: half an LSB leaves the model a code within one code of the transistors' with half an LSB for the rest of the model, while the model without its slope terms is 1.6 to 22 LSB off over the corners | at most 0.5 | 0.089 | LSB | ss_cold | 0.032 | 0.089 | met on the schematic |
+| Model SNDR for a -1 dBFS input at 1999/4096 x 5 MHz = 2.44 MHz, near the Nyquist frequency, with the tracking fit taken to the full-scale Nyquist slope | at least 56 | 60.172 | dB | ff_cold | 60.172 | 60.424 | met on the schematic |
+| Largest difference between the model's and the transistors' stage-1 residue at the end of the amplify phase over the 8 DC inputs, divided by the interstage gain of 8 | at most 0.25 | 0.0416 | LSB | tt | 0.0416 | 0.0416 | met on the schematic |
 | Worst setup slack of the routed logic at the typical corner with a 5 ns clock, for the 10 MS/s stretch, comparator decisions budgeted at the slowest corner's 2.0 ns | at least 0 | -0.5419 | ns | tt | -0.5419 | -0.5419 | missed (stretch) |
-| Residue left by stage 1 with D1 = 30 at +0.725 V: 8 mV at the amplifier output is 1 mV at the input, the centering unit's share of the redundancy | at most 8 | 5.0404 | mV | ff_cold | 0.67678 | 5.0404 | met on the schematic |
-| Stage-1 input gate of the 16-unit leg, 0.5 to 1.3 V: with 100 ohm source and the summing-node switch, tracks 0.8 V to half an LSB in 30 ns | at most 2.5 | 1.5638 | kohm | ss_cold | 0.28147 | 1.5638 | met on the schematic |
+| Residue left by stage 1 with D1 = 30 at +0.725 V: 8 mV at the amplifier output is 1 mV at the input, the centering unit's share of the redundancy | at most 8 | 6.8763 | mV | ff_cold | 1.2387 | 6.8763 | met on the schematic |
+| Stage-1 input gate of the 16-unit leg, 0.5 to 1.3 V, bootstrapped and tracking after a hold: with 100 ohm source and the summing-node switch, tracks 0.8 V to half an LSB in 30 ns | at most 2.5 | 0.30041 | kohm | ss_hot | 0.13124 | 0.30041 | met on the schematic |
+| Spread of the 16-unit leg's input gate resistance over 0.5 to 1.3 V: 36 ohm with the 0.85 pF leg is a 31 ps lag spread, a quarter LSB at the full-scale Nyquist slope of 12.6 V/us | at most 36 | 6.9766 | ohm | ss_hot | 1.3406 | 6.9766 | met on the schematic |
+| Largest voltage between any two terminals of the bootstrap's devices, the input gates and the boost capacitors, over start-up and tracking at 0.3 to 1.5 V, against the corner's supply, edges included: 10 % covers the overshoot that the 100 ps control edges couple into every logic gate | at most 1.1 | 1.0544 | x vdd | ss_hot | 1.0328 | 1.0544 | met on the schematic |
+| Largest voltage between any two terminals of the bootstrap's devices, the input gates and the boost capacitors, at the settled end of every tracking and hold phase at 0.3 to 1.5 V, against the corner's supply: 0.2 % covers the 0.5 to 1.2 mV by which the pass-gate keeper's settled drain-source voltage exceeds the supply in hold, an excess that moves with the solver's tolerance (0.5 mV at ss_cold with the default solver, 1.1 mV with KLU) | at most 1.002 | 1.0005 | x vdd | ss_hot | 1.0003 | 1.0005 | met on the schematic |
 | Stage-1 summing-node switch to VCM, in series with the array while tracking | at most 0.6 | 0.52079 | kohm | ss_cold | 0.039859 | 0.52079 | met on the schematic |
 | Stage-2 residue gate of the 32-unit leg, 0.7 to 1.1 V: 2 ns with its 0.3 pF, a fifth of the amplifier's settling time constant | at most 6.6 | 5.0087 | kohm | ss_cold | 0.49412 | 5.0087 | met on the schematic |
 | Stage-2 top-plate switch to VCM: 2 ns with 1.2 pF | at most 1.6 | 1.2449 | kohm | ss_cold | 0.095661 | 1.2449 | met on the schematic |
@@ -88,7 +94,16 @@ At the typical corner the converter gives these codes in the same run (`make typ
   0.719531    972    972          +0
 ```
 
-The model, fitted at each corner in the same run, gives an SNDR of 60.64 dB at tt, 58.58 dB at ss_cold, 60.27 dB at ss_hot and 60.72 dB at ff_cold for a -1 dBFS sine at 257.6 kHz. At ss_cold the input gates' lag, which grows towards the ends of the input range, sets an SFDR of 63 dB. Its 8 DC codes at tt equal the transistors' codes.
+The model, fitted at each corner in the same run, gives these figures for -1 dBFS coherent tones. The SNDR stays within 0.15 dB of its 257.6 kHz value up to 2.44 MHz at every corner ([SNDR against frequency](doc/datasheet/sndr_frequency.png)), where the transmission gates of the first release gave 42.9 dB at ss_cold.
+
+| Corner | SNDR, 257.6 kHz (dB) | SFDR, 257.6 kHz (dB) | SNDR, 2.44 MHz (dB) | SNR, 2.44 MHz (dB) | SFDR, 2.44 MHz (dB) |
+|---|---|---|---|---|---|
+| tt | 60.24 | 73.9 | 60.19 | 60.42 | 74.8 |
+| ss_cold | 60.39 | 75.5 | 60.42 | 60.63 | 75.1 |
+| ss_hot | 60.27 | 75.6 | 60.29 | 60.50 | 75.8 |
+| ff_cold | 60.11 | 72.1 | 60.17 | 60.52 | 72.0 |
+
+Its 8 DC codes at tt equal the transistors' codes.
 
 ## Input sampling
 
@@ -141,20 +156,21 @@ The project needs `signoff`, the sign-off command of this flow, which runs every
 
 ## Run times
 
-The figures come from the run of `.ci/run` on a clean clone of commit 87bcccb with an empty HOME, held to two cores of the 8-core machine by `taskset -c 0,1`, as on the smallest CI machine. signoff takes its parallelism from the cores that it may use, so it ran two simulations at once, and nothing else ran on those cores.
+The figures come from the run of `.ci/run` on a clean clone of commit f30d0ea with an empty HOME, held to two cores of the 8-core machine by `taskset -c 0,1`, as on the smallest CI machine. signoff takes its parallelism from the cores that it may use, so it ran two simulations at once. For its first hour a second clean-clone run of the same commit ran on the other six cores (`taskset -c 2-7`), which shares the memory and caches.
 
 | Run | Wall time |
 |---|---|
-| `converter` at tt, transient and the model's fit and DC run | 17 min 22 s |
-| `converter` at ss_cold, ss_hot and ff_cold | 17 min 33 s, 18 min 53 s, 19 min 46 s |
-| `converter` at tt, each of the 2 mismatch samples | 16 min 52 s, 16 min 20 s |
-| `converter_10m` at tt | 16 min 2 s |
-| `comp_offset`, 50 mismatch samples at tt | 5 min 56 s together |
-| `model_sndr` at tt, ss_cold, ss_hot and ff_cold | 2 min 54 s, 3 min 11 s, 3 min 1 s, 3 min 11 s |
-| `logic_flow` | 6 min 24 s |
-| the four faults of `signoff/dorsap.toml` | 11 min 14 s |
-| `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults) | 1 h 46 min 30 s of wall time, 208 min of CPU |
+| `converter` at tt, transient and the model's fit and residue comparison | 19 min 13 s |
+| `converter` at ss_cold, ss_hot and ff_cold | 15 min 5 s, 13 min 27 s, 13 min 49 s |
+| `converter` at tt, each of the 2 mismatch samples | 11 min 42 s, 11 min 22 s |
+| `converter_10m` at tt | 11 min 56 s |
+| `comp_offset`, 50 mismatch samples at tt | 7 min 30 s together |
+| `model_sndr` at tt, ss_cold, ss_hot and ff_cold | 4 min 36 s, 5 min 4 s, 4 min 44 s, 6 min 15 s |
+| `logic_flow` | 6 min 0 s |
+| the spec checks of `signoff/dorsap.toml`, whole | 1 h 40 min 51 s |
+| the four faults of `signoff/dorsap.toml` | 18 min 40 s |
+| `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults, `make datasheet`) | 2 h 1 min 22 s of wall time, 221 min of CPU |
 
-Both configurations ended SIGNOFF PASS. The run stays 13.5 minutes inside the 120 that CI allows, and the seven whole-converter transients take 123 of its 208 CPU minutes. The run of commit 546915e on the same two cores, whose `comp_offset` ramped at half the rate, took 1 h 51 min 38 s and 218 CPU minutes. `model_sndr` takes 0.16 of a converter run at ff_cold, within the quarter that it was planned for, since it fits its noise from the two halves of the `noise` deck and so runs the comparator's transient without the two-stage netlist (see the design notes).
+Both configurations ended SIGNOFF PASS, but the run took 121 minutes against the 110 planned and the 120 that CI allows, so on a two-core CI machine it would not finish. KLU and one warm-up conversion fewer took the converter at tt from 17.0 to 12.2 CPU minutes, while the bootstrap and front-end benches, the near-Nyquist tone, the array and delay decks of the model fit, the settling bench's second step and a model fault that now runs the longer `model_sndr` added more than that. Commits after f30d0ea cut the `noise`, `switches` and `model_residue` decks by about 20 CPU minutes in all with the same figures, measured bench by bench, and `settling` now simulates 2.6 instead of 4.6 us with figures within 1 uV of residue (see the design notes). No whole two-core run of the current commit has been made, so the item stands in `signoff/pending`.
 
-On all 8 cores, `.ci/run` on a clean clone of commit 6e50d96, which against 87bcccb changes only documents and the datasheet, ended SIGNOFF PASS on both configurations in 31 min 5 s of wall time and 182 min of CPU.
+The six-core run of f30d0ea beside it ended SIGNOFF PASS on both configurations in 59 min 25 s of wall time and 244 min of CPU, and gave the same tables.
