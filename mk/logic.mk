@@ -8,6 +8,7 @@ VERILATOR ?= verilator
 YOSYS     ?= yosys
 
 LOGIC_BUILD   := build/logic
+LOGIC_PACKAGE := rtl/dorsap_pkg.sv
 LOGIC_RTL     := rtl/dorsap_ctrl.sv
 LOGIC_WRAPPER := rtl/dorsap_cosim.v
 LOGIC_LIBRARY := $(LOGIC_BUILD)/dorsap_cosim.so
@@ -24,18 +25,18 @@ logic: $(LOGIC_LIBRARY)
 # vlnggen builds in its working directory, names the library after the first
 # .v file and exits with status 0 even when Verilator fails, so the library is
 # removed first and its presence is the test.
-$(LOGIC_LIBRARY): $(LOGIC_WRAPPER) $(LOGIC_RTL)
+$(LOGIC_LIBRARY): $(LOGIC_WRAPPER) $(LOGIC_PACKAGE) $(LOGIC_RTL)
 	mkdir -p $(LOGIC_BUILD)
 	rm -rf $(LOGIC_LIBRARY) $(LOGIC_BUILD)/dorsap_cosim_obj_dir
-	cd $(LOGIC_BUILD) && $(NGSPICE) vlnggen $(abspath $(LOGIC_WRAPPER)) $(abspath $(LOGIC_RTL)) \
+	cd $(LOGIC_BUILD) && $(NGSPICE) vlnggen $(abspath $(LOGIC_WRAPPER) $(LOGIC_PACKAGE) $(LOGIC_RTL)) \
 		> vlnggen.log 2>&1 || true
 	@test -f $(LOGIC_LIBRARY) || { tail -n 30 $(LOGIC_BUILD)/vlnggen.log; \
 		echo "vlnggen did not build $(LOGIC_LIBRARY)"; exit 1; }
 
-# the package comes first, the model's own top only in the Verilator binary
-$(LOGIC_BUILD)/tb_logic_bench.vvp: $(LOGIC_BENCH) $(MODEL_SOURCES) $(LOGIC_RTL)
+# the packages come first, the model's own top only in the Verilator binary
+$(LOGIC_BUILD)/tb_logic_bench.vvp: $(LOGIC_BENCH) $(MODEL_SOURCES) $(LOGIC_PACKAGE) $(LOGIC_RTL)
 	mkdir -p $(LOGIC_BUILD)
-	$(IVERILOG) -g2012 -o $@ $(MODEL_SOURCES) $(LOGIC_BENCH) $(LOGIC_RTL)
+	$(IVERILOG) -g2012 -o $@ $(LOGIC_PACKAGE) $(MODEL_SOURCES) $(LOGIC_BENCH) $(LOGIC_RTL)
 
 # The bench exits 0 whenever it ran to the end and prints its failures as a
 # figure, so logic-check reads that figure back.
@@ -51,26 +52,26 @@ model-binary: $(MODEL_BINARY)
 # The old binary is removed first, so a failed build cannot leave it in place.
 # The clock period comes from +params at run time, which Verilator cannot
 # prove non-zero without --sched-zero-delay.
-$(MODEL_BINARY): $(wildcard model/*.sv) $(LOGIC_RTL)
+$(MODEL_BINARY): $(wildcard model/*.sv) $(LOGIC_PACKAGE) $(LOGIC_RTL)
 	mkdir -p $(MODEL_BUILD)
 	rm -f $@
 	$(VERILATOR) --binary --timing --sched-zero-delay --timescale 1ns/1ps -j 2 \
 		--top-module dorsap_model --Mdir $(MODEL_BUILD)/obj_dir -o ../dorsap_model \
-		$(MODEL_SOURCES) model/dorsap_model.sv $(LOGIC_RTL) > $(MODEL_BUILD)/verilator.log 2>&1 \
+		$(LOGIC_PACKAGE) $(MODEL_SOURCES) model/dorsap_model.sv $(LOGIC_RTL) > $(MODEL_BUILD)/verilator.log 2>&1 \
 		|| { tail -n 30 $(MODEL_BUILD)/verilator.log; echo "verilator did not build $@"; exit 1; }
 	@test -x $@ || { echo "verilator did not build $@"; exit 1; }
 
-$(LOGIC_BUILD)/tb_dorsap_reset.vvp: tests/logic/tb_dorsap_reset.sv $(LOGIC_RTL)
+$(LOGIC_BUILD)/tb_dorsap_reset.vvp: tests/logic/tb_dorsap_reset.sv $(LOGIC_PACKAGE) $(LOGIC_RTL)
 	mkdir -p $(LOGIC_BUILD)
-	$(IVERILOG) -g2012 -o $@ tests/logic/tb_dorsap_reset.sv $(LOGIC_RTL)
+	$(IVERILOG) -g2012 -o $@ $(LOGIC_PACKAGE) tests/logic/tb_dorsap_reset.sv $(LOGIC_RTL)
 
 logic-reset: $(LOGIC_BUILD)/tb_dorsap_reset.vvp
 	$(VVP) -n $<
 
 logic-lint:
-	$(VERILATOR) --lint-only -Wall $(LOGIC_RTL)
-	$(VERILATOR) --lint-only -Wall --top-module dorsap_cosim $(LOGIC_WRAPPER) $(LOGIC_RTL)
-	$(YOSYS) -q -p 'read_slang $(LOGIC_RTL); synth -top dorsap_ctrl; check -assert' \
+	$(VERILATOR) --lint-only -Wall $(LOGIC_PACKAGE) $(LOGIC_RTL)
+	$(VERILATOR) --lint-only -Wall --top-module dorsap_cosim $(LOGIC_PACKAGE) $(LOGIC_WRAPPER) $(LOGIC_RTL)
+	$(YOSYS) -q -p 'read_slang $(LOGIC_PACKAGE) $(LOGIC_RTL); synth -top dorsap_ctrl; check -assert' \
 		-p 'select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH*'
 
 logic-smoke: $(LOGIC_LIBRARY)

@@ -1,17 +1,25 @@
-module dorsap_ctrl (
+module dorsap_ctrl
+  import dorsap_pkg::*;
+#(
+  parameter int MU_SHIFT = 24
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       comp1,
   input  logic       comp2,
+  input  logic       cal_en,
   output logic       sh1,
   output logic       trk1,
   output logic [4:0] b1,
   output logic       hb,
+  output logic       dp,
+  output logic       dm,
   output logic       clk1,
   output logic       rst,
   output logic       sh2,
   output logic       trk2,
   output logic [5:0] b2,
+  output logic [2:0] sd,
   output logic       clk2,
   output logic [9:0] d,
   output logic       valid,
@@ -101,78 +109,237 @@ module dorsap_ctrl (
   assign clk2 = clk & enable2;
 
   // stage-1 SAR, MSB test at c4 fall, bits at c5..c9 falls
+  // The bit under test and the other bits' next values come from registers
+  // set on the rising edge, so that comp1 passes one multiplexer before sar1.
+  // The half cycle at 200 MHz leaves no room for more after the comparator.
   // The register is cleared at c1 fall under the mask so that b1 stays at
   // zero from c1 rise until the MSB test code is applied.
   logic [4:0] sar1;
-  logic [4:0] sar1_next;
-  logic [4:0] probe1;
-  logic [4:0] code1;
-  logic       primed;
+  logic [4:0] test1;
+  logic [4:0] rest1;
+  logic       clear1;
+  logic       load1;
 
-  assign probe1 = 5'b10000 >> (cycle - 5'd5);
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      test1  <= 5'd0;
+      clear1 <= 1'b0;
+      load1  <= 1'b0;
+    end else begin
+      test1  <= cycle_next >= 5'd5 && cycle_next <= 5'd9 ? 5'b10000 >> (cycle_next - 5'd5) : 5'd0;
+      clear1 <= cycle_next == 5'd1;
+      load1  <= cycle_next == 5'd4;
+    end
 
-  always_comb begin
-    sar1_next = sar1 | (probe1 >> 1);
-    if (comp1) sar1_next = sar1_next & ~probe1;
-  end
+  assign rest1 = clear1 ? 5'd0 : load1 ? 5'b10000 : sar1 | (test1 >> 1);
 
   always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n) begin
-      sar1   <= 5'd0;
-      code1  <= 5'd0;
-      primed <= 1'b0;
-    end else if (cycle == 5'd1) begin
-      sar1 <= 5'd0;
-    end else if (cycle == 5'd4) begin
-      sar1 <= 5'b10000;
-    end else if (cycle >= 5'd5 && cycle <= 5'd9) begin
-      sar1 <= sar1_next;
-      if (cycle == 5'd9) begin
-        code1  <= sar1_next;
-        primed <= 1'b1;
-      end
-    end
+    if (!reset_n) sar1 <= 5'd0;
+    else for (int i = 0; i < 5; i++) sar1[i] <= test1[i] ? !comp1 : rest1[i];
 
   assign b1 = sar1 & {5{hold1_rise}};
 
+  // D1 at c10 rise, held for the correction of the next frame
+  logic [4:0] code1;
+  logic       primed;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      code1  <= 5'd0;
+      primed <= 1'b0;
+    end else if (cycle_next == 5'd10) begin
+      code1  <= sar1;
+      primed <= 1'b1;
+    end
+
   // stage-2 SAR, MSB test at c0 fall, bits at c1..c6 falls
   logic [5:0] sar2;
-  logic [5:0] sar2_next;
-  logic [5:0] probe2;
+  logic [5:0] test2;
+  logic [5:0] rest2;
+  logic       load2;
 
-  assign probe2 = 6'b100000 >> (cycle - 5'd1);
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      test2 <= 6'd0;
+      load2 <= 1'b0;
+    end else begin
+      test2 <= cycle_next >= 5'd1 && cycle_next <= 5'd6 ? 6'b100000 >> (cycle_next - 5'd1) : 6'd0;
+      load2 <= cycle_next == 5'd0;
+    end
 
-  always_comb begin
-    sar2_next = sar2 | (probe2 >> 1);
-    if (comp2) sar2_next = sar2_next & ~probe2;
-  end
+  assign rest2 = load2 ? 6'b100000 : sar2 | (test2 >> 1);
 
   always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n)                            sar2 <= 6'd0;
-    else if (cycle == 5'd0)                  sar2 <= 6'b100000;
-    else if (cycle >= 5'd1 && cycle <= 5'd6) sar2 <= sar2_next;
+    if (!reset_n) sar2 <= 6'd0;
+    else for (int i = 0; i < 6; i++) sar2[i] <= test2[i] ? !comp2 : rest2[i];
 
   assign b2 = sar2;
 
-  // correction, D = 32 x D1 + D2 - 16 clipped to 0..1023
-  logic [10:0] total;
-  logic [10:0] shifted;
-  logic [9:0]  code;
+  // CAL_EN synchronizer
+  logic [1:0] cal_sync;
 
-  assign total   = {1'b0, code1, 5'd0} + {5'd0, sar2};
-  assign shifted = total - 11'd16;
-  assign code    = total < 11'd16 ? 10'd0 : shifted[10] ? 10'd1023 : shifted[9:0];
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) cal_sync <= 2'b00;
+    else          cal_sync <= {cal_sync[0], cal_en};
 
-  // output register at c7 rise
+  // dither bits, four a conversion
+  // p is drawn at c7 rise, while hb is low (c1 rise to c9 fall), so dp and
+  // dm cannot glitch. The stage-2 bits follow at c12 rise, while trk2 is
+  // high, and hold through the stage-2 SAR of the next frame.
+  logic [30:0] lfsr;
+  logic [30:0] lfsr_next;
+  logic        dither_plus;
+  logic        dither_minus;
+
+  function automatic logic [30:0] advance(input logic [30:0] state);
+    logic [30:0] next = state;
+    for (int step = 0; step < 4; step++) next = {next[29:0], next[30] ^ next[27]};
+    return next;
+  endfunction
+
+  assign lfsr_next = advance(lfsr);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      lfsr         <= LFSR_SEED;
+      dither_plus  <= 1'b0;
+      dither_minus <= 1'b0;
+      sd           <= 3'd0;
+    end else begin
+      if (cycle_next == 5'd7) begin
+        lfsr         <= lfsr_next;
+        dither_plus  <= cal_sync[1] & lfsr_next[0];
+        dither_minus <= cal_sync[1] & ~lfsr_next[0];
+      end
+      if (cycle_next == 5'd12)
+        sd <= dither_plus | dither_minus ? lfsr[3:1] : 3'd0;
+    end
+
+  assign dp = hb & dither_plus;
+  assign dm = hb & dither_minus;
+
+  // correction, D = floor(32 D1 + g x - 2 p + 16.5) with x = D2 - 32 - s
+  // g keeps RESIDUE_FRACTION + MU_SHIFT fraction bits, so the update
+  // mu p r, with r exact in RESIDUE_FRACTION bits, is added without
+  // rounding. The product takes g to SCALE_FRACTION bits. Because the loop
+  // drives exactly that truncated scale, the truncation does not bias it.
+  localparam int GAIN_FRACTION = RESIDUE_FRACTION + MU_SHIFT;
+  localparam int GAIN_WIDTH    = GAIN_FRACTION + 1;
+  localparam int SUM_WIDTH     = GAIN_WIDTH + 2;
+  localparam int LOW_WIDTH     = SCALE_FRACTION + 6;
+  localparam int HIGH_WIDTH    = SCALE_FRACTION + 7;
+  localparam int RESIDUE_WIDTH = RESIDUE_FRACTION + 8;
+  localparam int TOTAL_WIDTH   = RESIDUE_FRACTION + 12;
+
+  // D leaves at OUTPUT_CYCLE, after the product and the residue
+  localparam int OUTPUT_CYCLE = (4 + LATENCY) % 20;
+
+  if (LATENCY < 26 || LATENCY > 35) begin : latency_check
+    $error("LATENCY %0d leaves the correction fewer than three cycles after c7", LATENCY);
+  end
+
+  localparam longint unsigned GAIN_UNIT = 64'd1 << GAIN_FRACTION;
+  localparam logic [GAIN_WIDTH-1:0] GAIN_ONE = GAIN_WIDTH'(GAIN_UNIT);
+  localparam logic [GAIN_WIDTH-1:0] GAIN_MIN = GAIN_WIDTH'((9 * GAIN_UNIT + 9) / 10);
+  localparam logic [GAIN_WIDTH-1:0] GAIN_MAX = GAIN_WIDTH'(11 * GAIN_UNIT / 10);
+
+  localparam logic signed [RESIDUE_WIDTH-1:0] TWO   = 2 << RESIDUE_FRACTION;
+  localparam logic signed [RESIDUE_WIDTH-1:0] LIMIT = 25 << RESIDUE_FRACTION;
+
+  logic [GAIN_WIDTH-1:0]   gain;
+  logic [SCALE_FRACTION:0] scale;
+
+  assign scale = gain[GAIN_FRACTION -: SCALE_FRACTION + 1];
+
+  // c7 rise: the conversion's D1, x in eighths of a stage-2 LSB, p and s
+  logic [4:0]        held_coarse;
+  logic signed [9:0] held_offset;
+  logic              held_plus;
+  logic              held_minus;
+  logic              held_valid;
+  logic              held_over;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      held_coarse <= 5'd0;
+      held_offset <= 10'sd0;
+      held_plus   <= 1'b0;
+      held_minus  <= 1'b0;
+      held_valid  <= 1'b0;
+      held_over   <= 1'b0;
+    end else if (cycle_next == 5'd7) begin
+      held_coarse <= code1;
+      held_offset <= {{2{~sar2[5]}}, sar2[4:0], 3'b000} - {7'd0, sd};
+      held_plus   <= dither_plus;
+      held_minus  <= dither_minus;
+      held_valid  <= primed;
+      held_over   <= sar2 == 6'd0 || sar2 == 6'd63;
+    end
+
+  // two cycles before the output: g x in two halves of x
+  logic [LOW_WIDTH-1:0]         product_low;
+  logic signed [HIGH_WIDTH-1:0] product_high;
+  logic signed [HIGH_WIDTH-1:0] scale_signed;
+  logic signed [HIGH_WIDTH-1:0] offset_high;
+
+  assign scale_signed = HIGH_WIDTH'($signed({1'b0, scale}));
+  assign offset_high  = HIGH_WIDTH'($signed(held_offset[9:5]));
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      product_low  <= '0;
+      product_high <= '0;
+    end else if (cycle_next == 5'(OUTPUT_CYCLE - 2)) begin
+      product_low  <= LOW_WIDTH'(scale) * LOW_WIDTH'(held_offset[4:0]);
+      product_high <= scale_signed * offset_high;
+    end
+
+  // one cycle before: r = g x - 2 p
+  logic signed [RESIDUE_WIDTH-1:0] residue;
+  logic signed [RESIDUE_WIDTH-1:0] removal;
+
+  assign removal = held_plus ? TWO : held_minus ? -TWO : '0;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) residue <= '0;
+    else if (cycle_next == 5'(OUTPUT_CYCLE - 1))
+      residue <= (RESIDUE_WIDTH'(product_high) <<< 5) + RESIDUE_WIDTH'($signed({1'b0, product_low})) - removal;
+
+  // output register, and g <- g - mu p r within the gate and limits
+  logic signed [TOTAL_WIDTH-1:0] base;
+  logic signed [TOTAL_WIDTH-1:0] total;
+  logic signed [TOTAL_WIDTH-1:0] whole;
+  logic [9:0]                    code;
+  logic                          update;
+  logic signed [SUM_WIDTH-1:0]   gain_step;
+  logic signed [SUM_WIDTH-1:0]   gain_sum;
+  logic [GAIN_WIDTH-1:0]         gain_next;
+
+  // 32 D1 + 16 + 1/2
+  assign base  = $signed({{(TOTAL_WIDTH - RESIDUE_FRACTION - 10){1'b0}}, held_coarse, 5'b10000,
+                          1'b1, {(RESIDUE_FRACTION - 1){1'b0}}});
+  assign total = base + TOTAL_WIDTH'(residue);
+  assign whole = total >>> RESIDUE_FRACTION;
+  assign code  = whole < 0 ? 10'd0 : whole > 1023 ? 10'd1023 : whole[9:0];
+
+  assign update    = (held_plus | held_minus) && residue >= -LIMIT && residue <= LIMIT;
+  assign gain_step = held_plus ? -SUM_WIDTH'(residue) : SUM_WIDTH'(residue);
+  assign gain_sum  = $signed({2'b00, gain}) + gain_step;
+  assign gain_next = gain_sum < $signed({2'b00, GAIN_MIN}) ? GAIN_MIN
+                   : gain_sum > $signed({2'b00, GAIN_MAX}) ? GAIN_MAX
+                   : gain_sum[GAIN_WIDTH-1:0];
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       d     <= 10'd0;
       valid <= 1'b0;
       ovr   <= 1'b0;
-    end else if (cycle_next == 5'd7) begin
+      gain  <= GAIN_ONE;
+    end else if (cycle_next == 5'(OUTPUT_CYCLE)) begin
       d     <= code;
-      valid <= primed;
-      ovr   <= sar2 == 6'd0 || sar2 == 6'd63;
+      valid <= held_valid;
+      ovr   <= held_over;
+      if (update) gain <= gain_next;
     end
 
 endmodule

@@ -6,22 +6,24 @@ module tb_dorsap_reset;
   logic       rst_n = 1'bx;
   logic       comp1 = 1'b0;
   logic       comp2 = 1'b0;
-  logic       sh1, trk1, hb, clk1, rst, sh2, trk2, clk2, valid, ovr;
+  logic       cal_en = 1'bx;
+  logic       sh1, trk1, hb, dp, dm, clk1, rst, sh2, trk2, clk2, valid, ovr;
   logic [4:0] b1;
   logic [5:0] b2;
+  logic [2:0] sd;
   logic [9:0] d;
 
   dorsap_ctrl dut (.*);
 
   always #5 clk = ~clk;
 
-  logic [30:0] outputs;
-  assign outputs = {sh1, trk1, b1, hb, clk1, rst, sh2, trk2, b2, clk2, d, valid, ovr};
+  logic [35:0] outputs;
+  assign outputs = {sh1, trk1, b1, hb, dp, dm, clk1, rst, sh2, trk2, b2, sd, clk2, d, valid, ovr};
 
   // bits that are x or z at a sampling instant
-  function automatic int unknown_bits(logic [30:0] value);
+  function automatic int unknown_bits(logic [35:0] value);
     int count = 0;
-    for (int bit_index = 0; bit_index < 31; bit_index++)
+    for (int bit_index = 0; bit_index < 36; bit_index++)
       if ($isunknown(value[bit_index])) count++;
     return count;
   endfunction
@@ -36,14 +38,17 @@ module tb_dorsap_reset;
   endtask
 
   initial begin
-    // power-up with reset asserted after a few unknown cycles
+    // power-up with reset asserted after a few unknown cycles, CAL_EN tied high
     #12 rst_n = 1'b0;
+    cal_en = 1'b1;
     #1 sample("reset asserted");
     repeat (3) @(negedge clk) sample("during reset");
 
-    // reset state: every reset switch closed, comparators idle, valid low
-    if (sh1 !== 1'b1 || rst !== 1'b1 || clk1 !== 1'b0 || clk2 !== 1'b0 || valid !== 1'b0) begin
-      $display("reset state wrong: sh1 %b rst %b clk1 %b clk2 %b valid %b", sh1, rst, clk1, clk2, valid);
+    // reset state: every reset switch closed, comparators idle, no dither, valid low
+    if (sh1 !== 1'b1 || rst !== 1'b1 || clk1 !== 1'b0 || clk2 !== 1'b0 || valid !== 1'b0
+        || {dp, dm, sd} !== 5'd0) begin
+      $display("reset state wrong: sh1 %b rst %b clk1 %b clk2 %b valid %b dp %b dm %b sd %b",
+               sh1, rst, clk1, clk2, valid, dp, dm, sd);
       reset_errors++;
     end
 

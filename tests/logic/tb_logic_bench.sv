@@ -4,13 +4,18 @@ module tb_logic_bench;
 
   localparam real PERIOD   = 10.0;
   localparam real LSB      = 1.6 / 1024.0;
-  localparam int  LATENCY  = 23;
+  localparam int  LATENCY  = dorsap_pkg::LATENCY;
+  localparam int  OUTPUT_CYCLE = (4 + LATENCY) % 20;
   localparam int  WATCHDOG = 100000;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b0;
   logic       comp1;
   logic       comp2;
+  logic       cal_en = 1'b0;
+  logic       dp;
+  logic       dm;
+  logic [2:0] sd;
   logic       sh1;
   logic       trk1;
   logic [4:0] b1;
@@ -211,7 +216,7 @@ module tb_logic_bench;
       check(b2 === 6'b100000, $sformatf("c0: b2 test code %b", b2));
 
     // d holds until c7 rise
-    if (phase == 6 && !high && previous_code >= 0)
+    if (phase == OUTPUT_CYCLE - 1 && !high && previous_code >= 0)
       check(d == previous_code, $sformatf("d %0d changed before c7, expected %0d", d, previous_code));
   endtask
 
@@ -284,7 +289,7 @@ module tb_logic_bench;
       check(phase == 4, $sformatf("sh1 fell in c%0d", phase));
     end
     if (rst_n && phase == 4) check_rises();
-    if (rst_n && phase == 7) check_result();
+    if (rst_n && phase == OUTPUT_CYCLE) check_result();
     check_outputs(1'b1);
   end
 
