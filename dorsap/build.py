@@ -1,11 +1,13 @@
 from pathlib import Path
 
 MODEL = "build/model/dorsap_model"
+CALIBRATION = "build/model/dorsap_model_mu20"
 LOGIC = "build/logic/dorsap_cosim.so"
 
 # what each is built from, as in mk/logic.mk
 SOURCES = {
-    MODEL: ("model/*.sv", "rtl/*.sv"),
+    MODEL: ("model/*.sv", "model/*.cpp", "rtl/*.sv"),
+    CALIBRATION: ("model/*.sv", "model/*.cpp", "rtl/*.sv"),
     LOGIC: ("rtl/*.sv", "rtl/*.v"),
 }
 

@@ -3,6 +3,7 @@ import math
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -11,7 +12,11 @@ from .spectrum import CYCLES, POINTS, spectrum
 
 RATE = 5e6
 AMPLITUDE = 0.8 * 10 ** (-1 / 20)
-BINARY = "build/model/dorsap_model"
+BINARY = build.MODEL
+TIMEOUT = 600
+# conversions a CPU second that a long record's time-out allows for, a
+# fifth of what the model runs on a loaded machine
+SLOWEST_RATE = 20e3
 NYQUIST_CYCLES = 1999
 SWEEP_CYCLES = (211, 601, 1001, 1399, 1801, 1999)
 
@@ -31,30 +36,54 @@ def sine(points=POINTS, cycles=CYCLES, rate=RATE, amplitude=AMPLITUDE):
     return amplitude * np.sin(phase), amplitude * 2 * math.pi * frequency * np.cos(phase)
 
 
+class Output(NamedTuple):
+    code: int
+    overrange: int
+    residue: float
+    p: int
+    s: int
+
+
 def read_codes(text, count, name):
-    """Code, overrange flag and stage-1 residue of each conversion, from the model's codes file."""
+    """Code, overrange flag, stage-1 residue, p and s of each conversion, from the model's codes file."""
     rows = [line.split() for line in text.splitlines() if line.strip()]
     if len(rows) != count:
         raise ModelError(f"model run {name}: {len(rows)} codes for {count} inputs")
     output = []
     for position, row in enumerate(rows):
         try:
-            if len(row) != 4 or int(row[0]) != position:
+            if len(row) != 6 or int(row[0]) != position:
                 raise ValueError
-            code, overrange, residue = int(row[1]), int(row[2]), float(row[3])
+            code, overrange, residue, p, s = int(row[1]), int(row[2]), float(row[3]), int(row[4]), int(row[5])
         except ValueError:
             raise ModelError(f"model run {name}: line {position + 1} is '{' '.join(row)}'") from None
-        if not 0 <= code <= 1023 or overrange not in (0, 1) or not math.isfinite(residue):
+        if (
+            not 0 <= code <= 1023
+            or overrange not in (0, 1)
+            or not math.isfinite(residue)
+            or p not in (-1, 0, 1)
+            or not 0 <= s <= 7
+        ):
             raise ModelError(f"model run {name}: line {position + 1} is out of range")
-        output.append((code, overrange, residue))
+        output.append(Output(code, overrange, residue, p, s))
     return output
 
 
-def convert(values, vins, slopes, folder, root, name, seed=1):
-    """Code, overrange flag and stage-1 residue of the model, one for each input, in order."""
+def _run(binary, arguments, folder, name, timeout=TIMEOUT):
+    try:
+        result = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"model run {name} ran past {timeout:.0f} s") from None
+    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"model run {name} exited with {result.returncode}: {result.stderr.strip()[-400:]}")
+    return result.stdout
+
+
+def convert(values, vins, slopes, folder, root, name, seed=1, cal_en=True, binary=BINARY):
+    """Code, overrange flag, stage-1 residue, p and s of the model, one for each input, in order."""
     folder = Path(folder)
-    build.check(root, build.MODEL)
-    binary = Path(root, BINARY)
+    build.check(root, binary)
     parameters = folder / f"{name}.params"
     inputs = folder / f"{name}.input"
     codes = folder / f"{name}.codes"
@@ -62,12 +91,56 @@ def convert(values, vins, slopes, folder, root, name, seed=1):
     inputs.write_text("".join(f"{vin:.9e} {slope:.9e}\n" for vin, slope in zip(vins, slopes)))
     codes.unlink(missing_ok=True)
 
-    command = [str(binary), f"+params={parameters}", f"+input={inputs}", f"+codes={codes}", f"+seed={seed}"]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ModelError(f"model run {name} exited with {result.returncode}: {result.stderr.strip()[-400:]}")
+    arguments = [f"+params={parameters}", f"+input={inputs}", f"+codes={codes}", f"+seed={seed}", f"+cal_en={int(cal_en)}"]
+    _run(Path(root, binary), arguments, folder, name)
     return read_codes(codes.read_text(), len(vins), name)
+
+
+RECORD_FIGURES = ["mu_shift", "conversions", "g_final", "g_mean", "g_sigma", "residue_rms", "overranged"]
+BURST_FIGURES = ["burst_changes", "burst_g_before", "burst_g_after"]
+
+
+def record(values, stimulus, folder, root, name, binary, seed=1):
+    """Figures and g trace of a long record whose stimulus the model makes itself.
+
+    STIMULUS holds the model's plusargs: conversions, and level or amplitude,
+    cycles and points, with burst_start, burst_length and burst_level for a
+    burst. The trace is written to NAME.trace in FOLDER.
+    """
+    folder = Path(folder)
+    build.check(root, binary)
+    parameters = folder / f"{name}.params"
+    trace = folder / f"{name}.trace"
+    fit.write_parameters(values, parameters)
+    trace.unlink(missing_ok=True)
+
+    arguments = [f"+params={parameters}", f"+trace={trace}", f"+seed={seed}"]
+    arguments += [f"+{key}={value}" for key, value in stimulus.items()]
+    timeout = TIMEOUT + stimulus["conversions"] / SLOWEST_RATE
+    text = _run(Path(root, binary), arguments, folder, name, timeout)
+    names = RECORD_FIGURES + (BURST_FIGURES if "burst_length" in stimulus else [])
+    try:
+        figures = deck.figures(text, names, f"model run {name}")
+    except deck.DeckError as error:
+        raise ModelError(str(error)) from None
+    if figures["conversions"] != stimulus["conversions"]:
+        raise ModelError(f"model run {name}: {figures['conversions']:.0f} conversions of {stimulus['conversions']}")
+    return figures, read_trace(trace.read_text(), stimulus["conversions"], name)
+
+
+def read_trace(text, count, name):
+    """Conversion and g of each line of a trace, rising, ending at the last conversion."""
+    try:
+        table = np.array([[float(field) for field in line.split()] for line in text.splitlines() if line.strip()])
+    except ValueError:
+        raise ModelError(f"model run {name}: the trace holds a field that is not a number") from None
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2:
+        raise ModelError(f"model run {name}: the trace is not two columns of two or more lines")
+    if not np.isfinite(table).all():
+        raise ModelError(f"model run {name}: the trace is not finite")
+    if not (np.diff(table[:, 0]) > 0).all() or table[0, 0] != 0 or table[-1, 0] != count - 1:
+        raise ModelError(f"model run {name}: the trace does not run from conversion 0 to {count - 1}")
+    return table
 
 
 def offset_cases(values, attenuation1):
@@ -100,18 +173,23 @@ def fitted_table(figures):
 
 def tone(values, cycles, folder, root, name):
     vins, slopes = sine(cycles=cycles)
-    codes = [code for code, _, _ in convert(values, vins, slopes, folder, root, name)]
+    codes = [output.code for output in convert(values, vins, slopes, folder, root, name)]
     return codes, spectrum(codes, cycles=cycles)
+
+
+def fitted(folder, root):
+    """The model fitted at the run's corner, with its figures written to fit.csv beside the decks."""
+    figures = fit.fit(folder, root)
+    (Path(folder) / "fit.csv").write_text(
+        "name,value,unit,source\n" + "".join(f"{f.name},{f.value:.9e},{f.unit},{f.source}\n" for f in figures)
+    )
+    return figures, fit.parameters(figures)
 
 
 def sndr_bench(folder, root):
     folder = Path(folder)
-    figures = fit.fit(folder, root)
-    values = fit.parameters(figures)
-    (folder / "fit.csv").write_text(
-        "name,value,unit,source\n" + "".join(f"{f.name},{f.value:.9e},{f.unit},{f.source}\n" for f in figures)
-    )
-    fitted = {figure.name: figure.value for figure in figures}
+    figures, values = fitted(folder, root)
+    fitted_values = {figure.name: figure.value for figure in figures}
 
     codes, result = tone(values, CYCLES, folder, root, "sine")
     np.savetxt(folder / "sine.codes.txt", codes, fmt="%d")
@@ -134,8 +212,8 @@ def sndr_bench(folder, root):
     # the offsets that the redundancy must absorb, at both signs
     vins, slopes = sine()
     cases = {}
-    for name, shifted in offset_cases(values, fitted["attenuation1"]).items():
-        codes = [code for code, _, _ in convert(shifted, vins, slopes, folder, root, name)]
+    for name, shifted in offset_cases(values, fitted_values["attenuation1"]).items():
+        codes = [output.code for output in convert(shifted, vins, slopes, folder, root, name)]
         cases[name] = spectrum(codes).sndr_db
     _, lowest = worst(cases)
 

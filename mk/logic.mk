@@ -17,6 +17,8 @@ LOGIC_BENCH   := tests/logic/tb_logic_bench.sv
 MODEL_BUILD   := build/model
 MODEL_SOURCES := model/dorsap_noise.sv model/dorsap_stage1.sv model/dorsap_stage2.sv
 MODEL_BINARY  := $(MODEL_BUILD)/dorsap_model
+CALIBRATION_MU_SHIFT := 20
+CALIBRATION_BINARY   := $(MODEL_BUILD)/dorsap_model_mu$(CALIBRATION_MU_SHIFT)
 
 .PHONY: logic logic-check logic-bench logic-reset logic-lint logic-smoke logic-clean model-binary
 
@@ -47,18 +49,30 @@ logic-check: $(LOGIC_BUILD)/tb_logic_bench.vvp
 	set -o pipefail; $(VVP) -n $< | tee $(LOGIC_BUILD)/logic_check.log
 	grep -qx 'failures = 0' $(LOGIC_BUILD)/logic_check.log
 
-model-binary: $(MODEL_BINARY)
+model-binary: $(MODEL_BINARY) $(CALIBRATION_BINARY)
 
 # The old binary is removed first, so a failed build cannot leave it in place.
-# The clock period comes from +params at run time, which Verilator cannot
-# prove non-zero without --sched-zero-delay.
-$(MODEL_BINARY): $(wildcard model/*.sv) $(LOGIC_PACKAGE) $(LOGIC_RTL)
+# model/dorsap_main.cpp drives the clock. The calibration bench's binary
+# takes the controller with a larger step, set at build time, so it has an
+# object folder of its own.
+MODEL_FLAGS := --cc --exe --build -O3 --timescale 1ns/1ps -j 2 -MAKEFLAGS "OPT_FAST=-O2" \
+	--top-module dorsap_model
+MODEL_FILES := $(LOGIC_PACKAGE) $(MODEL_SOURCES) model/dorsap_model.sv $(LOGIC_RTL) model/dorsap_main.cpp
+
+$(MODEL_BINARY): $(wildcard model/*.sv model/*.cpp) $(LOGIC_PACKAGE) $(LOGIC_RTL)
 	mkdir -p $(MODEL_BUILD)
 	rm -f $@
-	$(VERILATOR) --binary --timing --sched-zero-delay --timescale 1ns/1ps -j 2 \
-		--top-module dorsap_model --Mdir $(MODEL_BUILD)/obj_dir -o ../dorsap_model \
-		$(LOGIC_PACKAGE) $(MODEL_SOURCES) model/dorsap_model.sv $(LOGIC_RTL) > $(MODEL_BUILD)/verilator.log 2>&1 \
+	$(VERILATOR) $(MODEL_FLAGS) --Mdir $(MODEL_BUILD)/obj_dir -o ../dorsap_model \
+		$(MODEL_FILES) > $(MODEL_BUILD)/verilator.log 2>&1 \
 		|| { tail -n 30 $(MODEL_BUILD)/verilator.log; echo "verilator did not build $@"; exit 1; }
+	@test -x $@ || { echo "verilator did not build $@"; exit 1; }
+
+$(CALIBRATION_BINARY): $(wildcard model/*.sv model/*.cpp) $(LOGIC_PACKAGE) $(LOGIC_RTL)
+	mkdir -p $(MODEL_BUILD)
+	rm -f $@
+	$(VERILATOR) $(MODEL_FLAGS) -GMU_SHIFT=$(CALIBRATION_MU_SHIFT) --Mdir $(MODEL_BUILD)/obj_calibration \
+		-o ../$(notdir $@) $(MODEL_FILES) > $(MODEL_BUILD)/verilator_calibration.log 2>&1 \
+		|| { tail -n 30 $(MODEL_BUILD)/verilator_calibration.log; echo "verilator did not build $@"; exit 1; }
 	@test -x $@ || { echo "verilator did not build $@"; exit 1; }
 
 $(LOGIC_BUILD)/tb_dorsap_reset.vvp: tests/logic/tb_dorsap_reset.sv $(LOGIC_PACKAGE) $(LOGIC_RTL)

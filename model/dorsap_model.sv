@@ -1,30 +1,44 @@
 `timescale 1ns / 1ps
 
-module dorsap_model;
+module dorsap_model #(
+  parameter int MU_SHIFT = 24
+) (
+  input logic clk,
+  input logic rst_n
+);
 
-  localparam int LATENCY = 23;
+  localparam int LATENCY = dorsap_pkg::LATENCY;
   localparam int CYCLES  = 20;
 
   // controller
-  logic       clk   = 1'b0;
-  logic       rst_n = 1'b0;
   logic       comp1;
   logic       comp2;
+  logic       cal_en;
   logic       sh1;
   logic       trk1;
   logic [4:0] b1;
   logic       hb;
+  logic       dp;
+  logic       dm;
   logic       clk1;
   logic       rst;
   logic       sh2;
   logic       trk2;
   logic [5:0] b2;
+  logic [2:0] sd;
   logic       clk2;
   logic [9:0] d;
   logic       valid;
   logic       ovr;
 
-  dorsap_ctrl controller (.*);
+  dorsap_ctrl #(.MU_SHIFT(MU_SHIFT)) controller (.*);
+
+  // stage-2 scale of the controller
+  real scale_unit = 2.0 ** controller.GAIN_FRACTION;
+
+  function automatic real scale();
+    return real'(controller.gain) / scale_unit;
+  endfunction
 
   // model figures, SI units
   real tclk;
@@ -45,6 +59,7 @@ module dorsap_model;
   real dac1_bit1;
   real dac1_bit0;
   real dac1_half;
+  real dac1_dither;
   real comp1_offset;
   real comp1_noise;
   real res_gain;
@@ -57,6 +72,9 @@ module dorsap_model;
   real comp2_offset;
   real comp2_noise;
   real dac2_step;
+  real dac2_dither2;
+  real dac2_dither1;
+  real dac2_dither0;
 
   // stages
   real vin   = 0.0;
@@ -187,6 +205,7 @@ module dorsap_model;
     dac1_bit1    = take("dac1_bit1");
     dac1_bit0    = take("dac1_bit0");
     dac1_half    = take("dac1_half");
+    dac1_dither  = take("dac1_dither");
     comp1_offset = take("comp1_offset");
     comp1_noise  = take("comp1_noise");
     res_gain     = take("res_gain");
@@ -199,6 +218,9 @@ module dorsap_model;
     comp2_offset = take("comp2_offset");
     comp2_noise  = take("comp2_noise");
     dac2_step    = take("dac2_step");
+    dac2_dither2 = take("dac2_dither2");
+    dac2_dither1 = take("dac2_dither1");
+    dac2_dither0 = take("dac2_dither0");
 
     foreach (names[i])
       if (!used[i]) $fatal(1, "%s:%0d: unknown name %s", params_path, lines[i], names[i]);
@@ -207,18 +229,37 @@ module dorsap_model;
     if (beta <= 0.0) $fatal(1, "%s: beta %g must be positive", params_path, beta);
   endtask
 
-  // +input
+
+  // plusargs that hold a number
+  function automatic bit plusarg_real(input string name, output real value);
+    string text;
+    value = 0.0;
+    if (!$value$plusargs({name, "=%s"}, text)) return 1'b0;
+    if (!is_number(text)) $fatal(1, "+%s=%s is not a number", name, text);
+    value = text.atoreal();
+    return 1'b1;
+  endfunction
+
+  function automatic bit plusarg_count(input string name, output longint value);
+    real number;
+    value = 0;
+    if (!plusarg_real(name, number)) return 1'b0;
+    if (number < 0.0 || number != $floor(number) || number > 1e15)
+      $fatal(1, "+%s=%g is not a count", name, number);
+    value = longint'(number);
+    return 1'b1;
+  endfunction
+
+  // +input, one conversion a line
   real input_vin[$];
   real input_slope[$];
 
-  task read_inputs();
-    string path;
+  task read_inputs(input string path);
     int    fd;
     int    number;
     string line;
 
     number = 0;
-    path = plusarg_file("input");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open input file %s", path);
     while ($fgets(line, fd) != 0) begin
@@ -233,81 +274,234 @@ module dorsap_model;
     if (input_vin.size() == 0) $fatal(1, "%s holds no conversion", path);
   endtask
 
+  // generated stimulus: a DC level or a coherent sine, and a DC burst
+  // A long record keeps only its g trace and its figures, since storing
+  // every code would cost more than the conversions.
+  bit     from_file;
+  longint total;
+  real    level;
+  bit     sine;
+  real    amplitude;
+  longint cycles;
+  longint points;
+  longint burst_start;
+  longint burst_length;
+  real    burst_level;
+  longint every;
+
+  task read_stimulus();
+    real unused;
+
+    if (!plusarg_count("conversions", total) || total == 0)
+      $fatal(1, "+conversions=N is required without +input");
+    sine = plusarg_real("amplitude", amplitude);
+    if (sine) begin
+      if (!plusarg_count("cycles", cycles) || !plusarg_count("points", points) || points == 0)
+        $fatal(1, "a sine needs +cycles and +points");
+      if (plusarg_real("level", unused)) $fatal(1, "+level and +amplitude exclude each other");
+    end else if (!plusarg_real("level", level)) begin
+      $fatal(1, "+level or +amplitude is required without +input");
+    end
+    if (plusarg_count("burst_length", burst_length)) begin
+      if (!plusarg_count("burst_start", burst_start) || !plusarg_real("burst_level", burst_level))
+        $fatal(1, "a burst needs +burst_start, +burst_length and +burst_level");
+      if (burst_start + burst_length > total)
+        $fatal(1, "the burst ends after conversion %0d of %0d", burst_start + burst_length, total);
+    end
+    if (!plusarg_count("every", every) || every == 0) every = 4096;
+  endtask
+
+  // input of the conversion sampled at the N-th sampling edge
+  task stimulus(input longint n);
+    real phase;
+    real frequency;
+
+    slope = 0.0;
+    if (from_file) begin
+      if (n < longint'(input_vin.size())) begin
+        vin   = input_vin[n];
+        slope = input_slope[n];
+      end
+    end else if (burst_length != 0 && n >= burst_start && n < burst_start + burst_length) begin
+      vin = burst_level;
+    end else if (sine) begin
+      phase     = 6.283185307179586 * real'((cycles * (n % points)) % points) / real'(points);
+      frequency = real'(cycles) / real'(points) / (CYCLES * tclk);
+      vin       = amplitude * $sin(phase);
+      slope     = amplitude * 6.283185307179586 * frequency * $cos(phase);
+    end else begin
+      vin = level;
+    end
+  endtask
+
   // conversions
-  // The code of the conversion sampled at a c4 rise is registered at the c7
-  // rise of the next conversion, and is read at the following fall.
-  int cycle_count = 0;
-  int sampled     = 0;
-  int due[$];
-  int codes[$];
-  bit overrange[$];
-  bit running     = 1'b0;
-  bit complete    = 1'b0;
-  bit sh1_before  = 1'b0;
+  // The code of the conversion sampled at a c4 rise is registered LATENCY
+  // cycles later and read at the following fall. g moves on the edge that
+  // registers D, so the g read with a code holds that conversion's update.
+  longint cycle_count = 0;
+  longint sampled     = 0;
+  longint taken       = 0;
+  longint converted   = 0;
+  longint due[$];
+  bit     sh1_before  = 1'b0;
+  bit     complete    = 1'b0;
+
+  int  codes[$];
+  bit  overrange[$];
   real residues[$];
+  int  dithers[$];
+  int  steps[$];
 
-  // stage-1 residue of each conversion, as stage 2 takes it
-  always @(negedge sh2) if (running && sh2 === 1'b0 && residues.size() < sampled) residues.push_back(residue);
+  // figures of a generated record, over its last quarter where so named
+  longint quarter;
+  longint overranged    = 0;
+  longint burst_changes = 0;
+  real    g_previous    = 1.0;
+  real    g_before      = 1.0;
+  real    g_after       = 1.0;
+  real    g_sum         = 0.0;
+  real    g_squares     = 0.0;
+  real    r_squares     = 0.0;
+  longint r_count       = 0;
+  int     trace_fd      = 0;
 
-  always @(negedge clk) if (running) begin
+  // stage-1 residue of each conversion as stage 2 takes it, with its p and s
+  // At the c0 rise dp and dm still hold the conversion's p, and sd has held
+  // its s since c12 rise.
+  int  p;
+  real r;
+
+  always @(negedge sh2) if (rst_n && sh2 === 1'b0 && taken < sampled) begin
+    p = dp === 1'b1 ? 1 : dm === 1'b1 ? -1 : 0;
+    if (from_file) begin
+      residues.push_back(residue);
+      dithers.push_back(p);
+      steps.push_back(int'(sd));
+    end else if (taken >= quarter) begin
+      r = (residue - p * (1.0 - settle_error) * res_gain * dac1_dither) / dac2_step;
+      r_squares += r * r;
+      r_count++;
+    end
+    taken++;
+  end
+
+  // codes and g
+  real g;
+
+  task take_code();
+    if (valid !== 1'b1 || $isunknown(d) || $isunknown(ovr))
+      $fatal(1, "conversion %0d: no valid code %0d cycles after its sampling edge (valid %b d %b ovr %b)",
+             converted, LATENCY, valid, d, ovr);
+    if (from_file) begin
+      codes.push_back(int'(d));
+      overrange.push_back(ovr);
+    end else begin
+      g = scale();
+      overranged += ovr;
+      if (burst_length != 0) begin
+        if (converted == burst_start) g_before = g_previous;
+        if (converted >= burst_start && converted < burst_start + burst_length) begin
+          if (g != g_previous) burst_changes++;
+          g_after = g;
+        end
+      end
+      if (converted >= quarter) begin
+        g_sum     += g;
+        g_squares += g * g;
+      end
+      if (trace_fd != 0 && (converted % every == 0 || converted == total - 1))
+        $fdisplay(trace_fd, "%0d %.12e", converted, g);
+      g_previous = g;
+    end
+    converted++;
+    complete = converted == total;
+  endtask
+
+  always @(negedge clk) if (rst_n) begin
     cycle_count++;
 
     if (sh1_before && sh1 === 1'b0) begin
-      due.push_back(cycle_count + LATENCY);
+      due.push_back(cycle_count + longint'(LATENCY));
       sampled++;
-      if (sampled < input_vin.size()) begin
-        vin   = input_vin[sampled];
-        slope = input_slope[sampled];
-      end
+      stimulus(sampled);
     end
     sh1_before = sh1 === 1'b1;
 
     if (due.size() != 0 && due[0] == cycle_count) begin
       void'(due.pop_front());
-      if (valid !== 1'b1 || $isunknown(d) || $isunknown(ovr))
-        $fatal(1, "conversion %0d: no valid code %0d cycles after its sampling edge (valid %b d %b ovr %b)",
-               codes.size(), LATENCY, valid, d, ovr);
-      codes.push_back(int'(d));
-      overrange.push_back(ovr);
-      complete = codes.size() == input_vin.size();
+      take_code();
     end
 
-    if (cycle_count > CYCLES * (input_vin.size() + 4))
-      $fatal(1, "%0d of %0d codes after %0d cycles", codes.size(), input_vin.size(), cycle_count);
+    if (cycle_count > CYCLES * (total + 4))
+      $fatal(1, "%0d of %0d codes after %0d cycles", converted, total, cycle_count);
+
+    if (complete) finish();
   end
 
-  // run
+  // results
   string codes_path;
+  string trace_path;
   int    codes_fd;
-  real   half_period;
+  real   g_mean;
+  real   g_variance;
+
+  task finish();
+    if (from_file) begin
+      if (residues.size() < codes.size())
+        $fatal(1, "%0d residues for %0d codes", residues.size(), codes.size());
+      foreach (codes[i])
+        $fdisplay(codes_fd, "%0d %0d %0d %.9e %0d %0d", i, codes[i], overrange[i], residues[i], dithers[i], steps[i]);
+      $fclose(codes_fd);
+    end else begin
+      if (r_count == 0) $fatal(1, "no residue in the last quarter of %0d conversions", total);
+      g_mean     = g_sum / (total - quarter);
+      g_variance = g_squares / (total - quarter) - g_mean * g_mean;
+      $display("mu_shift = %0d", MU_SHIFT);
+      $display("conversions = %0d", total);
+      $display("g_final = %.12e", g_previous);
+      $display("g_mean = %.12e", g_mean);
+      $display("g_sigma = %.6e", $sqrt(g_variance > 0.0 ? g_variance : 0.0));
+      $display("residue_rms = %.6e", $sqrt(r_squares / r_count));
+      $display("overranged = %0d", overranged);
+      if (burst_length != 0) begin
+        $display("burst_changes = %0d", burst_changes);
+        $display("burst_g_before = %.12e", g_before);
+        $display("burst_g_after = %.12e", g_after);
+      end
+      if (trace_fd != 0) $fclose(trace_fd);
+    end
+    $finish;
+  endtask
+
+  // set-up, before the first clock edge
+  string input_path;
+  int    enable;
 
   initial begin
     read_params();
     assign_params();
-    read_inputs();
-    codes_path = plusarg_file("codes");
-    codes_fd = $fopen(codes_path, "w");
-    if (codes_fd == 0) $fatal(1, "cannot write %s", codes_path);
 
-    vin   = input_vin[0];
-    slope = input_slope[0];
-    half_period = tclk * 1e9 / 2.0;
-    fork
-      forever #(half_period) clk = ~clk;
-    join_none
+    from_file = $value$plusargs("input=%s", input_path);
+    if (from_file) begin
+      read_inputs(input_path);
+      total = longint'(input_vin.size());
+      codes_path = plusarg_file("codes");
+      codes_fd = $fopen(codes_path, "w");
+      if (codes_fd == 0) $fatal(1, "cannot write %s", codes_path);
+    end else begin
+      read_stimulus();
+      if ($value$plusargs("trace=%s", trace_path)) begin
+        trace_fd = $fopen(trace_path, "w");
+        if (trace_fd == 0) $fatal(1, "cannot write %s", trace_path);
+      end
+    end
+    quarter = total - total / 4;
 
-    // reset released between edges
-    repeat (4) @(posedge clk);
-    #(half_period / 2.0);
-    rst_n   = 1'b1;
-    running = 1'b1;
+    if (!$value$plusargs("cal_en=%d", enable)) enable = 1;
+    if (enable != 0 && enable != 1) $fatal(1, "+cal_en=%0d is neither 0 nor 1", enable);
+    cal_en = enable[0];
 
-    wait (complete);
-    if (residues.size() < codes.size())
-      $fatal(1, "%0d residues for %0d codes", residues.size(), codes.size());
-    foreach (codes[i]) $fdisplay(codes_fd, "%0d %0d %0d %.9e", i, codes[i], overrange[i], residues[i]);
-    $fclose(codes_fd);
-    $finish;
+    stimulus(0);
   end
 
 endmodule

@@ -4,6 +4,8 @@ module dorsap_stage1 (
   input  logic       sh1,
   input  logic [4:0] b1,
   input  logic       hb,
+  input  logic       dp,
+  input  logic       dm,
   input  logic       clk1,
   input  logic       rst,
   input  real        vin,
@@ -33,6 +35,7 @@ module dorsap_stage1 (
   input  real        ota_offset,
   input  real        beta,
   input  real        res_noise,
+  input  real        dac1_dither = 0.0,
   output logic       comp1,
   output real        residue
 );
@@ -40,10 +43,18 @@ module dorsap_stage1 (
   // Every event checks that its line reached a known level. Icarus starts the
   // controller's lines at x, and an edge out of x would take a noise draw
   // that a two-state simulator never takes.
-  dorsap_noise::gaussian_source noise;
+  logic [63:0] state;
+
+  function automatic real draw();
+    real first;
+    state = dorsap_noise::advance(state);
+    first = dorsap_noise::uniform(state);
+    state = dorsap_noise::advance(state);
+    return dorsap_noise::gaussian(first, dorsap_noise::uniform(state));
+  endfunction
 
   initial begin
-    noise = new(1);
+    state = dorsap_noise::seeded(1);
     comp1 = 1'b0;
   end
 
@@ -67,7 +78,7 @@ module dorsap_stage1 (
                      + 6 * track_tau6 * u ** 5 + 8 * track_tau8 * u ** 7;
     e_track = track_c0 + track_c1 * u + track_c2 * u ** 2 + track_c3 * u ** 3
               - tau * slope + tau * tau_derivative * slope ** 2;
-    n_ktc   = ktc_noise * noise.draw();
+    n_ktc   = ktc_noise * draw();
     vs      = u + e_track + n_ktc;
   end
 
@@ -91,21 +102,31 @@ module dorsap_stage1 (
   real n1;
 
   always @(posedge clk1) if (clk1 === 1'b1) begin
-    n1    = comp1_noise * noise.draw();
+    n1    = comp1_noise * draw();
     comp1 <= vdac > vs + comp1_offset + n1;
   end
+
+  // dither capacitor, p = +1 with dp and -1 with dm
+  // dac1_dither is its weight at the input. It is zero when a bench leaves
+  // the port open, which only a bench that holds CAL_EN low may do.
+  real vdither;
+
+  always @* vdither = dp === 1'b1 && dm !== 1'b1 ? dac1_dither
+                    : dm === 1'b1 && dp !== 1'b1 ? -dac1_dither
+                    : 0.0;
 
   // residue amplifier
   // The output is given the value that it reaches at the end of the amplify
   // phase as soon as rst falls, because stage 2 takes nothing else. It still
-  // follows b1 and hb, so a line that moves while amplifying shows.
+  // follows b1, hb and the dither, so a line that moves while amplifying
+  // shows. The dither settles with the rest of the residue.
   real n_res = 0.0;
 
-  always @(negedge rst) if (rst === 1'b0) n_res = res_noise * noise.draw();
+  always @(negedge rst) if (rst === 1'b0) n_res = res_noise * draw();
 
   always @*
     residue = rst !== 1'b0 ? 0.0
-                           : (1.0 - settle_error) * res_gain * (vs - vdac)
+                           : (1.0 - settle_error) * res_gain * (vs - vdac + vdither)
                              + res_offset + ota_offset / beta + n_res;
 
 endmodule

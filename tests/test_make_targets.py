@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from dorsap import build
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # targets that simulate, and whether their runs include the converter or the model
@@ -14,6 +16,7 @@ SIMULATING = {
     "corners": True,
     "mismatch": True,
     "model": True,
+    "calibration": True,
     "test": True,
     "crossed": False,
 }
@@ -61,7 +64,8 @@ def test_target_builds_before_it_simulates(target):
 
     needed = {f"layout of {cell}": rf"magic .*layout/{cell}\.tcl" for cell in layouts()}
     if SIMULATING[target]:
-        needed["model binary"] = r"verilator --binary"
+        needed["model binary"] = rf"-o \.\./{Path(build.MODEL).name}(\s|$)"
+        needed["calibration binary"] = rf"-o \.\./{Path(build.CALIBRATION).name}(\s|$)"
         needed["d_cosim library"] = r"ngspice vlnggen"
     for what, pattern in needed.items():
         built = first(lines, pattern)
