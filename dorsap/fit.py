@@ -255,6 +255,84 @@ def sampling_fit(residue, tracking, weights):
     return {f"track_c{order}": float(value) for order, value in enumerate(polynomial)}
 
 
+# stage-2 dither groups on dac2's P side, by bottom plate, and their size in
+# stage-2 steps when the group is that many units: a unit moves 0.4 V one-sided
+# where a step moves 0.8 V on both sides
+DITHER_GROUPS = {"dac2_dither2": "bpd2", "dac2_dither1": "bpd1", "dac2_dither0": "bpd0"}
+STAGE2_UNIT_PLATE = "bp1"
+UNITS_PER_STEP = 4
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def subcircuit(text, name):
+    """Instance lines of one subcircuit in a netlist, continuations joined and comments dropped."""
+    lines, inside, found = [], False, False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        fields = line.split()
+        if not fields or line.lstrip().startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == name:
+            inside, found = True, True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        elif inside:
+            lines.append(line.strip())
+    if not found:
+        raise deck.DeckError(f"no subcircuit {name} in the netlist")
+    return lines
+
+
+def mim_plates(lines, top, edge):
+    """Capacitance of each bottom plate's MIM on one top plate, in um2 with the kit's edge term.
+
+    The kit draws a MIM as ca (w + dw) (l + dw), so the groups' ratios need
+    the area with the edge term dw (um) and not the drawn area.
+    """
+    plates = {}
+    for line in lines:
+        fields = line.split()
+        if not fields[0].lower().startswith("x"):
+            continue
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
+        names = [field for field in fields[1:] if "=" not in field]
+        if not names or names[-1] != MIM_MODEL:
+            continue
+        if len(names) != 3:
+            raise deck.DeckError(f"MIM line '{line}' has {len(names) - 1} nodes")
+        if names[0] != top:
+            continue
+        try:
+            width, length, count = (float(values.get(key, default)) for key, default in (("w", None), ("l", None), ("m", 1)))
+        except (TypeError, ValueError):
+            raise deck.DeckError(f"MIM line '{line}' has no plain w, l and m") from None
+        if not (width > 0 and length > 0 and count > 0):
+            raise deck.DeckError(f"MIM line '{line}' has a size that is not positive")
+        plates[names[1]] = plates.get(names[1], 0.0) + count * (width + edge) * (length + edge)
+    return plates
+
+
+def stage1_dither(text):
+    """Weight of the stage-1 dither at the converter input for p = +1, from the array deck."""
+    dither = deck.figures(text, ["dac1_dither"], "model_array")["dac1_dither"]
+    if not dither > 0:
+        raise deck.DeckError(f"model_array: dac1_dither {dither} V must be positive, since p = +1 raises the residue")
+    return dither
+
+
+def dither_fit(netlist, edge, step):
+    """Stage-2 dither of each group at the stage-2 input, from dac2's capacitors by count and area."""
+    plates = mim_plates(subcircuit(netlist, "dac2"), "topp", edge)
+    missing = [plate for plate in [STAGE2_UNIT_PLATE, *DITHER_GROUPS.values()] if plate not in plates]
+    if missing:
+        raise deck.DeckError(f"dac2 has no MIM from topp to {', '.join(missing)}")
+    unit = plates[STAGE2_UNIT_PLATE]
+    return {name: step * plates[plate] / (UNITS_PER_STEP * unit) for name, plate in DITHER_GROUPS.items()}
+
+
 def _run(name, body, folder, root):
     path = deck.write(name, body, folder, root)
     return deck.run(path, folder, root)
@@ -269,6 +347,7 @@ def fit(folder, root, noise=True):
         "delay": "benches/model_delay.sp",
         "residue": "benches/model_residue.sp",
         "comp_offset": "benches/comp_offset.sp",
+        "mim_edge": "model/mim_edge.sp",
     }
     if noise:
         jobs["noise_stages"] = "benches/model_noise_stages.sp"
@@ -296,6 +375,14 @@ def fit(folder, root, noise=True):
     array = array_fit(deck.figures(text, ARRAY_FIGURES, "model_array"))
     for name, value in array.items():
         add(name, value, "V" if name.startswith("dac1") else "V/V", "model_array")
+    add("dac1_dither", stage1_dither(text), "V", "model_array")
+
+    # stage-2 dither groups
+    place, text = results["mim_edge"]
+    edge = deck.figures(text, ["mim_dw"], "mim_edge")["mim_dw"] * 1e6
+    netlist = Path(deck.environment("SIGNOFF_NETLIST")).read_text()
+    for name, value in dither_fit(netlist, edge, NOMINAL["dac2_step"]).items():
+        add(name, value, "V", "dac2 netlist+mim_edge")
 
     # sampling switch
     place, text = results["delay"]

@@ -294,3 +294,62 @@ def test_figures_read_each_name_once():
 def test_figures_refuse_missing_garbled_or_repeated(text, message):
     with pytest.raises(deck.DeckError, match=message):
         deck.figures(text, ["residue_end", "residue_zero"], "log")
+
+
+# dither
+
+DAC2 = """* stage-2 array
+.subckt dac2 topp topn bp32 bp16 bp8 bp4 bp2 bp1 bpt bpc bpd2 bpd1 bpd0 bn32 bnc vss
+XCp32 topp bp32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=32 mult=32 $ unit group
+XCp1 topp bp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCpc topp bpc sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=61 mult=61
+XCpd2_0 topp bpd2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCpd2_1 topp bpd2
++ sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCpd1 topp bpd1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCpd0 topp bpd0 sky130_fd_pr__cap_mim_m3_1 w=1 l=2
+XCnd topn bnc sky130_fd_pr__cap_mim_m3_1 w=1 l=2
+CW bpd0 vss 1f
+.ends dac2
+.subckt other topp bpd0
+XC topp bpd0 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+.ends other
+"""
+
+
+@pytest.mark.parametrize("edge", [0.15, 0.245, 0.055])
+def test_dither_groups_by_count_and_area_with_the_edge_term(edge):
+    groups = fit.dither_fit(DAC2, edge, 0.0125)
+    assert groups["dac2_dither2"] == pytest.approx(0.0125 / 2, rel=1e-12)
+    assert groups["dac2_dither1"] == pytest.approx(0.0125 / 4, rel=1e-12)
+    assert groups["dac2_dither0"] == pytest.approx(0.0125 / 4 * (1 + edge) / (2 + edge), rel=1e-12)
+
+
+def test_dither_group_of_one_by_two_um_at_typical():
+    # 0.134 of a step, not the drawn 1/8
+    assert fit.dither_fit(DAC2, 0.15, 1.0)["dac2_dither0"] == pytest.approx(0.1337, abs=1e-4)
+
+
+@pytest.mark.parametrize(
+    "netlist, message",
+    [
+        (DAC2.replace("topp bpd1", "topp bpx"), "bpd1"),
+        (DAC2.replace("XCp1 topp bp1", "XCp1 topn bp1"), "bp1"),
+        (DAC2.replace(".subckt dac2", ".subckt dac3"), "no subcircuit dac2"),
+        (DAC2.replace("XCpd1 topp bpd1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2", "XCpd1 topp bpd1 sky130_fd_pr__cap_mim_m3_1 w=2u l=2"), "plain"),
+        (DAC2.replace("w=1 l=2\nXCnd", "w=0 l=2\nXCnd"), "not positive"),
+    ],
+)
+def test_dither_groups_refuse_a_missing_or_garbled_capacitor(netlist, message):
+    with pytest.raises(deck.DeckError, match=message):
+        fit.dither_fit(netlist, 0.15, 0.0125)
+
+
+@pytest.mark.parametrize("text", ["dac1_dither = -3.125e-3\n", "dac1_dither = 0\n", "plate_p16 = 1\n", "dac1_dither = nan\n"])
+def test_stage1_dither_must_be_printed_and_raise_the_residue(text):
+    with pytest.raises(deck.DeckError):
+        fit.stage1_dither(text)
+
+
+def test_stage1_dither_is_read():
+    assert fit.stage1_dither("dac1_dither = 3.1e-3\n") == 3.1e-3
