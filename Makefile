@@ -8,7 +8,7 @@ OFFLINE := sweeps/offline.toml
 CROSSED_BENCHES := ota_gain ota_loop settling centering comp_offset startup switches
 RUN_DIR = build/signoff/dorsap.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all typical corners mismatch crossed test pytest model core pictures datasheet clean
+.PHONY: all typical corners mismatch crossed test pytest model calibration core pictures datasheet clean
 
 all: logic
 
@@ -93,6 +93,12 @@ model: logic model-binary core
 	  $(SIGNOFF) sim $(CONFIG) model_sndr --corner $$corner || exit 1; \
 	done
 	$(PYTHON) -m dorsap.model summary --runs build/signoff/dorsap.sim.model_sndr/spec/model_sndr --corners $(CORNERS)
+
+# the calibration bench's records at the product's step, long enough for
+# the loop to settle from reset, in a run folder of their own
+calibration: export DORSAP_CALIBRATION_RECORD := full
+calibration: logic model-binary core
+	$(SIGNOFF) sim $(CONFIG) calibration --corner tt --out build/signoff/calibration
 
 # the datasheet from a whole signoff run of each configuration, by default
 # the one that make test leaves
