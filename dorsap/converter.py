@@ -4,8 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import build, deck, fit, model
-from .post import report
+from . import build, deck, fit, model, package
+from .post import check_latency, report
 from .record import measured, parse
 
 
@@ -62,7 +62,8 @@ def compare(conversions, outputs, values):
         raise ValueError(f"{len(outputs)} model conversions for {len(conversions)} measured")
     lines = []
     codes, residues = [], []
-    for record, (code, _, residue) in zip(conversions, outputs):
+    for record, output in zip(conversions, outputs):
+        code, residue = output.code, output.residue
         decision = stage1_decision(code, residue)
         target = stage1_decision(record.code, record.vres)
         if not 0 <= target <= 31:
@@ -79,14 +80,20 @@ def compare(conversions, outputs, values):
     return lines + [f"model_diff_lsb = {code_difference}", f"model_residue_lsb = {residue_difference:.4f}"]
 
 
-def agreement(conversions, folder, root):
-    """Codes and stage-1 residues of the transistors against the model fitted at this corner."""
+def agreement(records, folder, root):
+    """Codes and stage-1 residues of the transistors against the model fitted at this corner.
+
+    The model runs from reset through the same conversions as the deck,
+    warm-ups included, so that its controller draws the same dither bits for
+    each measured conversion as the transistors' controller did.
+    """
     place = Path(folder) / "model"
     place.mkdir(exist_ok=True)
     values = fit.parameters(fit.fit(place, root, noise=False), quiet=True)
-    vins = [record.vin for record in conversions]
+    vins = [record.vin for record in records]
     outputs = model.convert(values, vins, [0.0] * len(vins), place, root, "dc")
-    return compare(conversions, outputs, values)
+    kept = [output for record, output in zip(records, outputs) if not record.warmup]
+    return compare(measured(records), kept, values)
 
 
 def main(argv=None):
@@ -98,15 +105,17 @@ def main(argv=None):
     try:
         build.check(root, build.LOGIC)
         folder = deck.environment("SIGNOFF_DIR")
-        text = deck.run(deck.write("run", arguments.deck, folder, root), folder, root, timeout=2700)
+        parameters = {"latency": package.latency(root)}
+        text = deck.run(deck.write("run", arguments.deck, folder, root, parameters=parameters), folder, root, timeout=2700)
+        check_latency(text, root)
         lines = [f"analog_mw = {deck.figures(text, ['analog_mw'], arguments.deck)['analog_mw']}"]
         lines += report(text)
-        conversions = measured(parse(text))
-        rising(conversions)
+        records = parse(text)
+        rising(measured(records))
 
         # the model is fitted once, at the typical corner without mismatch
         if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
-            lines += agreement(conversions, folder, root)
+            lines += agreement(records, folder, root)
     except (deck.DeckError, model.ModelError, ValueError, OSError) as error:
         print(f"{arguments.deck}: {error}", file=sys.stderr)
         return 1

@@ -3,14 +3,23 @@ import os
 import sys
 from pathlib import Path
 
-from . import build
+from . import build, package
 from .linearity import fine_code, ideal_code, linearity, overrange
-from .record import measured, parse
+from .record import latency, measured, parse
 
 
 def _figure(value, places):
     # adding zero turns a rounded -0.0 into 0.0
     return f"{round(value, places) + 0.0:.{places}f}"
+
+
+def check_latency(text, root):
+    """Refuse a log whose codes were read at another latency than the controller's."""
+    deck_latency = latency(text)
+    logic_latency = package.latency(root)
+    if deck_latency != logic_latency:
+        raise ValueError(f"the deck read each code {deck_latency} cycles after its sampling edge, "
+                         f"the controller registers it after {logic_latency}")
 
 
 def report(text):
@@ -68,6 +77,7 @@ def main(argv=None):
         if arguments.logic:
             build.check(Path.cwd(), build.LOGIC)
         text = log.read_text(errors="replace")
+        check_latency(text, Path.cwd())
         lines = table(text) if arguments.table else report(text)
     except (OSError, ValueError) as error:
         print(f"{deck}: {log}: {error}", file=sys.stderr)

@@ -120,3 +120,15 @@ def parse(text):
 
 def measured(records):
     return [record for record in records if not record.warmup]
+
+
+def latency(text):
+    """CLK cycles from each sampling edge to the code that the deck read, from its 'latency' line."""
+    found = None
+    for line, content in enumerate(text.splitlines(), start=1):
+        fields = content.split()
+        if fields and fields[0] == "latency":
+            found = _count(fields, line, found)
+    if found is None:
+        raise RecordError("no 'latency' line, so the cycle that the codes were read at is unknown")
+    return found

@@ -11,10 +11,13 @@ ROOT = Path(__file__).parent.parent
 
 
 def project(tmp_path):
+    (tmp_path / "rtl").mkdir(parents=True)
+    (tmp_path / "rtl/dorsap_pkg.sv").write_text("package dorsap_pkg;\n  localparam int LATENCY = 26;\nendpackage\n")
     for name in ("model/dorsap_stage1.sv", "rtl/dorsap_ctrl.sv", "rtl/dorsap_cosim.v", build.MODEL, build.LOGIC):
         path = tmp_path / name
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("x\n")
+    age(tmp_path / "rtl/dorsap_pkg.sv", -5)
     return tmp_path
 
 
@@ -43,7 +46,7 @@ def test_a_newer_source_is_refused(tmp_path, source, target):
     root = project(tmp_path)
     age(root / build.MODEL, -10)
     age(root / build.LOGIC, -10)
-    for path in ("model/dorsap_stage1.sv", "rtl/dorsap_ctrl.sv", "rtl/dorsap_cosim.v"):
+    for path in ("model/dorsap_stage1.sv", "rtl/dorsap_ctrl.sv", "rtl/dorsap_cosim.v", "rtl/dorsap_pkg.sv"):
         age(root / path, -20)
     age(root / source, 20)
     with pytest.raises(build.BuildError, match=source):
@@ -64,7 +67,7 @@ def test_missing_build_or_sources_are_refused(tmp_path):
     (root / build.LOGIC).unlink()
     with pytest.raises(build.BuildError, match="missing"):
         build.check(root, build.LOGIC)
-    for path in ("rtl/dorsap_ctrl.sv", "rtl/dorsap_cosim.v"):
+    for path in ("rtl/dorsap_ctrl.sv", "rtl/dorsap_cosim.v", "rtl/dorsap_pkg.sv"):
         (root / path).unlink()
     (root / build.LOGIC).write_text("x\n")
     with pytest.raises(build.BuildError, match="no sources"):
@@ -81,7 +84,7 @@ def test_post_refuses_a_stale_library(tmp_path):
     root = project(tmp_path / "project")
     run = tmp_path / "run"
     run.mkdir()
-    (run / "run.log").write_text((ROOT / "tests/cases/converter_ideal.log").read_text())
+    (run / "run.log").write_text("latency 26\n" + (ROOT / "tests/cases/converter_ideal.log").read_text())
     environment = dict(os.environ, SIGNOFF_DIR=str(run), PYTHONPATH=str(ROOT))
     command = [sys.executable, "-m", "dorsap.post", "benches/converter_10m.sp", "--logic"]
 

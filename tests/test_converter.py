@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from dorsap import converter, fit
+from dorsap.model import Output
 from dorsap.record import measured, parse
 
 CASES = Path(__file__).parent / "cases"
@@ -87,7 +88,7 @@ def figures(lines):
 
 def test_identical_model_scores_zero():
     records = conversions()
-    outputs = [(record.code, 0, record.vres) for record in records]
+    outputs = [Output(record.code, 0, record.vres, 1, 0) for record in records]
     result = figures(converter.compare(records, outputs, IDEAL))
     assert result["model_diff_lsb"] == 0
     assert result["model_residue_lsb"] == 0
@@ -98,7 +99,7 @@ def test_unequal_model_shows_its_worst_difference(sign):
     records = conversions()
     shifts = [0.05, -0.1, 0.3 * sign, 0.0, 0.12, -0.2, 0.0, 0.01]
     outputs = [
-        (record.code + (2 if index == 4 else 0), 0, record.vres + shift * 8 * LSB)
+        Output(record.code + (2 if index == 4 else 0), 0, record.vres + shift * 8 * LSB, -1, 3)
         for index, (record, shift) in enumerate(zip(records, shifts))
     ]
     result = figures(converter.compare(records, outputs, IDEAL))
@@ -108,9 +109,9 @@ def test_unequal_model_shows_its_worst_difference(sign):
 
 def test_other_stage1_decision_is_compared_at_the_transistors_decision():
     records = conversions()
-    outputs = [(record.code, 0, record.vres) for record in records]
+    outputs = [Output(record.code, 0, record.vres, 1, 0) for record in records]
     # the model took one step more at the first input, so its residue is a step lower
-    outputs[0] = (records[0].code, 0, records[0].vres - 0.4 + 0.2 * 8 * LSB)
+    outputs[0] = Output(records[0].code, 0, records[0].vres - 0.4 + 0.2 * 8 * LSB, 1, 0)
     result = figures(converter.compare(records, outputs, IDEAL))
     assert result["model_residue_lsb"] == pytest.approx(0.2, abs=1e-3)
 
@@ -118,4 +119,4 @@ def test_other_stage1_decision_is_compared_at_the_transistors_decision():
 def test_compare_refuses_a_short_model_run():
     records = conversions()
     with pytest.raises(ValueError, match="7 model conversions"):
-        converter.compare(records, [(record.code, 0, record.vres) for record in records[:7]], IDEAL)
+        converter.compare(records, [Output(record.code, 0, record.vres, 1, 0) for record in records[:7]], IDEAL)

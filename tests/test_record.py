@@ -5,14 +5,17 @@ from pathlib import Path
 
 import pytest
 
-from dorsap.record import RecordError, measured, parse
+from dorsap import package
+from dorsap.record import RecordError, latency, measured, parse
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
 
-def case(name):
-    return (CASES / name).read_text()
+def case(name, cycles=None):
+    """A converter log, with the latency line that the deck echoes first."""
+    cycles = package.latency(ROOT) if cycles is None else cycles
+    return f"latency {cycles}\n" + (CASES / name).read_text()
 
 
 def post(environment):
@@ -204,3 +207,31 @@ def test_table_of_a_truncated_log_fails(tmp_path):
     result = table(tmp_path, case("converter_truncated.log"))
     assert result.returncode != 0
     assert "truncated" in result.stderr
+
+
+# latency
+
+def test_latency_is_read_from_its_line():
+    assert latency("inputs 8\nlatency 26\n") == 26
+
+
+@pytest.mark.parametrize("text", ["inputs 8\n", "latency\n", "latency 2.5\n", "latency 26\nlatency 23\n"])
+def test_latency_missing_garbled_or_twice_fails(text):
+    with pytest.raises(RecordError):
+        latency(text)
+
+
+@pytest.mark.parametrize("shift", [-3, 1])
+def test_post_refuses_codes_read_at_another_latency(tmp_path, shift):
+    (tmp_path / "run.log").write_text(case("converter_ideal.log", package.latency(ROOT) + shift))
+    result = post(dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "registers it after" in result.stderr
+
+
+def test_post_refuses_a_log_without_latency(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "converter_ideal.log").read_text())
+    result = post(dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode != 0
+    assert "latency" in result.stderr
