@@ -80,20 +80,24 @@ def compare(conversions, outputs, values):
     return lines + [f"model_diff_lsb = {code_difference}", f"model_residue_lsb = {residue_difference:.4f}"]
 
 
-def agreement(records, folder, root):
-    """Codes and stage-1 residues of the transistors against the model fitted at this corner.
+def replay(values, records, folder, root):
+    """The model's conversion of each measured record.
 
     The model runs from reset through the same conversions as the deck,
     warm-ups included, so that its controller draws the same dither bits for
     each measured conversion as the transistors' controller did.
     """
+    vins = [record.vin for record in records]
+    outputs = model.convert(values, vins, [0.0] * len(vins), folder, root, "dc")
+    return [output for record, output in zip(records, outputs) if not record.warmup]
+
+
+def agreement(records, folder, root):
+    """Codes and stage-1 residues of the transistors against the model fitted at this corner."""
     place = Path(folder) / "model"
     place.mkdir(exist_ok=True)
     values = fit.parameters(fit.fit(place, root, noise=False), quiet=True)
-    vins = [record.vin for record in records]
-    outputs = model.convert(values, vins, [0.0] * len(vins), place, root, "dc")
-    kept = [output for record, output in zip(records, outputs) if not record.warmup]
-    return compare(measured(records), kept, values)
+    return compare(measured(records), replay(values, records, place, root), values)
 
 
 def main(argv=None):
