@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit
+from . import fit, package
 from .deck import expand
 from .linearity import fit_line
 from .record import measured, parse
@@ -30,7 +30,7 @@ PINS = [
     ("VREFN", "analog in", "0.5 V", "bottom reference, 10 ohm and 100 pF at the pin"),
     ("CLK", "digital in", "100 MHz at 5 MS/s, 200 MHz at 10 MS/s", "20 cycles a conversion"),
     ("RST_N", "digital in", "DVDD levels", "asynchronous reset, active low"),
-    ("D[9:0]", "digital out", "0 to 1023", "offset binary, registered at c7 rise"),
+    ("D[9:0]", "digital out", "0 to 1023", "offset binary, registered on a CLK rise (see Output timing)"),
     ("VALID", "digital out", "DVDD levels", "high from the first conversion through both stages"),
     ("OVR", "digital out", "DVDD levels", "stage-2 code at 0 or 63"),
 ]
@@ -102,7 +102,7 @@ def netlist_words(bench, configuration, root):
         return "layout"
     if bench in ("core_gain", "core_caps"):
         return "extracted core alone"
-    if bench == "model_sndr":
+    if bench in ("model_sndr", "calibration"):
         return "model fitted from decks with the extracted core"
     decks = {entry["name"]: entry for entry in configuration.get("bench", [])}
     entry = decks.get(bench, {})
@@ -162,6 +162,53 @@ def plot_spectrum(codes_path, output):
     axes.set_ylabel("power (dBc)")
     axes.set_ylim(-120, 5)
     axes.set_title(f"model at tt, -1 dBFS at 257.6 kHz: SNDR {result.sndr_db:.1f} dB, SFDR {result.sfdr_db:.1f} dB", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+CASE_COLUMNS = ("name", "kind", "gain_error", "g_true", "figure", "noise")
+
+
+def read_cases(folder):
+    """The calibration bench's cases, each with its true scale and its trace of g."""
+    path = Path(folder, "cases.csv")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != CASE_COLUMNS:
+            raise DatasheetError(f"{path}: columns {reader.fieldnames}, expected {', '.join(CASE_COLUMNS)}")
+        rows = list(reader)
+    if not rows:
+        raise DatasheetError(f"{path}: no case")
+    cases = []
+    for row in rows:
+        scale = float(row["g_true"])
+        if not np.isfinite(scale):
+            raise DatasheetError(f"{path}: case {row['name']} has g_true {row['g_true']}")
+        trace = np.loadtxt(Path(folder, f"{row['name']}.trace"), ndmin=2)
+        if trace.shape[1] != 2 or len(trace) < 2 or not np.isfinite(trace).all():
+            raise DatasheetError(f"{folder}/{row['name']}.trace is not two finite columns")
+        cases.append((row["name"], row["kind"], float(row["gain_error"]), scale, trace))
+    return cases
+
+
+def plot_calibration(cases, label, output):
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for name, kind, error, scale, trace in cases:
+        if kind == "burst":
+            continue
+        style = "-" if kind == "sine" else ":"
+        axes.plot(trace[:, 0] / 1e6, 32 * (trace[:, 1] - scale), style, linewidth=0.7,
+                  label=f"{name.replace('_', ' ')}")
+    for limit in (0.1, -0.1):
+        axes.axhline(limit, color="grey", linewidth=0.5)
+    axes.set_ylim(-0.8, 0.8)
+    axes.set_xlabel("conversions (millions)")
+    axes.set_ylabel("32 (g - g_true) (LSB)")
+    axes.legend(fontsize=6, ncol=4)
+    axes.set_title(f"calibration from reset, residue gain 2 % high and low, model at tt, {label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)
@@ -320,6 +367,10 @@ def write(run, core, output, pictures, root, label):
         raise DatasheetError("the run holds no comp_offset mismatch samples")
     plot_offsets(offsets, pictures / "comp_offset.png")
 
+    plot_calibration(read_cases(run_folder(run, "calibration", "tt")), label, pictures / "calibration.png")
+    latency = package.latency(root)
+    output_cycle = (4 + latency) % 20
+
     flow_logs = sorted(Path(run, "spec", "logic_flow").glob("*/command.log"))
     if not flow_logs:
         raise DatasheetError("the run holds no logic_flow log")
@@ -357,7 +408,7 @@ def write(run, core, output, pictures, root, label):
         "| Temperature | -40 to 85 C |",
         "| Full scale | 1.6 V p-p differential, 1 LSB = 1.5625 mV |",
         "| Conversion rate | 5 MS/s (CLK 100 MHz); 10 MS/s at tt as a stretch figure |",
-        "| Latency | 23 CLK cycles from the stage-1 sampling edge |",
+        f"| Latency | {latency} CLK cycles from the stage-1 sampling edge |",
         "",
         "## Performance",
         "",
@@ -374,8 +425,8 @@ def write(run, core, output, pictures, root, label):
         "",
         "## Output timing",
         "",
-        "D, VALID and OVR change together on the CLK rise that starts cycle c7 of the conversion, "
-        "23 cycles after its sampling edge. From the routed controller with a 20 fF load on each "
+        f"D, VALID and OVR change together on the CLK rise that starts cycle c{output_cycle} of the next "
+        f"conversion, {latency} cycles after its sampling edge. From the routed controller with a 20 fF load on each "
         "output and the 5 % derate:",
         "",
         "| Figure | Value |",
@@ -392,7 +443,9 @@ def write(run, core, output, pictures, root, label):
         "The real-number model is fitted at each corner from block decks on the same netlists as the "
         "transistor benches: the stage-1 tracking error and sampling delay, the weight of every "
         "stage-1 bit, comp1's attenuation and beta from the extracted array, the residue gain, "
-        "offset and settling error, both comparators' offsets and the .noise estimates. These "
+        "offset and settling error, both comparators' offsets, the stage-1 dither's weight from the "
+        "extracted array, the stage-2 dither groups from dac2's capacitors with the kit's edge term, "
+        "and the .noise estimates. These "
         "figures are not measured and stay at their design values:",
         "",
         "| Quantity | Value |",
@@ -402,6 +455,17 @@ def write(run, core, output, pictures, root, label):
         f"| Input pair and comp1 on each summing node | {fit.SUMMING_NODE_DEVICES_F * 1e12:.3f} pF |",
         f"| Reference span, VREFP - VREFN | {fit.REFERENCE} V |",
         f"| Stage-2 step | {fit.NOMINAL['dac2_step'] * 1e3:.1f} mV |",
+        "",
+        "## Calibration",
+        "",
+        "With CAL_EN high the controller adds a dither of 2 LSB of either sign at the stage-1 residue, "
+        "and one of 0 to 7/8 of a stage-2 step at stage 2, removes both from the code and learns the "
+        "stage-2 scale g from the correlation of the dither with the dither-free residue. The model runs "
+        "the controller's RTL from reset with the residue gain 2 % high and 2 % low. The curves give "
+        "g against its true scale, which makes the stage-1 steps seamless, for the DC and sine cases of "
+        "the calibration bench's rows above.",
+        "",
+        f"![calibration convergence]({relative}/calibration.png)",
         "",
         "## Plots",
         "",

@@ -1,6 +1,6 @@
 import pytest
 
-from dorsap.datasheet import DatasheetError, margin, read_sweep, read_table
+from dorsap.datasheet import DatasheetError, margin, read_cases, read_sweep, read_table
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,3 +79,44 @@ def test_sweep_of_one_tone_fails(tmp_path):
     path.write_text("\n".join(SWEEP.splitlines()[:2]) + "\n")
     with pytest.raises(DatasheetError, match="two or more"):
         read_sweep(path)
+
+
+CASES = "name,kind,gain_error,g_true,figure,noise\ndc_0.1_high,dc,0.02,0.98,0.01,0.005\nsine_low,sine,-0.02,1.02,0.03,0.04\n"
+
+
+def calibration_run(tmp_path, cases=CASES, trace="0 1.0\n4095 0.981\n"):
+    (tmp_path / "cases.csv").write_text(cases)
+    for name in ("dc_0.1_high", "sine_low"):
+        (tmp_path / f"{name}.trace").write_text(trace)
+    return tmp_path
+
+
+def test_calibration_cases_with_their_traces(tmp_path):
+    cases = read_cases(calibration_run(tmp_path))
+    assert [(name, kind, error, scale) for name, kind, error, scale, _ in cases] == [
+        ("dc_0.1_high", "dc", 0.02, 0.98),
+        ("sine_low", "sine", -0.02, 1.02),
+    ]
+    assert cases[0][4][-1].tolist() == [4095, 0.981]
+
+
+@pytest.mark.parametrize(
+    "cases, trace",
+    [
+        (CASES.replace("g_true", "scale"), "0 1.0\n4095 0.981\n"),
+        (CASES.replace("0.98,", "nan,"), "0 1.0\n4095 0.981\n"),
+        ("name,kind,gain_error,g_true,figure,noise\n", "0 1.0\n4095 0.981\n"),
+        (CASES, "0 1.0\n"),
+        (CASES, "0 1.0\n4095 nan\n"),
+    ],
+)
+def test_calibration_cases_refuse_garbled_input(tmp_path, cases, trace):
+    with pytest.raises((DatasheetError, ValueError)):
+        read_cases(calibration_run(tmp_path, cases, trace))
+
+
+def test_calibration_case_without_its_trace_fails(tmp_path):
+    run = calibration_run(tmp_path)
+    (run / "sine_low.trace").unlink()
+    with pytest.raises(OSError):
+        read_cases(run)
