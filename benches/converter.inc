@@ -23,6 +23,11 @@ vrstn rsts 0 pwl(0 0 {5.2*tclk} 0 {5.2*tclk+100p} {dvdd})
 rrstn rsts rst_n 1k
 crstn rst_n 0 20f
 
+* calibration on from the start, so both dithers and their removal run
+vcal cals 0 {dvdd}
+rcal cals cal_en 1k
+ccal cal_en 0 20f
+
 * inputs change 1 ns before each c0 rise: warm-up +0.7 V, then d1 = 1, 6, 11, 12, 19, 20, 25, 30 at mid-step points
 .param v0 = 0.7
 .param v1 = -0.74921875
@@ -46,7 +51,7 @@ vsn sn 0 pwl(0 {0.9-v0/2}
 rsp sp inp 100
 rsn sn inn 100
 
-xdut vdd 0 inp inn vrefp vrefn vcm clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr dorsap
+xdut vdd 0 inp inn vrefp vrefn vcm clk rst_n cal_en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr dorsap
 
 * bench load on the outputs
 cd9 d9 0 10f

@@ -1,6 +1,12 @@
+// The d_cosim shim reads each port through an int mask, which loses every
+// bit above 31. The outputs are therefore split into two ports of equal
+// width whose names sort in the order they are declared, so the generated
+// model lists them in that order and the deck's nodes still run from sh1 to
+// ovr.
 module dorsap_cosim (
   input  [4:0]  din,
-  output [35:0] dout
+  output [17:0] dout_high,
+  output [17:0] dout_low
 );
 
   dorsap_ctrl control (
@@ -9,22 +15,22 @@ module dorsap_cosim (
     .comp1  (din[2]),
     .comp2  (din[1]),
     .cal_en (din[0]),
-    .sh1    (dout[35]),
-    .trk1   (dout[34]),
-    .b1     (dout[33:29]),
-    .hb     (dout[28]),
-    .dp     (dout[27]),
-    .dm     (dout[26]),
-    .clk1   (dout[25]),
-    .rst    (dout[24]),
-    .sh2    (dout[23]),
-    .trk2   (dout[22]),
-    .b2     (dout[21:16]),
-    .sd     (dout[15:13]),
-    .clk2   (dout[12]),
-    .d      (dout[11:2]),
-    .valid  (dout[1]),
-    .ovr    (dout[0])
+    .sh1    (dout_high[17]),
+    .trk1   (dout_high[16]),
+    .b1     (dout_high[15:11]),
+    .hb     (dout_high[10]),
+    .dp     (dout_high[9]),
+    .dm     (dout_high[8]),
+    .clk1   (dout_high[7]),
+    .rst    (dout_high[6]),
+    .sh2    (dout_high[5]),
+    .trk2   (dout_high[4]),
+    .b2     ({dout_high[3:0], dout_low[17:16]}),
+    .sd     (dout_low[15:13]),
+    .clk2   (dout_low[12]),
+    .d      (dout_low[11:2]),
+    .valid  (dout_low[1]),
+    .ovr    (dout_low[0])
   );
 
 endmodule
