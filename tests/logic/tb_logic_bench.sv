@@ -6,7 +6,7 @@ module tb_logic_bench;
   localparam real LSB      = 1.6 / 1024.0;
   localparam int  LATENCY  = dorsap_pkg::LATENCY;
   localparam int  OUTPUT_CYCLE = (4 + LATENCY) % 20;
-  localparam int  WATCHDOG = 100000;
+  localparam int  WATCHDOG = 400000;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b0;
@@ -32,7 +32,13 @@ module tb_logic_bench;
 
   dorsap_ctrl dut (.*);
 
-  always #(PERIOD / 2) clk = ~clk;
+  bit model_running = 1'b1;
+
+  always #(PERIOD / 2) if (model_running) clk = ~clk;
+
+  // two more controllers, driven by their own comparators
+  calibration_harness #(.SEED(4321)) production ();
+  calibration_harness #(.MU_SHIFT(10), .SEED(8765)) fast ();
 
   // model at its nominal figures
   // The residue, OTA and comp2 offsets and the settling error move a decision
@@ -188,9 +194,12 @@ module tb_logic_bench;
     logic [7:0] lines;
     logic [7:0] wanted;
 
+    // Icarus 13 returns 1 from $isunknown on this concatenation with every
+    // bit known, so the reduction stands in for it.
     if (settled_reset())
-      check(!$isunknown({sh1, trk1, b1, hb, clk1, rst, sh2, trk2, b2, clk2, d, valid, ovr}),
+      check((^{sh1, trk1, b1, hb, dp, dm, clk1, rst, sh2, trk2, b2, sd, clk2, d, valid, ovr}) !== 1'bx,
             "output unknown after reset");
+    check({dp, dm, sd} === 5'd0, "dither line high with CAL_EN low");
 
     if (!rst_n) begin
       if (settled_reset())
@@ -217,7 +226,7 @@ module tb_logic_bench;
 
     // d holds until c7 rise
     if (phase == OUTPUT_CYCLE - 1 && !high && previous_code >= 0)
-      check(d == previous_code, $sformatf("d %0d changed before c7, expected %0d", d, previous_code));
+      check(d == previous_code, $sformatf("d %0d changed before c%0d, expected %0d", d, OUTPUT_CYCLE, previous_code));
   endtask
 
   // edge counts per conversion catch extra or missing pulses
@@ -430,18 +439,94 @@ module tb_logic_bench;
     repeat (2 * 20) @(posedge clk);
 
     check(expected_code.size() <= 1, "conversions left unchecked");
+    check(dut.gain == dut.GAIN_ONE, "g moved with CAL_EN low");
+    model_running = 1'b0;
+
+    calibrate();
     finish_test();
   end
 
+  // calibration, with the controllers' own comparators
+  real fine_points [6] = '{4.3, 12.61, 27.5, 32.0, 41.87, 59.2};
+  int  coarse_points [6] = '{0, 3, 15, 16, 28, 31};
+  real scales [2] = '{1.08, 0.93};
+
+  task automatic calibrate();
+    real early;
+    real average;
+    real start;
+    int  plus;
+    int  minus;
+
+    // dither removal at the production step, g near 1
+    production.start();
+    production.cal_en = 1'b1;
+    production.band_check = 1'b1;
+    foreach (coarse_points[i])
+      foreach (fine_points[j])
+        repeat (24) production.convert(coarse_points[i], fine_points[j]);
+    repeat (400) production.convert($rtoi(production.uniform(0.0, 32.0)), production.uniform(2.5, 60.5));
+
+    plus  = 0;
+    minus = 0;
+    for (int step = 0; step < 8; step++) begin
+      check(production.dither_seen[0][step] > 0 && production.dither_seen[2][step] > 0,
+            $sformatf("p = +1 or -1 never came with s = %0d/8", step));
+      minus += production.dither_seen[0][step];
+      plus  += production.dither_seen[2][step];
+    end
+    check(plus > 0.45 * (plus + minus) && minus > 0.45 * (plus + minus),
+          $sformatf("p = +1 on %0d and -1 on %0d conversions", plus, minus));
+
+    // the overload gate and the hold
+    production.band_check = 1'b0;
+    production.hold_overload(1000, 70.0);
+    production.hold_overload(50, -5.0);
+    production.hold_disabled(300);
+    production.stop();
+
+    // loop direction and limits at a step of 2^-10
+    // With a time constant of about 500 conversions, g must have gone a
+    // quarter of the way after 600 and settle within 0.02 of 1 / scale.
+    fast.start();
+    fast.cal_en = 1'b1;
+    foreach (scales[i]) begin
+      start = fast.gain_value(fast.gain_now());
+      fast.settle(scales[i], 2400, early, average);
+      $display("loop at %.2f: g %.4f to %.4f after 600 conversions, %.4f averaged over the last 1200 (%.4f expected)",
+               scales[i], start, early, average, 1 / scales[i]);
+      check((early - start) / (1 / scales[i] - start) > 0.25,
+            $sformatf("g %.4f after 600 conversions, expected to move from %.4f toward %.4f",
+                      early, start, 1 / scales[i]));
+      check(average > 1 / scales[i] - 0.02 && average < 1 / scales[i] + 0.02,
+            $sformatf("g averaged %.4f, expected %.4f", average, 1 / scales[i]));
+      if (i == 0) begin
+        fast.hold_disabled(300);
+        fast.hold_overload(1000, 70.0);
+        fast.hold_overload(50, -5.0);
+      end
+    end
+
+    fast.settle(0.8, 1000, early, average);
+    check(fast.highest == fast.gain_max, $sformatf("g reached %.6f, not the upper limit 1.1",
+                                                   fast.gain_value(fast.highest)));
+    fast.settle(1.25, 1500, early, average);
+    check(fast.lowest == fast.gain_min, $sformatf("g reached %.6f, not the lower limit 0.9",
+                                                  fast.gain_value(fast.lowest)));
+    fast.stop();
+  endtask
+
   // a stuck sequencer must still end the run, and not as a pass
   initial begin
-    repeat (WATCHDOG) @(posedge clk);
+    #(WATCHDOG * PERIOD);
     $display("logic bench timed out after %0d cycles, %0d of %0d conversions checked",
              WATCHDOG, checked_count, requested_count);
     $fatal(1, "logic bench did not finish");
   end
 
   task automatic finish_test();
+    checked_count += production.checked + fast.checked;
+    requested_count += production.requested + fast.requested;
     if (checked_count < requested_count) begin
       $display("logic bench incomplete: %0d of %0d conversions checked",
                checked_count, requested_count);
@@ -450,6 +535,303 @@ module tb_logic_bench;
     $display("%0d conversions checked, %0d checks passed", checked_count, passed);
     $display("failures = %0d", failed);
     $finish;
+  endtask
+
+endmodule
+
+module calibration_harness #(
+  parameter int MU_SHIFT = 24,
+  parameter int SEED     = 1
+);
+
+  import dorsap_pkg::*;
+
+  localparam real PERIOD        = 10.0;
+  localparam int  GAIN_FRACTION = RESIDUE_FRACTION + MU_SHIFT;
+
+  logic       clk    = 1'b0;
+  logic       rst_n  = 1'b0;
+  logic       comp1  = 1'b0;
+  logic       comp2  = 1'b0;
+  logic       cal_en = 1'b0;
+  logic       sh1;
+  logic       trk1;
+  logic [4:0] b1;
+  logic       hb;
+  logic       dp;
+  logic       dm;
+  logic       clk1;
+  logic       rst;
+  logic       sh2;
+  logic       trk2;
+  logic [5:0] b2;
+  logic [2:0] sd;
+  logic       clk2;
+  logic [9:0] d;
+  logic       valid;
+  logic       ovr;
+
+  dorsap_ctrl #(.MU_SHIFT(MU_SHIFT)) dut (.*);
+
+  bit running = 1'b0;
+
+  always begin
+    wait (running);
+    #(PERIOD / 2) clk = ~clk;
+  end
+
+  task automatic fail(input string what);
+    tb_logic_bench.check(1'b0, what);
+  endtask
+
+  // scale limits and unit, from the interface's 0.9, 1 and 1.1
+  longint gain_one;
+  longint gain_min;
+  longint gain_max;
+
+  initial begin
+    gain_one = longint'(1) <<< GAIN_FRACTION;
+    gain_min = longint'($ceil(0.9 * 2.0 ** GAIN_FRACTION));
+    gain_max = longint'($floor(1.1 * 2.0 ** GAIN_FRACTION));
+  end
+
+  function automatic real gain_value(input longint gain);
+    return gain / 2.0 ** GAIN_FRACTION;
+  endfunction
+
+  function automatic longint gain_now();
+    return longint'(dut.gain);
+  endfunction
+
+  // comparators
+  // Stage 1 decides toward the requested D1. Stage 2 sees the level given
+  // in stage-2 LSB plus the stage-1 dither times dither_scale and the
+  // stage-2 dither, and the SAR finds its floor clipped to 0..63.
+  int  coarse_target = 0;
+  real fine_level    = 0.0;
+  real dither_scale  = 1.0;
+
+  always @(posedge clk1) comp1 <= b1 > coarse_target;
+  always @(posedge clk2) comp2 <= b2 > fine_level;
+
+  // conversions from the sampling edge to stage 2, then to the output
+  bit      request_open   = 1'b0;
+  int      request_coarse = 0;
+  real     request_fine   = 32.0;
+  int      pending_coarse[$];
+  real     pending_fine[$];
+  int      expected_code[$];
+  bit      expected_over[$];
+  longint  expected_gain[$];
+  int      requested = 0;
+  int      checked   = 0;
+  int      previous_code = -1;
+  bit      band_check = 1'b0;
+  longint  reference_gain;
+  int      dither_seen [3][8];
+  longint  lowest;
+  longint  highest;
+
+  always @(negedge sh1) if (rst_n === 1'b1 && sh1 === 1'b0 && request_open) begin
+    request_open = 1'b0;
+    coarse_target = request_coarse;
+    pending_coarse.push_back(request_coarse);
+    pending_fine.push_back(request_fine);
+    fork
+      check_output();
+    join_none
+  end
+
+  // the conversion's p and s as the lines give them when stage 2 samples
+  always @(negedge trk2) if (rst_n === 1'b1 && trk2 === 1'b0 && pending_coarse.size() != 0) begin
+    int  coarse;
+    real fine;
+    int  sign;
+    int  step;
+    int  code;
+    bit  over;
+
+    coarse = pending_coarse.pop_front();
+    fine   = pending_fine.pop_front();
+    if (dp === 1'b1 && dm === 1'b1) fail("dp and dm both high");
+    sign = dp === 1'b1 ? 1 : dm === 1'b1 ? -1 : 0;
+    step = int'(sd);
+    if (sign == 0 && step != 0) fail($sformatf("sd %b without dp or dm", sd));
+    dither_seen[sign + 1][step]++;
+
+    fine_level = fine + 2.0 * dither_scale * sign + step / 8.0;
+    reference(coarse, clip_fine(fine_level), step, sign, code, over);
+    if (band_check && sign != 0 && fine_level >= 0.0 && fine_level < 64.0 && code > 0 && code < 1023)
+      if (code < $floor(32 * coarse + fine - 16 - 0.51) || code > $floor(32 * coarse + fine - 16 + 0.51))
+        fail($sformatf("code %0d with p %0d and s %0d/8 is not the dither-free %0.3f rounded",
+                       code, sign, step, 32 * coarse + fine - 16));
+    expected_code.push_back(code);
+    expected_over.push_back(over);
+    expected_gain.push_back(reference_gain);
+  end
+
+  function automatic int clip_fine(input real level);
+    return level < 0.0 ? 0 : level >= 63.0 ? 63 : $rtoi($floor(level));
+  endfunction
+
+  // the interface's arithmetic, in integers
+  task automatic reference(input int coarse, input int fine, input int step, input int sign,
+                           output int code, output bit over);
+    longint scale;
+    longint residue;
+    longint total;
+    longint whole;
+    longint limit;
+    longint next;
+
+    scale   = reference_gain >>> (GAIN_FRACTION - SCALE_FRACTION);
+    residue = scale * (8 * (fine - 32) - step) - sign * (longint'(2) <<< RESIDUE_FRACTION);
+    total   = (longint'(32 * coarse + 16) <<< RESIDUE_FRACTION) + (longint'(1) <<< (RESIDUE_FRACTION - 1))
+              + residue;
+    whole   = total >>> RESIDUE_FRACTION;
+    code    = whole < 0 ? 0 : whole > 1023 ? 1023 : int'(whole);
+    over    = fine == 0 || fine == 63;
+
+    limit = longint'(25) <<< RESIDUE_FRACTION;
+    if (sign != 0 && residue >= -limit && residue <= limit) begin
+      next = reference_gain - sign * residue;
+      reference_gain = next < gain_min ? gain_min : next > gain_max ? gain_max : next;
+    end
+  endtask
+
+  // D before and after the edge LATENCY cycles from sampling, and g after it
+  task automatic check_output();
+    int     code;
+    bit     over;
+    longint gain;
+
+    #(LATENCY * PERIOD - 1.0);
+    if (previous_code >= 0 && d !== 10'(previous_code)) fail($sformatf("d %0d changed before its latency, expected %0d", d, previous_code));
+    #2.0;
+    if (expected_code.size() == 0) begin
+      fail("no conversion reached stage 2 in time");
+      return;
+    end
+    code = expected_code.pop_front();
+    over = expected_over.pop_front();
+    gain = expected_gain.pop_front();
+    checked++;
+    if (valid !== 1'b1) fail("valid low on a calibrated conversion");
+    if (d !== 10'(code)) fail($sformatf("d %0d, expected %0d", d, code));
+    if (ovr !== over) fail($sformatf("ovr %b, expected %b", ovr, over));
+    if (gain_now() != gain)
+      fail($sformatf("g %0d after the update, expected %0d", gain_now(), gain));
+    if (gain_now() < gain_min || gain_now() > gain_max)
+      fail($sformatf("g %.6f outside 0.9 to 1.1", gain_value(gain_now())));
+    if (gain_now() < lowest) lowest = gain_now();
+    if (gain_now() > highest) highest = gain_now();
+    previous_code = code;
+  endtask
+
+  // dither windows
+  // dp and dm rise with hb and fall with it, at most once in a window, and
+  // sd moves only while trk2 is high.
+  realtime hb_rise = 0;
+  int      dither_rises = 0;
+
+  always @(posedge hb) begin
+    hb_rise = $realtime;
+    dither_rises = 0;
+  end
+
+  always @(posedge dp or posedge dm) begin
+    dither_rises++;
+    if (hb !== 1'b1 || $realtime != hb_rise || dither_rises > 1)
+      fail("dp or dm rose away from the rise of hb");
+  end
+
+  always @(negedge dp or negedge dm) if (rst_n === 1'b1 && hb !== 1'b0)
+    fail("dp or dm fell while hb was high");
+
+  always @(sd) if (rst_n === 1'b1 && trk2 !== 1'b1)
+    fail($sformatf("sd moved to %b while trk2 was low", sd));
+
+  // stimulus
+  int seed = SEED;
+
+  function automatic real uniform(input real low, input real high);
+    seed = seed * 1103515245 + 12345;
+    return low + (high - low) * (((seed >>> 8) & 24'hffffff) / 16777216.0);
+  endfunction
+
+  task automatic start();
+    pending_coarse.delete();
+    pending_fine.delete();
+    expected_code.delete();
+    expected_over.delete();
+    expected_gain.delete();
+    foreach (dither_seen[i, j]) dither_seen[i][j] = 0;
+    reference_gain = gain_one;
+    previous_code = -1;
+    rst_n = 1'b0;
+    running = 1'b1;
+    repeat (4) @(posedge clk);
+    #3 rst_n = 1'b1;
+  endtask
+
+  task automatic stop();
+    repeat (2 * 20) @(posedge clk);
+    if (checked != requested)
+      fail($sformatf("%0d of %0d calibrated conversions checked", checked, requested));
+    running = 1'b0;
+  endtask
+
+  task automatic convert(input int coarse, input real fine);
+    request_coarse = coarse;
+    request_fine   = fine;
+    request_open   = 1'b1;
+    requested++;
+    @(negedge sh1);
+    #1;
+  endtask
+
+  task automatic convert_busy(input int count);
+    repeat (count) convert($rtoi(uniform(0.0, 32.0)), uniform(31.5, 32.5));
+  endtask
+
+  // g settles near 1 / scale when stage 2 sees the dither scaled by scale
+  task automatic settle(input real scale, input int count, output real early, output real average);
+    dither_scale = scale;
+    lowest = gain_now();
+    highest = gain_now();
+    average = 0.0;
+    for (int i = 0; i < count; i++) begin
+      convert_busy(1);
+      if (i == count / 4) early = gain_value(gain_now());
+      if (i >= count / 2) average += gain_value(gain_now()) / (count - count / 2);
+    end
+  endtask
+
+  // the two conversions on each side leave the pipeline to the overload
+  task automatic hold_overload(input int count, input real fine);
+    longint initial_gain;
+    repeat (2) convert(16, fine);
+    initial_gain = gain_now();
+    repeat (count) convert($rtoi(uniform(0.0, 32.0)), fine);
+    repeat (2) convert(16, fine);
+    if (gain_now() != initial_gain)
+      fail($sformatf("g moved from %0d to %0d with D2 held at %0d", initial_gain, gain_now(), clip_fine(fine)));
+  endtask
+
+  // CAL_EN low takes effect within three conversions, through its synchronizer
+  task automatic hold_disabled(input int count);
+    longint initial_gain;
+    int     plain;
+    cal_en = 1'b0;
+    convert_busy(3);
+    initial_gain = gain_now();
+    plain = dither_seen[1][0];
+    convert_busy(count);
+    if (gain_now() != initial_gain)
+      fail($sformatf("g moved from %0d to %0d with CAL_EN low", initial_gain, gain_now()));
+    if (dither_seen[1][0] - plain != count)
+      fail($sformatf("%0d of %0d conversions with CAL_EN low had a dither", count - dither_seen[1][0] + plain, count));
+    cal_en = 1'b1;
   endtask
 
 endmodule
