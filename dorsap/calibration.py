@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, deck, fit, model
+from . import build, deck, model
 
 LSB = 1.6 / 1024
 STEP_CODES = 32
