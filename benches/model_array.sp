@@ -1,5 +1,5 @@
 stage-1 array: capacitance from each top plate to every bottom plate and cf, for the model fit
-xdac topp topn cfp cfn bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh vss dac1
+xdac topp topn cfp cfn bp16 bp8 bp4 bp2 bp1 bpt bph bpd bn16 bn8 bn4 bn2 bn1 bnt bnh bnd vss dac1
 
 * every plate held at 0 v by a source whose current is read
 vtopp topp 0 dc 0 ac 0
@@ -13,6 +13,7 @@ vbp2 bp2 0 dc 0 ac 0
 vbp1 bp1 0 dc 0 ac 0
 vbpt bpt 0 dc 0 ac 0
 vbph bph 0 dc 0 ac 0
+vbpd bpd 0 dc 0 ac 0
 vbn16 bn16 0 dc 0 ac 0
 vbn8 bn8 0 dc 0 ac 0
 vbn4 bn4 0 dc 0 ac 0
@@ -20,6 +21,7 @@ vbn2 bn2 0 dc 0 ac 0
 vbn1 bn1 0 dc 0 ac 0
 vbnt bnt 0 dc 0 ac 0
 vbnh bnh 0 dc 0 ac 0
+vbnd bnd 0 dc 0 ac 0
 vvss vss 0 0
 
 .control
@@ -70,6 +72,10 @@ let plate_ph = 1e15*mag(ac1.i(vbph))/omega
 echo "plate_ph = $&plate_ph"
 let plate_cross_ph = 1e15*mag(ac1.i(vbnh))/omega
 echo "plate_cross_ph = $&plate_cross_ph"
+let plate_pd = 1e15*mag(ac1.i(vbpd))/omega
+echo "plate_pd = $&plate_pd"
+let plate_cross_pd = 1e15*mag(ac1.i(vbnd))/omega
+echo "plate_cross_pd = $&plate_cross_pd"
 
 * topn
 let total_n = 1e15*mag(ac2.i(vtopn))/omega
@@ -108,6 +114,20 @@ let plate_nh = 1e15*mag(ac2.i(vbnh))/omega
 echo "plate_nh = $&plate_nh"
 let plate_cross_nh = 1e15*mag(ac2.i(vbph))/omega
 echo "plate_cross_nh = $&plate_cross_nh"
+let plate_nd = 1e15*mag(ac2.i(vbnd))/omega
+echo "plate_nd = $&plate_nd"
+let plate_cross_nd = 1e15*mag(ac2.i(vbpd))/omega
+echo "plate_cross_nd = $&plate_cross_nd"
+
+* dither weight at the converter input for p = +1: the p-side cell moves from
+* vcm to vrefn, 0.4 V, against the sampling units of both sides, each taken
+* less its coupling to the other top plate, as the model fit takes them
+let sampling_p = plate_p16 + plate_p8 + plate_p4 + plate_p2 + plate_p1 + plate_pt
+let sampling_p = sampling_p - plate_cross_p16 - plate_cross_p8 - plate_cross_p4 - plate_cross_p2 - plate_cross_p1 - plate_cross_pt
+let sampling_n = plate_n16 + plate_n8 + plate_n4 + plate_n2 + plate_n1 + plate_nt
+let sampling_n = sampling_n - plate_cross_n16 - plate_cross_n8 - plate_cross_n4 - plate_cross_n2 - plate_cross_n1 - plate_cross_nt
+let dac1_dither = 0.4*(plate_pd - plate_cross_pd)/((sampling_p + sampling_n)/2)
+echo "dac1_dither = $&dac1_dither"
 
 .endc
 .end

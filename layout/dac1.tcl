@@ -9,22 +9,39 @@ proc area {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc unit {name x y l} {
+# one mim at (x, y), the lower left corner of its metal3 plate
+proc mim {name x y w l} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 5 l $l
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
 }
 
 # grid
+# every capacitor but the half units is built from one 2.5 um cell, so the
+# dither cell is a quarter of a unit by count at every capacitor corner.
+# a unit is four cells stacked on one metal3 plate, their top plates joined
+# by metal4 bars.
 # the 1.14 um gap between plates is the closest that keeps every unrelated
 # metal3 1.34 um from a capm (capm.11 in magic's deck).
-set pitch 8.0
-set width 6.86
-set full 5.4
-set half 2.83
+set cell 2.5
+set cell_w 4.36
+set cell_h 2.9
+set stack_pitch 3.34
+set stack 4
+set unit_h [expr {($stack - 1) * $stack_pitch + $cell_h}]
+set pitch [expr {$cell_w + 1.14}]
+set half_l 2.58
+set half_w 6.86
+set half_h [expr {$half_l + 0.4}]
 set gap 1.14
 set channel 2.0
 set line 0.3
-set half_l 2.425
+
+# offsets from a plate's lower left corner: capm centre, bottom-plate via2,
+# and the tab that shorts a dummy's top plate to its bottom-plate strip
+set centre_dx [expr {0.2 + $cell / 2}]
+set via_dx [expr {0.2 + $cell + 0.25}]
+set tab_dx1 [expr {0.2 + $cell - 0.25}]
+set tab_dx2 [expr {$cell_w - 0.46}]
 
 proc column_x {c} {
     global pitch
@@ -49,7 +66,11 @@ set y 0.0
 foreach {name above} $rows {
     lappend row_names $name
     set row_y($name) $y
-    set row_h($name) [expr {$name eq "half" ? $half : $full}]
+    switch -glob $name {
+        ring_* { set row_h($name) $cell_h }
+        half { set row_h($name) $half_h }
+        default { set row_h($name) $unit_h }
+    }
     set y [expr {$y + $row_h($name)}]
     if {$above eq "channel"} {
         set line_y($name) [expr {$y + ($channel - $line) / 2}]
@@ -78,7 +99,24 @@ foreach s {p n} {
     foreach key {16 8 4 2 1} { set net($s,$key) b$s$key }
     set net($s,t) b${s}t
     set net($s,h) b${s}h
+    set net($s,d) b${s}d
     set net($s,f) cf$s
+}
+
+# half row, each item at the left edge of its capm from the axis
+# capm centres mirror about the array's capm axis. the dither cell sits next
+# to the p half unit, so its top plate has a p top plate beside it as every
+# sampling cell has, and the balance cell is its mirror image.
+set axis [expr {[column_x 0] + $centre_dx}]
+set half_items {
+    dummy -23.0 cell
+    dummy -17.5 cell
+    pd -12.0 cell
+    ph -6.5 half
+    nh 1.5 half
+    nd 9.5 cell
+    dummy 15.0 cell
+    dummy 20.5 cell
 }
 
 # top-plate channel per row
@@ -98,18 +136,24 @@ foreach channel {row1 half row7} { set top_net($channel) topn }
 set track_order {16 8 4 f 2 1 t}
 set track_offset {0.7 1.7 2.7 3.7 4.7 4.7 4.7}
 
+# half-row tracks: the outer cells' lines run below the half units' lines,
+# which pass under the outer cells
+set half_track(d) 0.9
+set half_track(h) 2.0
+
 # trunks and collectors
-set collectors(p) {bp16 bp8 bp4 cfp bp2 bp1 bpt bph}
-set collectors(n) {bn16 bn8 bn4 cfn bn2 bn1 bnt bnh}
+set collectors(p) {bp16 bp8 bp4 cfp bp2 bp1 bpt bph bpd}
+set collectors(n) {bn16 bn8 bn4 cfn bn2 bn1 bnt bnh bnd}
 set trunk_x(topp) [expr {[column_x -5] - 0.55 - $line}]
-set trunk_x(topn) [expr {[column_x 5] + $width + 0.55}]
-for {set k 0} {$k < 8} {incr k} {
+set trunk_x(topn) [expr {[column_x 5] + $cell_w + 0.55}]
+set last [expr {[llength $collectors(p)] - 1}]
+for {set k 0} {$k <= $last} {incr k} {
     set collector_x([lindex $collectors(p) $k]) [expr {$trunk_x(topp) - 1.34 - 0.7 * $k}]
     set collector_x([lindex $collectors(n) $k]) [expr {$trunk_x(topn) + $line + 1.0 + 0.7 * $k}]
 }
 set band 0.6
-set ring_left [expr {$collector_x(bph) - 0.5 - $band}]
-set ring_right [expr {$collector_x(bnh) + 0.34 + 0.5 + $band}]
+set ring_left [expr {$collector_x([lindex $collectors(p) end]) - 0.5 - $band}]
+set ring_right [expr {$collector_x([lindex $collectors(n) end]) + 0.34 + 0.5 + $band}]
 set ring_bottom_y -2.1
 set ring_top_y [expr {$top_y + 1.5}]
 set ring_top_edge [expr {$ring_top_y + $band}]
@@ -118,11 +162,25 @@ proc via2_at {x y} {
     area via2 $x [expr {$y - 0.14}] [expr {$x + 0.28}] [expr {$y + 0.14}]
 }
 
+# a unit: four cells on one bottom plate, top plates joined by bars
+proc unit {name x y} {
+    global cell cell_w cell_h stack stack_pitch unit_h centre_dx
+    for {set i 0} {$i < $stack} {incr i} {
+        mim ${name}_$i $x [expr {$y + $i * $stack_pitch}] $cell $cell
+    }
+    area m3 $x $y [expr {$x + $cell_w}] [expr {$y + $unit_h}]
+    set x1 [expr {$x + $centre_dx - 0.15}]
+    for {set i 1} {$i < $stack} {incr i} {
+        set y2 [expr {$y + $i * $stack_pitch + 0.4}]
+        area m4 $x1 [expr {$y2 - $stack_pitch + $cell_h - 0.8}] [expr {$x1 + 0.3}] $y2
+    }
+}
+
 proc stub {x y height feed} {
-    global line_y line
+    global line_y line centre_dx
     lassign $feed channel direction
-    set x1 [expr {$x + 2.55}]
-    set x2 [expr {$x + 2.85}]
+    set x1 [expr {$x + $centre_dx - 0.15}]
+    set x2 [expr {$x1 + 0.3}]
     if {$direction eq "down"} {
         area m4 $x1 $line_y($channel) $x2 [expr {$y + 0.5}]
     } else {
@@ -132,26 +190,52 @@ proc stub {x y height feed} {
 
 # short each dummy's top plate to its own bottom-plate via3 strip, so the
 # dummy needs no top-plate wiring.
-proc dummy {x y l} {
+proc tab {x y} {
+    global tab_dx1 tab_dx2 cell
+    area m4 [expr {$x + $tab_dx1}] [expr {$y + 0.4}] [expr {$x + $tab_dx2}] [expr {$y + $cell}]
+}
+proc dummy_cell {x y} {
+    global dummy_count cell
+    mim dummy_[incr dummy_count] $x $y $cell $cell
+    tab $x $y
+}
+proc dummy_unit {x y} {
     global dummy_count
-    unit dummy_[incr dummy_count] $x $y $l
-    area m4 [expr {$x + 4.95}] [expr {$y + 0.4}] [expr {$x + 6.4}] [expr {$y + $l}]
+    unit dummy_[incr dummy_count] $x $y
+    tab $x $y
 }
 set dummy_count 0
 
 proc strap_x {left right y1 y2} {
-    area m3 [expr {$left + 6.8}] $y1 [expr {$right + 0.1}] $y2
+    global cell_w
+    area m3 [expr {$left + $cell_w - 0.06}] $y1 [expr {$right + 0.1}] $y2
 }
 
-# straps across the plain gaps are drawn 3.4 um wide: a narrow one there
+# straps across the plain gaps are as wide as the plates: a narrow one there
 # trips the large-metal halo rule (met3.3c) from both plates.
 proc strap_y {x low high} {
-    global channel
+    global channel cell_w
     if {$high - $low < $channel} {
-        area m3 [expr {$x + 1.0}] [expr {$low - 0.1}] [expr {$x + 4.4}] [expr {$high + 0.1}]
+        area m3 $x [expr {$low - 0.1}] [expr {$x + $cell_w}] [expr {$high + 0.1}]
     } else {
-        area m3 [expr {$x + 2.2}] [expr {$low - 0.1}] [expr {$x + 3.2}] [expr {$high + 0.1}]
+        area m3 [expr {$x + 1.7}] [expr {$low - 0.1}] [expr {$x + 2.7}] [expr {$high + 0.1}]
     }
+}
+
+# collector tracks on metal2, from the collector to a plate's via2
+proc track {s name level via_x} {
+    global collector_x collector_levels
+    set collector $collector_x($name)
+    if {$s eq "p"} {
+        set x1 [expr {$collector - 0.05}]
+        set x2 [expr {$via_x + 0.33}]
+    } else {
+        set x1 [expr {$via_x - 0.05}]
+        set x2 [expr {$collector + 0.39}]
+    }
+    area m2 $x1 [expr {$level - 0.15}] $x2 [expr {$level + 0.15}]
+    via2_at [expr {$collector + 0.03}] $level
+    lappend collector_levels($name) $level
 }
 
 # active units and bottom-plate tracks
@@ -165,44 +249,47 @@ foreach row {row0 row1 row2 row3 row4 row5 row6 row7} {
     for {set c -4} {$c <= 4} {incr c} {
         set key [lindex $pattern($row) [expr {$c + 4}]]
         set x [column_x $c]
-        unit c$s$key\_[incr count($s,$key)] $x $y 5
-        stub $x $y $full $feed($row)
-        via2_at [expr {$x + 5.45}] $level($key)
-        lappend reach($key) [expr {$x + 5.45}]
+        unit c$s$key\_[incr count($s,$key)] $x $y
+        stub $x $y $unit_h $feed($row)
+        via2_at [expr {$x + $via_dx}] $level($key)
+        lappend reach($key) [expr {$x + $via_dx}]
     }
     foreach key $track_order {
         if {$reach($key) eq {}} continue
-        set name $net($s,$key)
-        set collector $collector_x($name)
         if {$s eq "p"} {
-            set x1 [expr {$collector - 0.05}]
-            set x2 [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.33}]
+            set via_x [tcl::mathfunc::max {*}$reach($key)]
         } else {
-            set x1 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.05}]
-            set x2 [expr {$collector + 0.39}]
+            set via_x [tcl::mathfunc::min {*}$reach($key)]
         }
-        area m2 $x1 [expr {$level($key) - 0.15}] $x2 [expr {$level($key) + 0.15}]
-        via2_at [expr {$collector + 0.03}] $level($key)
-        lappend collector_levels($name) $level($key)
+        track $s $net($s,$key) $level($key) $via_x
     }
 }
 
-# half units
+# half units, dither cell, balance cell and the dummies between them
 set y $row_y(half)
-set half_level [expr {$y + $half / 2}]
-foreach s {p n} slot {-0.5 0.5} {
-    set x [column_x $slot]
-    set name $net($s,h)
-    unit c${s}h $x $y $half_l
-    stub $x $y $half $feed($s,half)
-    via2_at [expr {$x + 5.45}] $half_level
-    if {$s eq "p"} {
-        area m2 [expr {$collector_x($name) - 0.05}] [expr {$half_level - 0.15}] [expr {$x + 5.78}] [expr {$half_level + 0.15}]
-    } else {
-        area m2 [expr {$x + 5.4}] [expr {$half_level - 0.15}] [expr {$collector_x($name) + 0.39}] [expr {$half_level + 0.15}]
+foreach {item offset shape} $half_items {
+    set x [expr {$axis + $offset - 0.2}]
+    if {$item eq "dummy"} {
+        dummy_cell $x $y
+        continue
     }
-    via2_at [expr {$collector_x($name) + 0.03}] $half_level
-    lappend collector_levels($name) $half_level
+    set s [string index $item 0]
+    set key [string index $item 1]
+    if {$shape eq "half"} {
+        mim c$s$key $x $y 5 $half_l
+        set height $half_h
+        set centre [expr {$x + 0.2 + 2.5}]
+        set via_x [expr {$x + 0.2 + 5 + 0.25}]
+    } else {
+        mim c$s$key $x $y $cell $cell
+        set height $cell_h
+        set centre [expr {$x + $centre_dx}]
+        set via_x [expr {$x + $via_dx}]
+    }
+    stub [expr {$centre - $centre_dx}] $y $height $feed($s,half)
+    set half_level [expr {$y + $half_track($key)}]
+    via2_at $via_x $half_level
+    track $s $net($s,$key) $half_level $via_x
 }
 
 # collectors
@@ -217,9 +304,9 @@ foreach channel {ring_bottom row3 row5 row1 half row7} {
     set y $line_y($channel)
     if {$name eq "topp"} {
         set x1 $trunk_x(topp)
-        set x2 [expr {[column_x 4] + 2.85}]
+        set x2 [expr {[column_x 4] + $centre_dx + 0.15}]
     } else {
-        set x1 [expr {[column_x -4] + 2.55}]
+        set x1 [expr {[column_x -4] + $centre_dx - 0.15}]
         set x2 [expr {$trunk_x(topn) + $line}]
     }
     area m4 $x1 $y $x2 [expr {$y + $line}]
@@ -237,33 +324,38 @@ foreach name {topp topn} {
 foreach row {ring_bottom ring_top} {
     set y $row_y($row)
     for {set c -5} {$c <= 5} {incr c} {
-        dummy [column_x $c] $y 5
+        dummy_cell [column_x $c] $y
     }
     for {set c -5} {$c < 5} {incr c} {
-        strap_x [column_x $c] [column_x [expr {$c + 1}]] [expr {$y + 1.0}] [expr {$y + 4.4}]
+        strap_x [column_x $c] [column_x [expr {$c + 1}]] $y [expr {$y + $cell_h}]
     }
 }
 foreach c {-5 5} {
     set x [column_x $c]
     foreach row [lrange $row_names 1 end-1] {
-        dummy $x $row_y($row) [expr {$row eq "half" ? $half_l : 5}]
+        if {$row eq "half"} {
+            dummy_cell $x $row_y($row)
+        } else {
+            dummy_unit $x $row_y($row)
+        }
     }
     foreach low [lrange $row_names 0 end-1] high [lrange $row_names 1 end] {
         strap_y $x [expr {$row_y($low) + $row_h($low)}] $row_y($high)
     }
 }
 
-# half-row dummies
-set y1 [expr {$row_y(half) + 0.8}]
-set y2 [expr {$row_y(half) + 2.03}]
-foreach chain {{-5 -3.5 -2.5 -1.5} {1.5 2.5 3.5 5}} {
-    foreach slot $chain {
-        if {abs($slot) != 5} {
-            dummy [column_x $slot] $row_y(half) $half_l
-        }
-    }
+# half-row dummies to the ring
+set y $row_y(half)
+set left_dummies {}
+set right_dummies {}
+foreach {item offset shape} $half_items {
+    if {$item ne "dummy"} continue
+    set x [expr {$axis + $offset - 0.2}]
+    if {$offset < 0} { lappend left_dummies $x } else { lappend right_dummies $x }
+}
+foreach chain [list [concat [column_x -5] $left_dummies] [concat $right_dummies [column_x 5]]] {
     foreach left [lrange $chain 0 end-1] right [lrange $chain 1 end] {
-        strap_x [column_x $left] [column_x $right] $y1 $y2
+        strap_x $left $right $y [expr {$y + $cell_h}]
     }
 }
 
@@ -286,10 +378,10 @@ foreach c {-3 0 3} {
     foreach {strap_y1 strap_y2 band_y} [list [expr {$ring_bottom_y + 0.11}] 0.1 $ring_bottom_y \
             [expr {$top_y - 0.1}] [expr {$ring_top_edge - 0.11}] $ring_top_y] {
         set mid [expr {$band_y + $band / 2}]
-        area m3 [expr {$x + 2.0}] $strap_y1 [expr {$x + 3.0}] $strap_y2
-        area m2 [expr {$x + 2.05}] [expr {$mid - 0.16}] [expr {$x + 2.93}] [expr {$mid + 0.16}]
-        area via1 [expr {$x + 2.1}] [expr {$mid - 0.13}] [expr {$x + 2.36}] [expr {$mid + 0.13}]
-        via2_at [expr {$x + 2.6}] $mid
+        area m3 [expr {$x + 1.0}] $strap_y1 [expr {$x + 2.0}] $strap_y2
+        area m2 [expr {$x + 1.05}] [expr {$mid - 0.16}] [expr {$x + 1.93}] [expr {$mid + 0.16}]
+        area via1 [expr {$x + 1.1}] [expr {$mid - 0.13}] [expr {$x + 1.36}] [expr {$mid + 0.13}]
+        via2_at [expr {$x + 1.6}] $mid
     }
 }
 
@@ -301,10 +393,12 @@ foreach name {topp topn} {
 }
 
 # frame over the dummy ring
-foreach row {ring_bottom ring_top} {
-    set frame_y($row) [expr {$row_y($row) + ($full - $shield) / 2}]
-    area m5 $rail_x(topp) $frame_y($row) [expr {$rail_x(topn) + $shield}] [expr {$frame_y($row) + $shield}]
-}
+# the ring rows are too low to keep the frame 1.6 um (met5.2) from the strip
+# over the next line, so the frame runs on to meet that strip.
+set frame_y(ring_bottom) [expr {$row_y(ring_bottom) + ($cell_h - $shield) / 2}]
+set frame_y(ring_top) [expr {$row_y(ring_top) + ($cell_h - $shield) / 2}]
+area m5 $rail_x(topp) $frame_y(ring_bottom) [expr {$rail_x(topn) + $shield}] [expr {$line_y(ring_bottom) - $shield_margin + 0.01}]
+area m5 $rail_x(topp) [expr {$line_y(row7) - $shield_margin + $shield - 0.01}] [expr {$rail_x(topn) + $shield}] [expr {$frame_y(ring_top) + $shield}]
 
 # rails over the trunks
 foreach name {topp topn} {
@@ -315,18 +409,19 @@ foreach name {topp topn} {
 # mim contact, so each lands on a dummy's met4 tab, clear of the capm edge.
 set via4 1.18
 foreach row {ring_bottom ring_top} {
-    set y [expr {$row_y($row) + ($full - $via4) / 2}]
+    set y [expr {$row_y($row) + ($cell_h - $via4) / 2}]
     for {set c -5} {$c <= 5} {incr c} {
-        set x [expr {[column_x $c] + 5.2}]
+        set x [expr {[column_x $c] + 0.2 + $cell}]
+        area m4 [expr {$x - 0.25}] [expr {$y - 0.19}] [expr {$x + $via4 + 0.19}] [expr {$y + $via4 + 0.19}]
         area via4 $x $y [expr {$x + $via4}] [expr {$y + $via4}]
     }
 }
 
-# the stubs sit off centre in each unit, so topn's lines start 1.46 um
-# further from the array centre than topp's lines end. run the topp strips on
-# to the mirror image of the topn strip start, so both top plates see the
-# same shield.
-set centre [expr {([column_x -5] + [column_x 5] + $width) / 2}]
+# the stubs sit off centre in each unit, so topn's lines start further from
+# the array centre than topp's lines end. run the topp strips on to the
+# mirror image of the topn strip start, so both top plates see the same
+# shield.
+set centre [expr {([column_x -5] + [column_x 5] + $cell_w) / 2}]
 set strip_start [expr {[lindex $line_span(row1) 0] - $shield_margin}]
 set strip_end [expr {2 * $centre - $strip_start}]
 
@@ -352,7 +447,7 @@ foreach name {topp topn} {
     pin $name metal4 $trunk_x($name) [expr {$trunk_top($name) - 1.0}] [expr {$trunk_x($name) + $line}] $trunk_top($name)
 }
 set pin_y [expr {$ring_top_edge - 0.6}]
-foreach name {cfp cfn bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh} {
+foreach name {cfp cfn bp16 bp8 bp4 bp2 bp1 bpt bph bpd bn16 bn8 bn4 bn2 bn1 bnt bnh bnd} {
     pin $name metal3 $collector_x($name) $pin_y [expr {$collector_x($name) + 0.34}] $ring_top_edge
 }
 pin vss metal1 $ring_left 30.0 [expr {$ring_left + $band}] 31.0
