@@ -74,8 +74,6 @@ let plate_cross_ph = 1e15*mag(ac1.i(vbnh))/omega
 echo "plate_cross_ph = $&plate_cross_ph"
 let plate_pd = 1e15*mag(ac1.i(vbpd))/omega
 echo "plate_pd = $&plate_pd"
-let plate_cross_pd = 1e15*mag(ac1.i(vbnd))/omega
-echo "plate_cross_pd = $&plate_cross_pd"
 
 * topn
 let total_n = 1e15*mag(ac2.i(vtopn))/omega
@@ -116,17 +114,18 @@ let plate_cross_nh = 1e15*mag(ac2.i(vbph))/omega
 echo "plate_cross_nh = $&plate_cross_nh"
 let plate_nd = 1e15*mag(ac2.i(vbnd))/omega
 echo "plate_nd = $&plate_nd"
-let plate_cross_nd = 1e15*mag(ac2.i(vbpd))/omega
-echo "plate_cross_nd = $&plate_cross_nd"
+let dither_cross = 1e15*mag(ac2.i(vbpd))/omega
+echo "dither_cross = $&dither_cross"
 
-* dither weight at the converter input for p = +1: the p-side cell moves from
-* vcm to vrefn, 0.4 V, against the sampling units of both sides, each taken
-* less its coupling to the other top plate, as the model fit takes them
+* dither weight at the converter input for p = +1: the p-side cell alone
+* moves, from vcm to vrefn, 0.4 V, so its coupling to topn is taken off its
+* own. the sampling units of both sides are each taken less their twin's
+* coupling, as the model fit takes them.
 let sampling_p = plate_p16 + plate_p8 + plate_p4 + plate_p2 + plate_p1 + plate_pt
 let sampling_p = sampling_p - plate_cross_p16 - plate_cross_p8 - plate_cross_p4 - plate_cross_p2 - plate_cross_p1 - plate_cross_pt
 let sampling_n = plate_n16 + plate_n8 + plate_n4 + plate_n2 + plate_n1 + plate_nt
 let sampling_n = sampling_n - plate_cross_n16 - plate_cross_n8 - plate_cross_n4 - plate_cross_n2 - plate_cross_n1 - plate_cross_nt
-let dac1_dither = 0.4*(plate_pd - plate_cross_pd)/((sampling_p + sampling_n)/2)
+let dac1_dither = 0.4*(plate_pd - dither_cross)/((sampling_p + sampling_n)/2)
 echo "dac1_dither = $&dac1_dither"
 
 .endc

@@ -9,43 +9,53 @@ proc area {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# one mim at (x, y), the lower left corner of its metal3 plate
-proc mim {name x y w l} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
-}
-
 # grid
 # every capacitor but the half units is built from one 2.5 um cell, so the
-# dither cell is a quarter of a unit by count at every capacitor corner.
-# a unit is four cells stacked on one metal3 plate, their top plates joined
-# by metal4 bars.
+# dither cell is a quarter of a unit by count at every capacitor corner. a
+# unit is four cells stacked in a column, their top plates joined by metal4
+# bars and their bottom plates by a metal3 spine on the right. the plates
+# stand as far apart as those of two units, so no bar crosses metal3 beyond
+# the plate margins and the bars add no more to a plate than a stub.
+# the mims are painted rather than drawn by the kit's generator, whose
+# bottom-plate via3 strip on metal4 faces the next unit's top plate and put
+# 0.5 fF on every plate but the last of a row.
 # the 1.14 um gap between plates is the closest that keeps every unrelated
 # metal3 1.34 um from a capm (capm.11 in magic's deck).
 set cell 2.5
-set cell_w 4.36
-set cell_h 2.9
-set stack_pitch 3.34
+set spine 0.55
+set cell_w [expr {0.2 + $cell + $spine}]
+set cell_h [expr {$cell + 0.4}]
+set stack_pitch [expr {$cell_h + 1.14}]
 set stack 4
 set unit_h [expr {($stack - 1) * $stack_pitch + $cell_h}]
 set pitch [expr {$cell_w + 1.14}]
-set half_l 2.58
-set half_w 6.86
+set half_l 2.59
 set half_h [expr {$half_l + 0.4}]
 set gap 1.14
 set channel 2.0
+set half_channel 4.0
 set line 0.3
 
 # offsets from a plate's lower left corner: capm centre, bottom-plate via2,
-# and the tab that shorts a dummy's top plate to its bottom-plate strip
+# 0.12 um clear of the capm (capm.8), and a dummy's via3 on the spine
 set centre_dx [expr {0.2 + $cell / 2}]
-set via_dx [expr {0.2 + $cell + 0.25}]
-set tab_dx1 [expr {0.2 + $cell - 0.25}]
-set tab_dx2 [expr {$cell_w - 0.46}]
+set via_dx [expr {0.2 + $cell + 0.12}]
+set via3_dx [expr {0.2 + $cell + 0.15}]
 
 proc column_x {c} {
     global pitch
     return [expr {($c + 5) * $pitch}]
+}
+
+# one mim of w by l with its plate's lower left corner at (x, y): a 0.2 um
+# plate margin, the capm contact 0.2 um inside the capm, and the plate's
+# spine on the right for the bottom-plate via
+proc mim {x y w l} {
+    global spine
+    area m3 $x $y [expr {$x + 0.2 + $w + $spine}] [expr {$y + 0.4 + $l}]
+    area mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.2 + $w}] [expr {$y + 0.2 + $l}]
+    area mimcc [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + $w}] [expr {$y + $l}]
+    area m4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}]
 }
 
 # rows, bottom up
@@ -73,8 +83,9 @@ foreach {name above} $rows {
     }
     set y [expr {$y + $row_h($name)}]
     if {$above eq "channel"} {
-        set line_y($name) [expr {$y + ($channel - $line) / 2}]
-        set y [expr {$y + $channel}]
+        set height [expr {$name eq "half" ? $half_channel : $channel}]
+        set line_y($name) [expr {$y + ($height - $line) / 2}]
+        set y [expr {$y + $height}]
     } elseif {$above eq "gap"} {
         set y [expr {$y + $gap}]
     }
@@ -105,18 +116,16 @@ foreach s {p n} {
 
 # half row, each item at the left edge of its capm from the axis
 # capm centres mirror about the array's capm axis. the dither cell sits next
-# to the p half unit, so its top plate has a p top plate beside it as every
+# to the p half unit, so its plate has a p top plate beside it as every
 # sampling cell has, and the balance cell is its mirror image.
 set axis [expr {[column_x 0] + $centre_dx}]
 set half_items {
-    dummy -23.0 cell
-    dummy -17.5 cell
-    pd -12.0 cell
-    ph -6.5 half
-    nh 1.5 half
-    nd 9.5 cell
-    dummy 15.0 cell
-    dummy 20.5 cell
+    dummy -14.73 cell
+    pd -10.34 cell
+    ph -5.95 half
+    nh 0.95 half
+    nd 7.84 cell
+    dummy 12.23 cell
 }
 
 # top-plate channel per row
@@ -133,8 +142,10 @@ set feed(n,half) {half up}
 foreach channel {ring_bottom row3 row5} { set top_net($channel) topp }
 foreach channel {row1 half row7} { set top_net($channel) topn }
 
+# track levels keep clear of the gaps between a unit's cell plates, where a
+# track would see the top-plate bars
 set track_order {16 8 4 f 2 1 t}
-set track_offset {0.7 1.7 2.7 3.7 4.7 4.7 4.7}
+set track_offset {0.7 1.7 2.6 4.7 5.7 5.7 5.7}
 
 # half-row tracks: the outer cells' lines run below the half units' lines,
 # which pass under the outer cells
@@ -162,17 +173,18 @@ proc via2_at {x y} {
     area via2 $x [expr {$y - 0.14}] [expr {$x + 0.28}] [expr {$y + 0.14}]
 }
 
-# a unit: four cells on one bottom plate, top plates joined by bars
-proc unit {name x y} {
+# a unit: four cells, top plates joined by bars across the gaps between
+# their plates, bottom plates by the spine
+proc unit {x y} {
     global cell cell_w cell_h stack stack_pitch unit_h centre_dx
     for {set i 0} {$i < $stack} {incr i} {
-        mim ${name}_$i $x [expr {$y + $i * $stack_pitch}] $cell $cell
+        mim $x [expr {$y + $i * $stack_pitch}] $cell $cell
     }
-    area m3 $x $y [expr {$x + $cell_w}] [expr {$y + $unit_h}]
+    area m3 [expr {$x + 0.2 + $cell}] $y [expr {$x + $cell_w}] [expr {$y + $unit_h}]
     set x1 [expr {$x + $centre_dx - 0.15}]
     for {set i 1} {$i < $stack} {incr i} {
-        set y2 [expr {$y + $i * $stack_pitch + 0.4}]
-        area m4 $x1 [expr {$y2 - $stack_pitch + $cell_h - 0.8}] [expr {$x1 + 0.3}] $y2
+        set y2 [expr {$y + $i * $stack_pitch + 0.5}]
+        area m4 $x1 [expr {$y2 - $stack_pitch + $cell_h - 1.0}] [expr {$x1 + 0.3}] $y2
     }
 }
 
@@ -188,23 +200,22 @@ proc stub {x y height feed} {
     }
 }
 
-# short each dummy's top plate to its own bottom-plate via3 strip, so the
-# dummy needs no top-plate wiring.
+# short each dummy's top plate to its own bottom plate through a via3 on the
+# spine, so the dummy needs no top-plate wiring.
 proc tab {x y} {
-    global tab_dx1 tab_dx2 cell
-    area m4 [expr {$x + $tab_dx1}] [expr {$y + 0.4}] [expr {$x + $tab_dx2}] [expr {$y + $cell}]
+    global cell cell_w via3_dx
+    area m4 [expr {$x + $cell - 0.3}] [expr {$y + 0.4}] [expr {$x + $cell_w - 0.05}] [expr {$y + $cell}]
+    area via3 [expr {$x + $via3_dx}] [expr {$y + 0.45}] [expr {$x + $via3_dx + 0.32}] [expr {$y + 0.77}]
 }
 proc dummy_cell {x y} {
-    global dummy_count cell
-    mim dummy_[incr dummy_count] $x $y $cell $cell
+    global cell
+    mim $x $y $cell $cell
     tab $x $y
 }
 proc dummy_unit {x y} {
-    global dummy_count
-    unit dummy_[incr dummy_count] $x $y
+    unit $x $y
     tab $x $y
 }
-set dummy_count 0
 
 proc strap_x {left right y1 y2} {
     global cell_w
@@ -218,7 +229,7 @@ proc strap_y {x low high} {
     if {$high - $low < $channel} {
         area m3 $x [expr {$low - 0.1}] [expr {$x + $cell_w}] [expr {$high + 0.1}]
     } else {
-        area m3 [expr {$x + 1.7}] [expr {$low - 0.1}] [expr {$x + 2.7}] [expr {$high + 0.1}]
+        area m3 [expr {$x + 1.1}] [expr {$low - 0.1}] [expr {$x + 2.1}] [expr {$high + 0.1}]
     }
 }
 
@@ -249,7 +260,7 @@ foreach row {row0 row1 row2 row3 row4 row5 row6 row7} {
     for {set c -4} {$c <= 4} {incr c} {
         set key [lindex $pattern($row) [expr {$c + 4}]]
         set x [column_x $c]
-        unit c$s$key\_[incr count($s,$key)] $x $y
+        unit $x $y
         stub $x $y $unit_h $feed($row)
         via2_at [expr {$x + $via_dx}] $level($key)
         lappend reach($key) [expr {$x + $via_dx}]
@@ -265,7 +276,7 @@ foreach row {row0 row1 row2 row3 row4 row5 row6 row7} {
     }
 }
 
-# half units, dither cell, balance cell and the dummies between them
+# half units, dither cell, balance cell and the dummies beside them
 set y $row_y(half)
 foreach {item offset shape} $half_items {
     set x [expr {$axis + $offset - 0.2}]
@@ -276,12 +287,12 @@ foreach {item offset shape} $half_items {
     set s [string index $item 0]
     set key [string index $item 1]
     if {$shape eq "half"} {
-        mim c$s$key $x $y 5 $half_l
+        mim $x $y 5 $half_l
         set height $half_h
         set centre [expr {$x + 0.2 + 2.5}]
-        set via_x [expr {$x + 0.2 + 5 + 0.25}]
+        set via_x [expr {$x + 0.2 + 5 + 0.12}]
     } else {
-        mim c$s$key $x $y $cell $cell
+        mim $x $y $cell $cell
         set height $cell_h
         set centre [expr {$x + $centre_dx}]
         set via_x [expr {$x + $via_dx}]
@@ -340,7 +351,8 @@ foreach c {-5 5} {
         }
     }
     foreach low [lrange $row_names 0 end-1] high [lrange $row_names 1 end] {
-        strap_y $x [expr {$row_y($low) + $row_h($low)}] $row_y($high)
+        set plate_top [expr {$row_y($low) + ($low eq "half" ? $cell_h : $row_h($low))}]
+        strap_y $x $plate_top $row_y($high)
     }
 }
 
@@ -405,14 +417,14 @@ foreach name {topp topn} {
     area m5 $rail_x($name) $frame_y(ring_bottom) [expr {$rail_x($name) + $shield}] [expr {$frame_y(ring_top) + $shield}]
 }
 
-# magic draws via4 with its 0.19 um met4 enclosure and refuses one over the
-# mim contact, so each lands on a dummy's met4 tab, clear of the capm edge.
+# magic refuses a via4 over the mim contact, so each lands on a pad in the
+# gap beside a ring dummy, joined to the dummy's tab.
 set via4 1.18
 foreach row {ring_bottom ring_top} {
     set y [expr {$row_y($row) + ($cell_h - $via4) / 2}]
     for {set c -5} {$c <= 5} {incr c} {
-        set x [expr {[column_x $c] + 0.2 + $cell}]
-        area m4 [expr {$x - 0.25}] [expr {$y - 0.19}] [expr {$x + $via4 + 0.19}] [expr {$y + $via4 + 0.19}]
+        set x [expr {[column_x $c] + $cell_w - 0.25}]
+        area m4 $x $y [expr {$x + $via4}] [expr {$y + $via4}]
         area via4 $x $y [expr {$x + $via4}] [expr {$y + $via4}]
     }
 }

@@ -130,7 +130,7 @@ XCpt_0_0 topp bpt sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cell
 XCpt_0_1 topp bpt sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cell
 XCpt_0_2 topp bpt sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cell
 XCpt_0_3 topp bpt sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cell
-XCph topp bph sky130_fd_pr__cap_mim_m3_1 w=5 l=2.58 $ one plate, half the four-cell unit with the 0.15 um edge term, 28 fF
+XCph topp bph sky130_fd_pr__cap_mim_m3_1 w=5 l=2.59 $ one plate, half the extracted four-cell unit at tt, whose cells carry more edge term than this plate, 28 fF
 XCpd topp bpd sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ dither cell, a quarter unit by count at every capacitor corner
 XCpf_0_0 topp cfp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cf is 4 units, so the gain of 8 is a count of cells
 XCpf_0_1 topp cfp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cf cell
@@ -278,7 +278,7 @@ XCnt_0_0 topn bnt sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cell
 XCnt_0_1 topn bnt sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cell
 XCnt_0_2 topn bnt sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cell
 XCnt_0_3 topn bnt sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cell
-XCnh topn bnh sky130_fd_pr__cap_mim_m3_1 w=5 l=2.58 $ as the p side half unit
+XCnh topn bnh sky130_fd_pr__cap_mim_m3_1 w=5 l=2.59 $ as the p side half unit
 XCnd topn bnd sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ balance cell, its plate held at vcm, so both top plates carry the same capacitance
 XCnf_0_0 topn cfn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cf cell
 XCnf_0_1 topn cfn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ cf cell
