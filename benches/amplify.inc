@@ -22,6 +22,9 @@ vb2 b2 0 pwl(0 0 45n 0 45.1n {dvdd*d2})
 vb1 b1 0 pwl(0 0 45n 0 45.1n {dvdd*d1})
 vb0 b0 0 pwl(0 0 45n 0 45.1n {dvdd*d0})
 vhb hb 0 pwl(0 0 95n 0 95.1n {dvdd})
+* dither lines low; a deck that dithers raises one with the half unit
+vdp dp 0 pwl(0 0 95n 0 95.1n 0)
+vdm dm 0 pwl(0 0 95n 0 95.1n 0)
 vrst rst 0 pwl(0 {dvdd} 100n {dvdd} 100.1n 0)
 vlow low 0 0
 
@@ -31,5 +34,5 @@ vsh2 sh2 0 pwl(0 {dvdd} 10n {dvdd} 10.1n 0 100n 0 100.1n {dvdd})
 vtrk2 trk2 0 pwl(0 {dvdd} 15n {dvdd} 15.1n 0 100n 0 100.1n {dvdd})
 vcode2 code2 0 {dvdd*code2}
 
-x1 vdd 0 inp inn vrefp vrefn vcm ibias trk1 b4 b3 b2 b1 b0 hb sh1 rst low c1p c1n outp outn stage1
-x2 vdd 0 outp outn vrefp vrefn vcm trk2 sh2 code2 code2 code2 code2 code2 code2 low c2p c2n stage2
+x1 vdd 0 inp inn vrefp vrefn vcm ibias trk1 b4 b3 b2 b1 b0 hb dp dm sh1 rst low c1p c1n outp outn stage1
+x2 vdd 0 outp outn vrefp vrefn vcm trk2 sh2 code2 code2 code2 code2 code2 code2 low low low low c2p c2n stage2

@@ -18,8 +18,8 @@ rsn sn inn 100
 
 * the array's top plates on a fixed level
 vtop top 0 0.9
-xdut vdd 0 inp inn vrefp vrefn trk code code code code code 0 bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh s1sw
-xdac top top top top bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh 0 dac1
+xdut vdd 0 inp inn vrefp vrefn vcm trk code code code code code 0 0 0 bp16 bp8 bp4 bp2 bp1 bpt bph bpd bn16 bn8 bn4 bn2 bn1 bnt bnh s1sw
+xdac top top top top bp16 bp8 bp4 bp2 bp1 bpt bph bpd bn16 bn8 bn4 bn2 bn1 bnt bnh vcm 0 dac1
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ rsn sn inn 100
 vrst rst 0 {dvdd}
 vlow low 0 0
 
-x1 vdd 0 inp inn vrefp vrefn vcm ibias trk1 b4 b3 b2 b1 b0 hb sh1 rst low c1p c1n outp outn stage1
+x1 vdd 0 inp inn vrefp vrefn vcm ibias trk1 b4 b3 b2 b1 b0 hb low low sh1 rst low c1p c1n outp outn stage1
 cloadp outp 0 1p
 cloadn outn 0 1p
 

@@ -4,6 +4,7 @@ vdd vdd 0 {vdd}
 vlo lo 0 0
 vrp refp 0 1.3
 vrn refn 0 0.5
+vcm cm 0 0.9
 
 * 190 ns cycles: hold, then 30 ns of tracking; the level steps by 0.1 V from
 * 0.5 V in each hold
@@ -15,7 +16,7 @@ vlevel level 0 pwl(0 0.5 270n 0.5 270.1n 0.6 460n 0.6 460.1n 0.7 650n 0.7 650.1n
 vstep step 0 0
 elevel levelp 0 level step 1
 vm levelp bp16 0
-xdut vdd 0 level level refp refn trk lo lo lo lo lo lo bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh s1sw
+xdut vdd 0 level level refp refn cm trk lo lo lo lo lo lo lo lo bp16 bp8 bp4 bp2 bp1 bpt bph bpd bn16 bn8 bn4 bn2 bn1 bnt bnh s1sw
 
 * the n-side plates see the same level, and the rest their own sampling units
 vmn levelp bn16 0

@@ -1,63 +1,64 @@
 dac2 capacitor groups: spread of a group against the spread of its units
 
 * copies of the array, each with its own draws; the top plate is driven and
-* the 32-unit group, the 64-unit vcm half and one unit are read
-xd0 top0 0 g32_0 0 0 0 0 u1_0 0 g64_0 0 0 0 0 0 0 0 0 0 dac2
+* the 32-unit group, the 64-unit vcm half and one unit are read. the vcm
+* half's 61 units and its two whole-unit dither groups are read as one.
+xd0 top0 0 g32_0 0 0 0 0 u1_0 0 g64_0 g64_0 g64_0 0 0 0 0 0 0 0 0 0 0 dac2
 vt0 top0 0 dc 0 ac 1
 vg0 g32_0 0 0
 vh0 g64_0 0 0
 vu0 u1_0 0 0
-xd1 top1 0 g32_1 0 0 0 0 u1_1 0 g64_1 0 0 0 0 0 0 0 0 0 dac2
+xd1 top1 0 g32_1 0 0 0 0 u1_1 0 g64_1 g64_1 g64_1 0 0 0 0 0 0 0 0 0 0 dac2
 vt1 top1 0 dc 0 ac 1
 vg1 g32_1 0 0
 vh1 g64_1 0 0
 vu1 u1_1 0 0
-xd2 top2 0 g32_2 0 0 0 0 u1_2 0 g64_2 0 0 0 0 0 0 0 0 0 dac2
+xd2 top2 0 g32_2 0 0 0 0 u1_2 0 g64_2 g64_2 g64_2 0 0 0 0 0 0 0 0 0 0 dac2
 vt2 top2 0 dc 0 ac 1
 vg2 g32_2 0 0
 vh2 g64_2 0 0
 vu2 u1_2 0 0
-xd3 top3 0 g32_3 0 0 0 0 u1_3 0 g64_3 0 0 0 0 0 0 0 0 0 dac2
+xd3 top3 0 g32_3 0 0 0 0 u1_3 0 g64_3 g64_3 g64_3 0 0 0 0 0 0 0 0 0 0 dac2
 vt3 top3 0 dc 0 ac 1
 vg3 g32_3 0 0
 vh3 g64_3 0 0
 vu3 u1_3 0 0
-xd4 top4 0 g32_4 0 0 0 0 u1_4 0 g64_4 0 0 0 0 0 0 0 0 0 dac2
+xd4 top4 0 g32_4 0 0 0 0 u1_4 0 g64_4 g64_4 g64_4 0 0 0 0 0 0 0 0 0 0 dac2
 vt4 top4 0 dc 0 ac 1
 vg4 g32_4 0 0
 vh4 g64_4 0 0
 vu4 u1_4 0 0
-xd5 top5 0 g32_5 0 0 0 0 u1_5 0 g64_5 0 0 0 0 0 0 0 0 0 dac2
+xd5 top5 0 g32_5 0 0 0 0 u1_5 0 g64_5 g64_5 g64_5 0 0 0 0 0 0 0 0 0 0 dac2
 vt5 top5 0 dc 0 ac 1
 vg5 g32_5 0 0
 vh5 g64_5 0 0
 vu5 u1_5 0 0
-xd6 top6 0 g32_6 0 0 0 0 u1_6 0 g64_6 0 0 0 0 0 0 0 0 0 dac2
+xd6 top6 0 g32_6 0 0 0 0 u1_6 0 g64_6 g64_6 g64_6 0 0 0 0 0 0 0 0 0 0 dac2
 vt6 top6 0 dc 0 ac 1
 vg6 g32_6 0 0
 vh6 g64_6 0 0
 vu6 u1_6 0 0
-xd7 top7 0 g32_7 0 0 0 0 u1_7 0 g64_7 0 0 0 0 0 0 0 0 0 dac2
+xd7 top7 0 g32_7 0 0 0 0 u1_7 0 g64_7 g64_7 g64_7 0 0 0 0 0 0 0 0 0 0 dac2
 vt7 top7 0 dc 0 ac 1
 vg7 g32_7 0 0
 vh7 g64_7 0 0
 vu7 u1_7 0 0
-xd8 top8 0 g32_8 0 0 0 0 u1_8 0 g64_8 0 0 0 0 0 0 0 0 0 dac2
+xd8 top8 0 g32_8 0 0 0 0 u1_8 0 g64_8 g64_8 g64_8 0 0 0 0 0 0 0 0 0 0 dac2
 vt8 top8 0 dc 0 ac 1
 vg8 g32_8 0 0
 vh8 g64_8 0 0
 vu8 u1_8 0 0
-xd9 top9 0 g32_9 0 0 0 0 u1_9 0 g64_9 0 0 0 0 0 0 0 0 0 dac2
+xd9 top9 0 g32_9 0 0 0 0 u1_9 0 g64_9 g64_9 g64_9 0 0 0 0 0 0 0 0 0 0 dac2
 vt9 top9 0 dc 0 ac 1
 vg9 g32_9 0 0
 vh9 g64_9 0 0
 vu9 u1_9 0 0
-xd10 top10 0 g32_10 0 0 0 0 u1_10 0 g64_10 0 0 0 0 0 0 0 0 0 dac2
+xd10 top10 0 g32_10 0 0 0 0 u1_10 0 g64_10 g64_10 g64_10 0 0 0 0 0 0 0 0 0 0 dac2
 vt10 top10 0 dc 0 ac 1
 vg10 g32_10 0 0
 vh10 g64_10 0 0
 vu10 u1_10 0 0
-xd11 top11 0 g32_11 0 0 0 0 u1_11 0 g64_11 0 0 0 0 0 0 0 0 0 dac2
+xd11 top11 0 g32_11 0 0 0 0 u1_11 0 g64_11 g64_11 g64_11 0 0 0 0 0 0 0 0 0 0 dac2
 vt11 top11 0 dc 0 ac 1
 vg11 g32_11 0 0
 vh11 g64_11 0 0

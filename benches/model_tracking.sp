@@ -20,7 +20,7 @@ vtrk1 trk1 0 pwl(0 0 10n 0 10.1n {dvdd})
 vrst rst 0 {dvdd}
 vlow low 0 0
 
-x1 vdd 0 inp inn vrefp vrefn vcm ibias trk1 low low low low low low sh1 rst low c1p c1n outp outn stage1
+x1 vdd 0 inp inn vrefp vrefn vcm ibias trk1 low low low low low low low low sh1 rst low c1p c1n outp outn stage1
 cloadp outp 0 1p
 cloadn outn 0 1p
 

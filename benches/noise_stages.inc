@@ -16,7 +16,7 @@ rsp sp inp 100
 vsn sn 0 0.9 ac 1
 rsn sn inn 100
 xbiastrack vdd 0 ibiastrack bias
-xtrack vdd 0 inp inn vrefp vrefn vcm ibiastrack high low low low low low low high high low trackc1p trackc1n trackoutp trackoutn stage1
+xtrack vdd 0 inp inn vrefp vrefn vcm ibiastrack high low low low low low low low low high high low trackc1p trackc1n trackoutp trackoutn stage1
 
 * the boost capacitors reach only capacitors and open switches while tracking;
 * this holds their top plates at the level a hold phase leaves, 0.9 of the
@@ -30,22 +30,23 @@ bboostn boostdcn 0 v = v(xtrack.xsw.welln) + 0.9*v(vdd)
 rboostn boostdcn xtrack.xsw.boostn 1e12
 
 * charge frozen on each top plate at the sampling edge over the 32 sampling
-* units: legs, cf, half unit and 6.8 units of parasitics to ground
+* units: legs, cf, half unit, dither or balance cell and 6.8 units of
+* parasitics to ground
 bsampledp sampledp 0 v = (16*v(xtrack.topp,xtrack.bp16) + 8*v(xtrack.topp,xtrack.bp8) + 4*v(xtrack.topp,xtrack.bp4) +
 + 2*v(xtrack.topp,xtrack.bp2) + v(xtrack.topp,xtrack.bp1) + v(xtrack.topp,xtrack.bpt) +
-+ 4*v(xtrack.topp,xtrack.cfp) + 0.5*v(xtrack.topp,xtrack.bph) + 6.8*v(xtrack.topp))/32
++ 4*v(xtrack.topp,xtrack.cfp) + 0.5*v(xtrack.topp,xtrack.bph) + 0.25*v(xtrack.topp,xtrack.bpd) + 6.8*v(xtrack.topp))/32
 bsampledn sampledn 0 v = (16*v(xtrack.topn,xtrack.bn16) + 8*v(xtrack.topn,xtrack.bn8) + 4*v(xtrack.topn,xtrack.bn4) +
 + 2*v(xtrack.topn,xtrack.bn2) + v(xtrack.topn,xtrack.bn1) + v(xtrack.topn,xtrack.bnt) +
-+ 4*v(xtrack.topn,xtrack.cfn) + 0.5*v(xtrack.topn,xtrack.bnh) + 6.8*v(xtrack.topn))/32
++ 4*v(xtrack.topn,xtrack.cfn) + 0.5*v(xtrack.topn,xtrack.bnh) + 0.25*v(xtrack.topn,vcm) + 6.8*v(xtrack.topn))/32
 
 * stage 1 amplifying d1 = 16 with the half unit flipped, into the stage-2 load
 xbiasamp vdd 0 ibiasamp bias
 vhold hold 0 0.9 ac 1
-xsw vdd 0 hold hold vrefp vrefn low high low low low low high bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh s1sw
-xdac topp topn cfp cfn bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh 0 dac1
+xsw vdd 0 hold hold vrefp vrefn vcm low high low low low low high low low bp16 bp8 bp4 bp2 bp1 bpt bph bpd bn16 bn8 bn4 bn2 bn1 bnt bnh s1sw
+xdac topp topn cfp cfn bp16 bp8 bp4 bp2 bp1 bpt bph bpd bn16 bn8 bn4 bn2 bn1 bnt bnh vcm 0 dac1
 xamp vdd 0 ibiasamp vcm topp topn cfp cfn outp outn low low cm cm resamp
 xcmp vdd 0 topp topn low c1p c1n comp
-xload vdd 0 outp outn vrefp vrefn vcm high high low low low low low low low c2p c2n stage2
+xload vdd 0 outp outn vrefp vrefn vcm high high low low low low low low low low low low c2p c2n stage2
 
 * dc paths for the summing nodes and the cmfb sense node
 .include benches/amplify_dc.inc

@@ -18,14 +18,14 @@ vclk clk 0 0
 vinp inp 0 0.9
 vinn inn 0 0.9
 
-xsw vdd 0 inp inn vrefp vrefn trk b4 b0 b0 b0 b0 hb bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh s1sw
-xdac yp yn cfp cfn bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh 0 dac1
+xsw vdd 0 inp inn vrefp vrefn vcm trk b4 b0 b0 b0 b0 hb b0 b0 bp16 bp8 bp4 bp2 bp1 bpt bph bpd bn16 bn8 bn4 bn2 bn1 bnt bnh s1sw
+xdac yp yn cfp cfn bp16 bp8 bp4 bp2 bp1 bpt bph bpd bn16 bn8 bn4 bn2 bn1 bnt bnh vcm 0 dac1
 xamp vdd 0 ibias vcm xp xn cfp cfn outp outn sh rst cmy cmx resamp
 xcmp vdd 0 yp yn clk c1p c1n comp
 
 * stage-2 load tracking the residue
 vtrk2 trk2 0 {dvdd}
-xs2 vdd 0 outp outn vrefp vrefn vcm trk2 trk2 b0 b0 b0 b0 b0 b0 clk c2p c2n stage2
+xs2 vdd 0 outp outn vrefp vrefn vcm trk2 trk2 b0 b0 b0 b0 b0 b0 b0 b0 b0 clk c2p c2n stage2
 
 * loop breaks: differential at the ota gates, common mode at the cmfb gate
 vip xp yp dc 0 ac 0.5

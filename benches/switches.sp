@@ -24,7 +24,7 @@ vm5 sigp5 outp 0
 esig5 sigp5 0 sigp 0 1
 
 * stage-2 top-plate switch and vcm half of the array, both on vcm = level
-xs2 vdd 0 lo lo hi lo sig lo hi lo lo lo lo lo lo top2 top2n p32 p16 p8 p4 p2 p1 pt pc n32 n16 n8 n4 n2 n1 nt nc s2sw
+xs2 vdd 0 lo lo hi lo sig lo hi lo lo lo lo lo lo lo lo lo top2 top2n p32 p16 p8 p4 p2 p1 pt pc pd2 pd1 pd0 n32 n16 n8 n4 n2 n1 nt nc s2sw
 vm4 sigp4 top2 0
 esig4 sigp4 0 sigp 0 1
 vm6 sigp6 pc 0

@@ -1109,3 +1109,58 @@ Converter with mismatch
    attempt ran twelve converters beside other simulations, each with about
    40 % of a core, so near the 45-minute time-out that it was stopped. It
    is not part of this record.
+Calibration dithers
+-------------------
+
+dac1 is built from one 2.5 um MIM cell, four to a unit, so that the dither
+cell is a quarter of a unit by count. s1sw moves that cell's plate and s2sw
+moves three groups of dac2's VCM half. Figures are from the benches named,
+at tt unless stated.
+
+Half unit short of the four-cell unit
+   The first redraw gave the half unit half the area of four cells with the
+   kit's edge term (5 by 2.58 um). ``centering`` then gave 8.42 mV at
+   ss_cold and ss_hot against the 8 mV row, and 6.22 mV at tt against 2.70
+   mV before. A unit of four cells carries more edge term and more extracted
+   wiring than one plate of the same area, so the half unit was 1.5 to 1.9 %
+   short of half a unit (``core_caps``). It is now sized on the extracted
+   unit at tt (5 by 2.59 um with the painted cells below), and ``centering``
+   gives 1.67, 4.51, 4.54 and 1.27 mV at tt, ss_cold, ss_hot and ff_cold.
+
+Bit weights moved by the generator's bottom-plate strip
+   The kit's generator brings every bottom plate up to a metal4 strip beside
+   its capm, 1.36 um from the top plate of the next unit in the row. Every
+   unit but the last of its row thus had about 0.5 fF more on its own plate.
+   The 8-unit group, with a quarter of its units at a row end, came out
+   0.23 % light against the 4-unit group, the MSB step of the extracted
+   array 0.57 % of a unit large, and ``model_sndr`` fell from 60.24 to
+   59.65 dB SNDR and from 73.9 to 69.7 dB SFDR. Shorted guard units at the
+   row ends evened the weights but added 18 fF to the top plates against
+   their 80 fF row. The cells are now painted by the script without the
+   strip and their plates joined by a metal3 spine. The MSB step is 0.23 %
+   of a unit large, the top-plate parasitic 59.2 fF, and ``model_sndr``
+   gives 60.60 dB SNDR and 80.9 dB SFDR.
+
+Dither cell light against the unit
+   With one metal3 plate under the four cells of a unit, each metal4 bar
+   between their top plates ran over 0.84 um of that plate, about 0.14 fF a
+   bar from its edges by Magic's side-overlap coefficient. The dither cell has no bar, and came out 0.4 % light
+   against the mean cell. Plates 0.44 um apart on a common spine break
+   capm.11 at every notch, so the cells of a unit now stand 1.14 um apart as
+   those of neighbouring units do, and the bars cross no metal3 beyond the
+   plate margins. ``core_caps`` gives 0.04 to 0.06 % over the corners.
+
+Dither cell coupled to topn
+   The half row lies between a topp channel and a topn channel, so the
+   dither cell's plate saw 0.048 fF of the topn line above it, which no
+   sampling cell sees. Since only the p-side cell moves, that coupling comes
+   off its weight, 0.32 % of it. The channel above the half row is 4 um high
+   instead of 2 um, which leaves 0.019 fF, and ``model_array`` gives
+   ``dac1_dither`` = 3.1230 mV against the nominal 3.125 mV.
+
+Design rules in the redrawn ring
+   The ring rows of single cells are 2.9 um high, which put the metal5 frame
+   over them 0.85 um from the strips over the next lines (met5.2). The frame
+   now runs on to meet those strips. The side dummies' straps above the half
+   row started from the half row's own height, 0.04 um above the dummy
+   cell's plate (met3.2, capm.11), and now start from the plate.

@@ -1,8 +1,8 @@
 * dorsap top level: both stages, bias, and the controller behind its bridges
 .subckt dorsap vdd vss inp inn vrefp vrefn vcm clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr
 xbias vdd vss ibias bias
-x1 vdd vss inp inn vrefp vrefn vcm ibias trk1 b1_4 b1_3 b1_2 b1_1 b1_0 hb sh1 rst clk1 c1p c1n outp outn stage1
-x2 vdd vss outp outn vrefp vrefn vcm trk2 sh2 b2_5 b2_4 b2_3 b2_2 b2_1 b2_0 clk2 c2p c2n stage2
+x1 vdd vss inp inn vrefp vrefn vcm ibias trk1 b1_4 b1_3 b1_2 b1_1 b1_0 hb dp dm sh1 rst clk1 c1p c1n outp outn stage1
+x2 vdd vss outp outn vrefp vrefn vcm trk2 sh2 b2_5 b2_4 b2_3 b2_2 b2_1 b2_0 sd2 sd1 sd0 clk2 c2p c2n stage2
 
 * controller through d_cosim; first node of each vector is its msb
 ain [clk rst_n c1p c2p] [clk_d rst_n_d c1p_d c2p_d] dorsap_adc

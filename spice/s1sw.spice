@@ -1,5 +1,5 @@
 * stage-1 bottom-plate switches
-.subckt s1sw vdd vss inp inn vrefp vrefn trk b4 b3 b2 b1 b0 hb bp16 bp8 bp4 bp2 bp1 bpt bph bn16 bn8 bn4 bn2 bn1 bnt bnh
+.subckt s1sw vdd vss inp inn vrefp vrefn vcm trk b4 b3 b2 b1 b0 hb dp dm bp16 bp8 bp4 bp2 bp1 bpt bph bpd bn16 bn8 bn4 bn2 bn1 bnt bnh
 
 * bootstrap timing
 * In hold, bootd falls 0.35 to 1.3 ns after bootb rises, so the well is pulled
@@ -216,16 +216,36 @@ XH1N hbb hb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58
 XH1P hbb hb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nmos
 XH2N hbp hbb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives two minimum gates
 XH2P hbp hbb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nmos
-XHPP bph hbb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half-unit load, 26 fF
-XHPN bph hbb vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kit minimum, well under 1 ns with the 26 fF half unit
+XHPP bph hbb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half-unit load, 28 fF
+XHPN bph hbb vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kit minimum, well under 1 ns with the 28 fF half unit
 XHNP bnh hbp vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matched to xhpp
 XHNN bnh hbp vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xhpn
+
+* dither cell: vcm while dp and dm are low, vrefn while dp is high, vrefp
+* while dm is high
+XD1N dpb dp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load on the bridge
+XD1P dpb dp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nmos
+XD2N dpg dpb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives one minimum gate
+XD2P dpg dpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nmos
+XD3N dmb dm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load on the bridge
+XD3P dmb dm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nmos
+XD4N dcn dp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, parallel pair
+XD5N dcn dm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, parallel pair
+XD4P d1 dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pmos twice as wide
+XD5P dcn dm d1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pmos twice as wide
+XD6N dcp dcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives one lvt gate
+XD6P dcp dcn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nmos
+XDCN bpd dcn vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt gate at mid-rail; kit minimum, the 14 fF cell settles within the 30 ns track
+XDCP bpd dcp vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos, lvt pmos needs l >= 0.35
+XDRN bpd dpg vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kit minimum, well under 1 ns with the 14 fF cell
+XDRP bpd dmb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xhpp
 
 * estimated wire loads: input and reference buses across the array
 CWIP inp vss 30f
 CWIN inn vss 30f
 CWRP vrefp vss 40f
 CWRN vrefn vss 40f
+CWCM vcm vss 10f
 
 * estimated loads of the bootstrap: gate lines along the six legs, the
 * capacitor's top plate with the n-well under xbtp and xbgp, and the isolated
