@@ -120,13 +120,13 @@ if dither ne 1
   let failed = 1
 end
 
-* d and valid at c10 + 5 ns of each conversion: (vin + 0.8 V) / 1.5625 mV is
+* d and valid at c14 + 5 ns of each conversion: (vin + 0.8 V) / 1.5625 mV is
 * 590.976, which the stage-2 dither rounds to 590 or 591
 let code = (v(d9) gt 0.9) * 512 + (v(d8) gt 0.9) * 256 + (v(d7) gt 0.9) * 128
 + + (v(d6) gt 0.9) * 64 + (v(d5) gt 0.9) * 32 + (v(d4) gt 0.9) * 16
 + + (v(d3) gt 0.9) * 8 + (v(d2) gt 0.9) * 4 + (v(d1) gt 0.9) * 2 + (v(d0) gt 0.9)
 let valid_level = v(valid) gt 0.9
-let when = 150n
+let when = 190n
 while when < 1100n
   let dcode = -1
   let dvalid = -1

@@ -1,7 +1,7 @@
 export DESIGN_NAME = dorsap_ctrl
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/dorsap_ctrl.sv
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/dorsap_pkg.sv $(DESIGN_DIR)/../rtl/dorsap_ctrl.sv
 export SDC_FILE      = $(DESIGN_DIR)/dorsap_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -12,12 +12,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # drivers and loads
-set stage1 [get_ports {sh1 trk1 b1[*] hb rst}]
-set stage2 [get_ports {sh2 trk2 b2[*]}]
+set stage1 [get_ports {sh1 trk1 b1[*] hb dp dm rst}]
+set stage2 [get_ports {sh2 trk2 b2[*] sd[*]}]
 set user   [get_ports {d[*] valid ovr}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
-set_load 0.010 [get_ports {sh1 trk1 b1[*] hb rst sh2 trk2 b2[*] clk1 clk2}]
+set_load 0.010 [get_ports {sh1 trk1 b1[*] hb dp dm rst sh2 trk2 b2[*] sd[*] clk1 clk2}]
 set_load 0.020 $user
 
 # comparators
@@ -36,6 +36,10 @@ set_input_delay -min 0.0 -clock clk -reference_pin [get_ports clk2] [get_ports c
 # timed as recovery and removal on every other register. Its release may
 # fall anywhere in the cycle, so it gets no timing of its own.
 set_false_path -from [get_ports rst_n]
+
+# CAL_EN is a static setting from the user's side, taken through a
+# two-register synchronizer
+set_false_path -from [get_ports cal_en]
 
 # switch lines
 # Each line is timed against its stage's comparator clock at the port,

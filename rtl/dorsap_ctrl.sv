@@ -109,11 +109,11 @@ module dorsap_ctrl
   assign clk2 = clk & enable2;
 
   // stage-1 SAR, MSB test at c4 fall, bits at c5..c9 falls
-  // The bit under test and the other bits' next values come from registers
-  // set on the rising edge, so that comp1 passes one multiplexer before sar1.
-  // The half cycle at 200 MHz leaves no room for more after the comparator.
-  // The register is cleared at c1 fall under the mask so that b1 stays at
-  // zero from c1 rise until the MSB test code is applied.
+  // The bit under test and the next value of the other bits are registered
+  // on the rising edge, so that comp1 passes a single multiplexer in the
+  // half cycle that 200 MHz leaves after the comparator. The register is
+  // cleared at c1 fall under the mask so that b1 stays at zero from c1 rise
+  // until the MSB test code is applied.
   logic [4:0] sar1;
   logic [4:0] test1;
   logic [4:0] rest1;
@@ -193,7 +193,7 @@ module dorsap_ctrl
 
   function automatic logic [30:0] advance(input logic [30:0] state);
     logic [30:0] next = state;
-    for (int step = 0; step < 4; step++) next = {next[29:0], next[30] ^ next[27]};
+    for (int shift = 0; shift < 4; shift++) next = {next[29:0], next[30] ^ next[27]};
     return next;
   endfunction
 
@@ -223,19 +223,27 @@ module dorsap_ctrl
   // mu p r, with r exact in RESIDUE_FRACTION bits, is added without
   // rounding. The product takes g to SCALE_FRACTION bits. Because the loop
   // drives exactly that truncated scale, the truncation does not bias it.
-  localparam int GAIN_FRACTION = RESIDUE_FRACTION + MU_SHIFT;
-  localparam int GAIN_WIDTH    = GAIN_FRACTION + 1;
-  localparam int SUM_WIDTH     = GAIN_WIDTH + 2;
-  localparam int LOW_WIDTH     = SCALE_FRACTION + 6;
-  localparam int HIGH_WIDTH    = SCALE_FRACTION + 7;
-  localparam int RESIDUE_WIDTH = RESIDUE_FRACTION + 8;
-  localparam int TOTAL_WIDTH   = RESIDUE_FRACTION + 12;
+  localparam int GAIN_FRACTION  = RESIDUE_FRACTION + MU_SHIFT;
+  localparam int GAIN_WIDTH     = GAIN_FRACTION + 1;
+  localparam int GAIN_LOW       = GAIN_WIDTH / 2;
+  localparam int STEP_WIDTH     = RESIDUE_FRACTION + 6;
+  localparam int RESIDUE_WIDTH  = RESIDUE_FRACTION + 8;
+  localparam int TOTAL_WIDTH    = RESIDUE_FRACTION + 12;
+  localparam int PARTIAL_WIDTH  = SCALE_FRACTION + 4;
 
-  // D leaves at OUTPUT_CYCLE, after the product and the residue
+  // schedule
+  // The product takes five radix-4 steps at c8..c12 rise and the residue
+  // follows at c13. D leaves at OUTPUT_CYCLE, and g is written over the
+  // four cycles after it, well before the next product reads it.
   localparam int OUTPUT_CYCLE = (4 + LATENCY) % 20;
 
-  if (LATENCY < 26 || LATENCY > 35) begin : latency_check
-    $error("LATENCY %0d leaves the correction fewer than three cycles after c7", LATENCY);
+  if (OUTPUT_CYCLE < 14 || OUTPUT_CYCLE > 15) begin : latency_check
+    $error("LATENCY %0d does not fit the correction's schedule", LATENCY);
+  end
+
+  // An update of up to 25 mu must leave g well inside 0 to 2.
+  if (MU_SHIFT < 8) begin : step_check
+    $error("MU_SHIFT %0d is too coarse for the scale register", MU_SHIFT);
   end
 
   localparam longint unsigned GAIN_UNIT = 64'd1 << GAIN_FRACTION;
@@ -252,49 +260,54 @@ module dorsap_ctrl
   assign scale = gain[GAIN_FRACTION -: SCALE_FRACTION + 1];
 
   // c7 rise: the conversion's D1, x in eighths of a stage-2 LSB, p and s
-  logic [4:0]        held_coarse;
-  logic signed [9:0] held_offset;
-  logic              held_plus;
-  logic              held_minus;
-  logic              held_valid;
-  logic              held_over;
+  logic [4:0]  held_coarse;
+  logic [10:0] multiplier;
+  logic        held_plus;
+  logic        held_minus;
+  logic        held_valid;
+  logic        held_over;
+
+  // c8..c12 rise: g x, two bits of x a step
+  // partial holds the product above the bits already shifted into product_low.
+  logic signed [PARTIAL_WIDTH-1:0] partial;
+  logic signed [PARTIAL_WIDTH-1:0] addend;
+  logic signed [PARTIAL_WIDTH-1:0] partial_sum;
+  logic [9:0]                      product_low;
+  logic                            digit_one;
+  logic                            digit_two;
+  logic                            digit_negative;
+
+  assign digit_one      = multiplier[1] ^ multiplier[0];
+  assign digit_two      = multiplier[2] ? !multiplier[1] && !multiplier[0] : multiplier[1] && multiplier[0];
+  assign digit_negative = multiplier[2];
+  assign addend         = digit_two ? PARTIAL_WIDTH'({scale, 1'b0}) : digit_one ? PARTIAL_WIDTH'(scale) : '0;
+  assign partial_sum    = partial + (digit_negative ? ~addend : addend) + PARTIAL_WIDTH'(digit_negative);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       held_coarse <= 5'd0;
-      held_offset <= 10'sd0;
+      multiplier  <= 11'd0;
       held_plus   <= 1'b0;
       held_minus  <= 1'b0;
       held_valid  <= 1'b0;
       held_over   <= 1'b0;
+      partial     <= '0;
+      product_low <= 10'd0;
     end else if (cycle_next == 5'd7) begin
       held_coarse <= code1;
-      held_offset <= {{2{~sar2[5]}}, sar2[4:0], 3'b000} - {7'd0, sd};
+      multiplier  <= {{{2{~sar2[5]}}, sar2[4:0], 3'b000} - {7'd0, sd}, 1'b0};
       held_plus   <= dither_plus;
       held_minus  <= dither_minus;
       held_valid  <= primed;
       held_over   <= sar2 == 6'd0 || sar2 == 6'd63;
+      partial     <= '0;
+    end else if (cycle_next >= 5'd8 && cycle_next <= 5'd12) begin
+      multiplier  <= {{2{multiplier[10]}}, multiplier[10:2]};
+      partial     <= partial_sum >>> 2;
+      product_low <= {partial_sum[1:0], product_low[9:2]};
     end
 
-  // two cycles before the output: g x in two halves of x
-  logic [LOW_WIDTH-1:0]         product_low;
-  logic signed [HIGH_WIDTH-1:0] product_high;
-  logic signed [HIGH_WIDTH-1:0] scale_signed;
-  logic signed [HIGH_WIDTH-1:0] offset_high;
-
-  assign scale_signed = HIGH_WIDTH'($signed({1'b0, scale}));
-  assign offset_high  = HIGH_WIDTH'($signed(held_offset[9:5]));
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      product_low  <= '0;
-      product_high <= '0;
-    end else if (cycle_next == 5'(OUTPUT_CYCLE - 2)) begin
-      product_low  <= LOW_WIDTH'(scale) * LOW_WIDTH'(held_offset[4:0]);
-      product_high <= scale_signed * offset_high;
-    end
-
-  // one cycle before: r = g x - 2 p
+  // c13 rise: r = g x - 2 p
   logic signed [RESIDUE_WIDTH-1:0] residue;
   logic signed [RESIDUE_WIDTH-1:0] removal;
 
@@ -303,17 +316,16 @@ module dorsap_ctrl
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) residue <= '0;
     else if (cycle_next == 5'(OUTPUT_CYCLE - 1))
-      residue <= (RESIDUE_WIDTH'(product_high) <<< 5) + RESIDUE_WIDTH'($signed({1'b0, product_low})) - removal;
+      residue <= $signed({partial[RESIDUE_WIDTH-11:0], product_low}) - removal;
 
-  // output register, and g <- g - mu p r within the gate and limits
+  // output register, and the step of g <- g - mu p r within the gate
   logic signed [TOTAL_WIDTH-1:0] base;
   logic signed [TOTAL_WIDTH-1:0] total;
   logic signed [TOTAL_WIDTH-1:0] whole;
   logic [9:0]                    code;
   logic                          update;
-  logic signed [SUM_WIDTH-1:0]   gain_step;
-  logic signed [SUM_WIDTH-1:0]   gain_sum;
-  logic [GAIN_WIDTH-1:0]         gain_next;
+  logic [STEP_WIDTH-1:0]         step;
+  logic                          step_carry;
 
   // 32 D1 + 16 + 1/2
   assign base  = $signed({{(TOTAL_WIDTH - RESIDUE_FRACTION - 10){1'b0}}, held_coarse, 5'b10000,
@@ -322,24 +334,47 @@ module dorsap_ctrl
   assign whole = total >>> RESIDUE_FRACTION;
   assign code  = whole < 0 ? 10'd0 : whole > 1023 ? 10'd1023 : whole[9:0];
 
-  assign update    = (held_plus | held_minus) && residue >= -LIMIT && residue <= LIMIT;
-  assign gain_step = held_plus ? -SUM_WIDTH'(residue) : SUM_WIDTH'(residue);
-  assign gain_sum  = $signed({2'b00, gain}) + gain_step;
-  assign gain_next = gain_sum < $signed({2'b00, GAIN_MIN}) ? GAIN_MIN
-                   : gain_sum > $signed({2'b00, GAIN_MAX}) ? GAIN_MAX
-                   : gain_sum[GAIN_WIDTH-1:0];
+  assign update = (held_plus | held_minus) && residue >= -LIMIT && residue <= LIMIT;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      d     <= 10'd0;
-      valid <= 1'b0;
-      ovr   <= 1'b0;
-      gain  <= GAIN_ONE;
+      d          <= 10'd0;
+      valid      <= 1'b0;
+      ovr        <= 1'b0;
+      step       <= '0;
+      step_carry <= 1'b0;
     end else if (cycle_next == 5'(OUTPUT_CYCLE)) begin
-      d     <= code;
-      valid <= held_valid;
-      ovr   <= held_over;
-      if (update) gain <= gain_next;
+      d          <= code;
+      valid      <= held_valid;
+      ovr        <= held_over;
+      step       <= !update ? '0 : held_plus ? ~residue[STEP_WIDTH-1:0] : residue[STEP_WIDTH-1:0];
+      step_carry <= update & held_plus;
+    end
+
+  // g written in two halves, then held within 0.9 to 1.1
+  logic gain_carry;
+  logic below;
+  logic above;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      gain       <= GAIN_ONE;
+      gain_carry <= 1'b0;
+      below      <= 1'b0;
+      above      <= 1'b0;
+    end else if (cycle_next == 5'(OUTPUT_CYCLE + 1)) begin
+      {gain_carry, gain[GAIN_LOW-1:0]} <= {1'b0, gain[GAIN_LOW-1:0]} + {1'b0, step[GAIN_LOW-1:0]}
+                                        + (GAIN_LOW + 1)'(step_carry);
+    end else if (cycle_next == 5'(OUTPUT_CYCLE + 2)) begin
+      gain[GAIN_WIDTH-1:GAIN_LOW] <= gain[GAIN_WIDTH-1:GAIN_LOW]
+                                   + (GAIN_WIDTH - GAIN_LOW)'($signed(step[STEP_WIDTH-1:GAIN_LOW]))
+                                   + (GAIN_WIDTH - GAIN_LOW)'(gain_carry);
+    end else if (cycle_next == 5'(OUTPUT_CYCLE + 3)) begin
+      below <= gain < GAIN_MIN;
+      above <= gain > GAIN_MAX;
+    end else if (cycle_next == 5'(OUTPUT_CYCLE + 4)) begin
+      if (below) gain <= GAIN_MIN;
+      if (above) gain <= GAIN_MAX;
     end
 
 endmodule

@@ -1,8 +1,8 @@
 package dorsap_pkg;
 
   // CLK cycles from the stage-1 sampling edge (c4 rise) to the CLK rise that
-  // registers the conversion's D, VALID and OVR (c10 rise of the next frame)
-  localparam int LATENCY = 26;
+  // registers the conversion's D, VALID and OVR (c14 rise of the next frame)
+  localparam int LATENCY = 30;
 
   // fraction bits of the stage-2 scale in the product, and of the residue
   localparam int SCALE_FRACTION   = 16;

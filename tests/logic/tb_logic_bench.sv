@@ -2,11 +2,11 @@
 
 module tb_logic_bench;
 
-  localparam real PERIOD   = 10.0;
-  localparam real LSB      = 1.6 / 1024.0;
-  localparam int  LATENCY  = dorsap_pkg::LATENCY;
+  localparam real PERIOD       = 10.0;
+  localparam real LSB          = 1.6 / 1024.0;
+  localparam int  LATENCY      = dorsap_pkg::LATENCY;
   localparam int  OUTPUT_CYCLE = (4 + LATENCY) % 20;
-  localparam int  WATCHDOG = 400000;
+  localparam int  WATCHDOG     = 500000;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b0;
@@ -478,7 +478,7 @@ module tb_logic_bench;
     check(plus > 0.45 * (plus + minus) && minus > 0.45 * (plus + minus),
           $sformatf("p = +1 on %0d and -1 on %0d conversions", plus, minus));
 
-    // the overload gate and the hold
+    // overload gate and hold
     production.band_check = 1'b0;
     production.hold_overload(1000, 70.0);
     production.hold_overload(50, -5.0);
@@ -507,6 +507,7 @@ module tb_logic_bench;
       end
     end
 
+    // limits
     fast.settle(0.8, 1000, early, average);
     check(fast.highest == fast.gain_max, $sformatf("g reached %.6f, not the upper limit 1.1",
                                                    fast.gain_value(fast.highest)));
@@ -626,6 +627,7 @@ module calibration_harness #(
   int      requested = 0;
   int      checked   = 0;
   int      previous_code = -1;
+  longint  previous_gain;
   bit      band_check = 1'b0;
   longint  reference_gain;
   int      dither_seen [3][8];
@@ -699,14 +701,19 @@ module calibration_harness #(
     end
   endtask
 
-  // D before and after the edge LATENCY cycles from sampling, and g after it
+  // D before and after the edge LATENCY cycles from sampling
+  // g must hold the previous conversion's update by then, and this one's
+  // update may start only after the edge.
   task automatic check_output();
     int     code;
     bit     over;
     longint gain;
 
     #(LATENCY * PERIOD - 1.0);
-    if (previous_code >= 0 && d !== 10'(previous_code)) fail($sformatf("d %0d changed before its latency, expected %0d", d, previous_code));
+    if (previous_code >= 0) begin
+      if (d !== 10'(previous_code)) fail($sformatf("d %0d changed before its latency, expected %0d", d, previous_code));
+      check_gain();
+    end
     #2.0;
     if (expected_code.size() == 0) begin
       fail("no conversion reached stage 2 in time");
@@ -719,13 +726,17 @@ module calibration_harness #(
     if (valid !== 1'b1) fail("valid low on a calibrated conversion");
     if (d !== 10'(code)) fail($sformatf("d %0d, expected %0d", d, code));
     if (ovr !== over) fail($sformatf("ovr %b, expected %b", ovr, over));
-    if (gain_now() != gain)
-      fail($sformatf("g %0d after the update, expected %0d", gain_now(), gain));
+    previous_code = code;
+    previous_gain = gain;
+  endtask
+
+  task automatic check_gain();
+    if (gain_now() != previous_gain)
+      fail($sformatf("g %0d after the update, expected %0d", gain_now(), previous_gain));
     if (gain_now() < gain_min || gain_now() > gain_max)
       fail($sformatf("g %.6f outside 0.9 to 1.1", gain_value(gain_now())));
     if (gain_now() < lowest) lowest = gain_now();
     if (gain_now() > highest) highest = gain_now();
-    previous_code = code;
   endtask
 
   // dither windows
@@ -778,6 +789,7 @@ module calibration_harness #(
     repeat (2 * 20) @(posedge clk);
     if (checked != requested)
       fail($sformatf("%0d of %0d calibrated conversions checked", checked, requested));
+    if (previous_code >= 0) check_gain();
     running = 1'b0;
   endtask
 
