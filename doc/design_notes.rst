@@ -1109,3 +1109,46 @@ Converter with mismatch
    attempt ran twelve converters beside other simulations, each with about
    40 % of a core, so near the 45-minute time-out that it was stopped. It
    is not part of this record.
+
+Calibration controller
+----------------------
+
+Stage-2 offset formed in nine bits
+   The first correction formed 8 (D2 - 32) - s from a nine-bit
+   concatenation, so a negative x lost its sign and every code below the
+   middle of stage 2 came out 64 high (``logic_bench``, d 128 for 64). x is
+   now sign-extended to ten bits.
+
+Scale update and product too slow at the slow corner
+   The first calibrating controller formed each half of the product in one
+   cycle and the update of g with both limits in another. Its
+   ``logic_flow`` run reached the bench's 20-minute limit in detailed
+   routing, after clock-tree synthesis had left -5.24 ns on g (16.7 ns of
+   or4 chains, the negation of r, a 46-bit adder and both limit compares in
+   the ss_n40C_1v60 library) and about -1.7 ns on the product. The product
+   is now five radix-4 Booth steps on a 20-bit accumulator at c8 to c12 rise,
+   r follows at c13 and D at c14, and g is written in two halves with its
+   limit test and limit in the two cycles after. LATENCY went from 26 to 30,
+   and the flow closed in about 10 minutes with 0.24 ns of setup slack at
+   the slow corner.
+
+Output bits above 31 lost in co-simulation
+   With the 36-bit output vector, ``make logic-smoke`` read codes 1007 and 78
+   for 590, and sh1 showed no edge in the third conversion. The shim that
+   vlnggen compiles tests each bit with ``1 << i`` on an int, so bits 32 to
+   35 (sh1, trk1, b1[4:3]) repeated bits 0 to 3. ``rtl/dorsap_cosim.v`` now
+   has two 18-bit output ports, declared and named in the order of the
+   deck's nodes.
+
+$isunknown on the longer output list
+   Icarus 13 returned 1 from $isunknown on the concatenation of the
+   controller's outputs once dp, dm and sd were added, although every bit
+   was known, and ``logic_bench`` counted every half cycle as a failure. The
+   bench now compares the reduction XOR of the list with x.
+
+200 MHz at the typical corner, resolved
+   Both SAR registers now take the bit under test and the next value of
+   their other bits from registers set on the rising edge, so a decision
+   passes only the input buffer and one mux2i (0.26 ns at tt) before it is
+   taken. The typical-corner slack at 5 ns went from -0.54 to 0.18 ns
+   (``logic_flow``).

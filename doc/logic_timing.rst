@@ -1,11 +1,144 @@
 Controller timing
 =================
 
-The controller (``rtl/dorsap_ctrl.sv``) is placed and routed by the stock
-OpenROAD flow on sky130hd from ``flow/config.mk``, with the constraints in
-``flow/dorsap_ctrl.sdc``. ``make logic-flow`` runs the flow from an empty
-``build/flow``, times the routed layout with its extracted parasitics and
-prints the figures below. Every figure is read from a report of that run.
+The controller (``rtl/dorsap_ctrl.sv`` with its package ``rtl/dorsap_pkg.sv``)
+is placed and routed by the stock OpenROAD flow on sky130hd from
+``flow/config.mk``, with the constraints in ``flow/dorsap_ctrl.sdc``.
+``make logic-flow`` runs the flow from an empty ``build/flow``, times the
+routed layout with its extracted parasitics and prints the figures below.
+Every figure in this document is read from the reports of
+``signoff sim signoff/dorsap.toml logic_flow --corner tt`` on commit
+0c20630.
+
+Conversion schedule
+-------------------
+
+A conversion takes 20 CLK cycles, c0 to c19. The conversion sampled in
+frame n is corrected in frame n+1 while stage 1 works on the next one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Frame
+     - Action
+   * - c4 rise
+     - n
+     - stage 1 samples (sh1 falls)
+   * - c4 fall to c9 fall
+     - n
+     - stage-1 SAR
+   * - c7 rise
+     - n
+     - LFSR advanced by four bits, p drawn, CAL_EN sampled
+   * - c9 fall
+     - n
+     - hb rises, with dp for p = +1 or dm for p = -1
+   * - c10 rise
+     - n
+     - D1 copied into its register
+   * - c12 rise
+     - n
+     - sd[2:0] set to s
+   * - c1 rise
+     - n+1
+     - hb falls, with dp and dm
+   * - c0 fall to c6 fall
+     - n+1
+     - stage-2 SAR
+   * - c7 rise
+     - n+1
+     - D1, x = D2 - 32 - s, p, VALID and OVR captured
+   * - c8 to c12 rise
+     - n+1
+     - product g x, two bits of x a step (radix-4 Booth)
+   * - c13 rise
+     - n+1
+     - r = g x - 2 p
+   * - c14 rise
+     - n+1
+     - D, VALID and OVR registered, step of g formed
+   * - c15 to c18 rise
+     - n+1
+     - g written: low half, high half, limit test, limit
+
+D, VALID and OVR of a conversion change together on the CLK rise 30 cycles
+after its sampling edge (``LATENCY`` in ``dorsap_pkg``), which is c14 rise
+of the following frame, and hold for 20 cycles. The first conversion after
+reset starts at the third CLK rise after rst_n is released. VALID stays low
+until that conversion's code is registered.
+
+Calibration
+-----------
+
+The correction forms
+
+    D = floor(32 D1 + g x - 2 p + 16 + 1/2), clipped to 0 ... 1023, with x = D2 - 32 - s
+
+where s = sd[2:0] / 8 in stage-2 LSB and p = 0 when the conversion has no
+dither. After D is registered, g moves by -mu p r with mu = 2^-MU_SHIFT
+(parameter ``MU_SHIFT`` of ``dorsap_ctrl``, 24 by default). The update is
+made only when the conversion was dithered and r lies within -25 to 25,
+and g is then held within 0.9 to 1.1. With g = 1 and no dither the code is
+exactly 32 D1 + D2 - 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Bits
+     - Fraction bits
+     - Range
+   * - g
+     - 44
+     - 43 (19 + MU_SHIFT)
+     - 1 at reset, ceil(0.9 x 2^43) to floor(1.1 x 2^43)
+   * - g in the product
+     - 17
+     - 16 (``SCALE_FRACTION``)
+     - top bits of g
+   * - x
+     - 10, signed
+     - 3
+     - -32.875 to 31
+   * - r
+     - 27, signed
+     - 19 (``RESIDUE_FRACTION``)
+     - exact g x - 2 p
+
+The 16 fraction bits of the scale and the 3 of x give r its 19, so r is
+exact, and g carries 19 + MU_SHIFT fraction bits, so mu p r is added to g
+without truncation and no update is lost. Only the product takes g truncated to 16 fraction bits.
+Because the loop sets the mean of exactly that truncated value, the
+truncation sets no bias, and while g is held it moves a stage-1 transition
+by at most 32 x 2^-16 = 0.0005 LSB.
+
+The dither bits come from a 31-bit Fibonacci LFSR with the polynomial
+x^31 + x^28 + 1, reset to 0x2d5ac3e1 (``LFSR_SEED``) and advanced by four
+bits at every c7 rise. p is +1 when bit 0 is set, and sd2, sd1 and sd0 are
+bits 3, 2 and 1. 2^31 - 1 is prime, so the four-bit step still passes
+through every non-zero state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Changes
+     - Held
+   * - dp, dm
+     - rise with hb at c9 fall, fall with hb at the next c1 rise
+     - p changes at c7 rise, while hb is low, so neither line can glitch
+   * - sd[2:0]
+     - c12 rise, while trk2 is high
+     - through the stage-2 SAR, c0 fall to c6 fall of the next frame
+   * - CAL_EN
+     - two-register synchronizer, sampled at c7 rise with p
+     - one value for the conversion's dithers and its update
+
+A conversion therefore has both dithers and its update, or none. A change of
+CAL_EN takes effect from the first conversion whose c7 rise comes two or
+more CLK rises after it. With CAL_EN low, dp, dm and sd stay low and g keeps
+its value.
 
 Corners and clock
 -----------------
@@ -55,12 +188,17 @@ against CLK at the pin.
      - 2.0
      - 0.0
      - driven by buf_4
-   * - sh1, trk1, b1, hb, rst
+   * - rst_n, cal_en (inputs)
+     - false path
+     -
+     -
+     - driven by buf_4
+   * - sh1, trk1, b1, hb, dp, dm, rst
      - both edges of clk1 at the port
      - 0.25 T
      - 0.0
      - 10
-   * - sh2, trk2, b2
+   * - sh2, trk2, b2, sd
      - both edges of clk2 at the port
      - 0.25 T
      - 0.0
@@ -79,8 +217,9 @@ against CLK at the pin.
 The 2.0 ns of the comparator inputs cover the slowest decision on 1 mV
 (1.05 ns at ss_hot in ``comp_offset``) with the comparator's clock buffer and
 the bridge. A switch line must settle within a quarter period of its edge.
-rst_n is a false path, because it only clears the reset synchronizer, whose
-output is timed as recovery and removal on every other register.
+rst_n only clears the reset synchronizer, whose output is timed as recovery
+and removal on every other register, and cal_en only feeds its own
+synchronizer.
 
 Results at 100 MHz
 ------------------
@@ -93,17 +232,17 @@ Results at 100 MHz
      - fast
      - Printed
    * - Setup slack (ns)
-     - 0.585
-     - 1.946
-     - setup_slack_ns = 0.5850
+     - 0.240
+     - 1.844
+     - setup_slack_ns = 0.2403
    * - Hold slack (ns)
-     - 0.716
-     - 0.212
-     - hold_slack_ns = 0.2123
+     - 0.661
+     - 0.196
+     - hold_slack_ns = 0.1956
    * - Total power (uW)
-     - 378
-     - 561
-     - power_uw = 561.0000
+     - 2340
+     - 3490
+     - power_uw = 3490.0000
    * - Detailed-route DRC violations
      -
      -
@@ -111,13 +250,15 @@ Results at 100 MHz
    * - Core area (um2)
      -
      -
-     - core_area_um2 = 5675.4400
+     - core_area_um2 = 34798.4000
 
-The worst setup path at the slow corner is b2[5] to its output port, 0.59 ns
-inside the quarter-period budget. The worst hold path is the second stage
-of the reset synchronizer at the fast corner. Power is the flow's estimate
-with its default switching activity. The core holds 2902 um2 of cells
-(51 % utilization, tap cells included), and the die is 6346 um2.
+The worst setup path at the slow corner is trk1 to its port, 0.24 ns inside
+the quarter-period budget. The worst hold path is the second stage of the
+reset synchronizer at the fast corner. Power is the flow's estimate with its
+default switching activity, which toggles every register at that rate,
+although most of the calibration registers load once a conversion. The core
+holds 15949 um2 of cells (46 % utilization, tap cells included), and the die
+is 36349 um2.
 
 Output timing
 -------------
@@ -132,26 +273,28 @@ with 20 fF on each output and the 5 % derate. It includes the clock tree.
      - Min (ns)
      - Max (ns)
    * - slow
-     - 1.835
-     - 2.144
+     - 2.535
+     - 2.902
    * - typical
-     - 0.924
-     - 1.074
+     - 1.249
+     - 1.432
    * - fast
-     - 0.609
-     - 0.701
+     - 0.828
+     - 0.945
 
-The printed figures are output_delay_min_ns = 0.6085 and
-output_delay_max_ns = 2.1439.
+The printed figures are output_delay_min_ns = 0.8282 and
+output_delay_max_ns = 2.9025.
 
 200 MHz at the typical corner
 -----------------------------
 
 The routed layout is timed with the typical library and a 5 ns clock. The
-port budgets scale with the period, and the comparator keeps its 2.0 ns. The setup slack is -0.542 ns
-(typ_setup_slack_5ns_ns). The failing path runs from comp1 to a stage-1 SAR
-register (sar1[2]) that takes the decision on the falling edge, half a cycle
-after the comparator clock.
+port budgets scale with the period, and the comparator keeps its 2.0 ns. The
+setup slack is 0.181 ns (typ_setup_slack_5ns_ns = 0.1814). The worst path
+runs from comp1 to a stage-1 SAR register (sar1[3]) that takes the decision
+on the falling edge, half a cycle after the comparator clock. The bit under
+test is registered on the rising edge before, so the decision passes only
+the input buffer and one multiplexer.
 
 .. list-table::
    :header-rows: 1
@@ -159,16 +302,12 @@ after the comparator clock.
    * - Step
      - Time (ns)
    * - clk1 at the port after CLK rise
-     - 0.55
+     - 0.63
    * - comparator decision
      - 2.00
-   * - input buffer and four gates to sar1[2]
-     - 0.80
+   * - input buffer and mux2i to sar1[3]
+     - 0.26
    * - arrival
-     - 3.35
-   * - required (fall at 2.50, tree 0.47, setup 0.15)
-     - 2.81
-
-At 200 MHz the half cycle is 2.5 ns, and the 2.0 ns allowed for the
-comparator leaves 0.5 ns for the comparator clock and the logic. The check
-passes once the decision with its wire fits in 1.46 ns of clk1 at the port.
+     - 2.89
+   * - required (fall at 2.50, tree 0.73, setup 0.16)
+     - 3.07
