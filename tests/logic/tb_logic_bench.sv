@@ -585,7 +585,7 @@ module calibration_harness #(
     tb_logic_bench.check(1'b0, what);
   endtask
 
-  // scale limits and unit, from the interface's 0.9, 1 and 1.1
+  // unit and limits of g
   longint gain_one;
   longint gain_min;
   longint gain_max;
@@ -676,7 +676,7 @@ module calibration_harness #(
     return level < 0.0 ? 0 : level >= 63.0 ? 63 : $rtoi($floor(level));
   endfunction
 
-  // the interface's arithmetic, in integers
+  // correction and update in integers
   task automatic reference(input int coarse, input int fine, input int step, input int sign,
                            output int code, output bit over);
     longint scale;
