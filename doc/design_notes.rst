@@ -395,6 +395,15 @@ Settling bench run past its settled value
    0.431104 %, about 1 uV of residue. The simulated time of the bench
    falls from 4.6 us to 2.6 us.
 
+CI over its time limit after the input sampling work
+   The two-core clean-clone run of commit f30d0ea took 2 h 1 min 22 s and
+   221 CPU minutes, over the 120 that CI allows, after the bootstrap and
+   front-end benches, the near-Nyquist tone and the model's new decks were
+   added. With KLU in the transient decks, one warm-up conversion fewer
+   and the four bench cuts above, the two-core clean-clone run of commit
+   6a8cde6 ended SIGNOFF PASS on both configurations in 1 h 33 min 40 s
+   and 170 CPU minutes.
+
 Noise bench on the two-stage netlist
    The ``noise`` deck ran the comparator's 12 ns transient at a 5 ps step
    over the whole two-stage netlist of the stages' .noise runs, 200 to

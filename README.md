@@ -14,7 +14,7 @@ CLK, RST_N ---- dorsap_ctrl: sequencer, SAR registers, correction --------------
 
 ## Results
 
-Both configurations end with SIGNOFF PASS. `signoff/pending` holds one item of the project's own, the two-core CI time (see Run times). The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks, among them the bootstrapped input gates in `s1sw`, are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The model rows come from the real-number model fitted at each corner from block decks on the same netlists, and the model's stage-1 residue agrees with the transistors' to 0.042 LSB at tt. One stretch row is missed: the routed controller at 200 MHz at the typical corner, by 0.54 ns, with the comparator's decision budgeted at its slowest corner (see `doc/logic_timing.rst`).
+Both configurations end with SIGNOFF PASS. `signoff/pending` is empty. The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks, among them the bootstrapped input gates in `s1sw`, are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The model rows come from the real-number model fitted at each corner from block decks on the same netlists, and the model's stage-1 residue agrees with the transistors' to 0.042 LSB at tt. One stretch row is missed: the routed controller at 200 MHz at the typical corner, by 0.54 ns, with the comparator's decision budgeted at its slowest corner (see `doc/logic_timing.rst`).
 
 The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of commit f30d0ea on six cores that is timed below, copied unchanged.
 
@@ -156,21 +156,19 @@ The project needs `signoff`, the sign-off command of this flow, which runs every
 
 ## Run times
 
-The figures come from the run of `.ci/run` on a clean clone of commit f30d0ea with an empty HOME, held to two cores of the 8-core machine by `taskset -c 0,1`, as on the smallest CI machine. signoff takes its parallelism from the cores that it may use, so it ran two simulations at once. For its first hour a second clean-clone run of the same commit ran on the other six cores (`taskset -c 2-7`), which shares the memory and caches.
+The figures come from the run of `.ci/run` on a clean clone of commit 6a8cde6 with an empty HOME, held to two cores of the 8-core machine by `taskset -c 0,1`, as on the smallest CI machine. signoff takes its parallelism from the cores that it may use, so it ran two simulations at once. Other simulations ran on the remaining six cores throughout, which share the memory and caches.
 
 | Run | Wall time |
 |---|---|
-| `converter` at tt, transient and the model's fit and residue comparison | 19 min 13 s |
-| `converter` at ss_cold, ss_hot and ff_cold | 15 min 5 s, 13 min 27 s, 13 min 49 s |
-| `converter` at tt, each of the 2 mismatch samples | 11 min 42 s, 11 min 22 s |
-| `converter_10m` at tt | 11 min 56 s |
-| `comp_offset`, 50 mismatch samples at tt | 7 min 30 s together |
-| `model_sndr` at tt, ss_cold, ss_hot and ff_cold | 4 min 36 s, 5 min 4 s, 4 min 44 s, 6 min 15 s |
-| `logic_flow` | 6 min 0 s |
-| the spec checks of `signoff/dorsap.toml`, whole | 1 h 40 min 51 s |
-| the four faults of `signoff/dorsap.toml` | 18 min 40 s |
-| `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults, `make datasheet`) | 2 h 1 min 22 s of wall time, 221 min of CPU |
+| `converter` at tt, transient and the model's fit and residue comparison | 15 min 25 s |
+| `converter` at ss_cold, ss_hot and ff_cold | 12 min 32 s, 12 min 7 s, 11 min 4 s |
+| `converter` at tt, each of the 2 mismatch samples | 10 min 31 s, 10 min 55 s |
+| `converter_10m` at tt | 9 min 45 s |
+| `comp_offset`, 50 mismatch samples at tt | 5 min 28 s together |
+| `model_sndr` at tt, ss_cold, ss_hot and ff_cold | 2 min 55 s, 3 min 56 s, 4 min 1 s, 5 min 7 s |
+| `logic_flow` | 5 min 16 s |
+| the spec checks of `signoff/dorsap.toml`, whole | 1 h 15 min 23 s |
+| the four faults of `signoff/dorsap.toml` | 16 min 36 s |
+| `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults, `make datasheet`) | 1 h 33 min 40 s of wall time, 170 min of CPU |
 
-Both configurations ended SIGNOFF PASS, but the run took 121 minutes against the 110 planned and the 120 that CI allows, so on a two-core CI machine it would not finish. KLU and one warm-up conversion fewer took the converter at tt from 17.0 to 12.2 CPU minutes, while the bootstrap and front-end benches, the near-Nyquist tone, the array and delay decks of the model fit, the settling bench's second step and a model fault that now runs the longer `model_sndr` added more than that. Commits after f30d0ea cut the `noise`, `switches` and `model_residue` decks by about 20 CPU minutes in all with the same figures, measured bench by bench, and `settling` now simulates 2.6 instead of 4.6 us with figures within 1 uV of residue (see the design notes). No whole two-core run of the current commit has been made, so the item stands in `signoff/pending`.
-
-The six-core run of f30d0ea beside it ended SIGNOFF PASS on both configurations in 59 min 25 s of wall time and 244 min of CPU, and gave the same tables.
+Both configurations ended SIGNOFF PASS and the run exited 0, within the 110 minutes planned and the 120 that CI allows. The same commit on all eight cores took 34 min 23 s and 193 min of CPU. The run of f30d0ea before the cuts described in the design notes took 2 h 1 min 22 s and 221 min of CPU on two cores.
