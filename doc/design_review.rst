@@ -401,3 +401,76 @@ Review of the signed-off converter
        and ``bootstrap`` (rows ``bootstrap_stress``,
        ``bootstrap_steady_stress``) with the planted fault
        ``tests/faults/input_gate_body_on_vss.patch``.
+
+Review of the plan for the calibration
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The dither's sign was the opposite of what the code and update
+       equations assumed. A P-side plate that rises lowers the residue, so
+       the removal term doubled the dither (every code 5.6 LSB off at
+       g = 1) and the update became positive feedback, with g at 1.56
+       after 0.6 s of conversions.
+     - serious
+     - For p = +1 the P-side dither cell moves from VCM down to VREFN,
+       which raises the residue by 2 LSB, and the code and the update are
+       written for that sign.
+     - ``dither`` at every corner (row ``dither_step``, p forced to each
+       sign against the measured interstage gain), ``converter`` with
+       CAL_EN high at every corner (the 8 DC codes), and ``logic_bench``
+       (the loop's direction) with the planted fault
+       ``tests/faults/calibration_update_sign.patch``.
+   * - C2
+     - A 2 x 2 um dither capacitor beside the 5 x 5 um unit changed its
+       ratio from 0.174 to 0.183 and 0.165 between the capacitor corners,
+       so the loop settled 5 % off and every stage-1 transition stepped by
+       up to 1.7 LSB.
+     - serious
+     - dac1 is drawn from one 2.5 x 2.5 um cell, four to a unit, and the
+       dither capacitor is one cell, so its ratio is 1/4 by count. A
+       balance cell on the N side keeps both top plates equal.
+     - ``core_caps`` on the extracted array at every corner (row
+       ``dac1_dither_ratio``, 0.5 %) and ``dither`` at every corner.
+   * - C3
+     - With a DC input, D2 for p = +1 and p = -1 differs by a whole
+       number of codes, so g settled at a value set by where the input lay
+       within its code, up to 12 % off.
+     - serious
+     - Stage 2 adds a dither of 0 to 7/8 of a step in eighths from three
+       groups of dac2's VCM half moved one-sided, removed in the logic.
+       Four levels would leave up to 0.3 LSB of bias with the 0.064 LSB
+       of noise before comp2, eight leave 0.004 LSB. The code carries
+       three fraction bits, so the removed dither costs no SNDR.
+     - ``calibration`` (row ``calibration_dc``, DC inputs at 0.1, 0.4 and
+       0.8 of a code from either gain error).
+   * - C4
+     - With D2 stuck at 63 the correlation term averages zero and each
+       conversion moved g by a constant, so an overload left the
+       transitions several LSB off for seconds.
+     - serious
+     - g is updated only while the dither-free residue lies within 25
+       codes, a test that does not depend on p, and is held between 0.9
+       and 1.1.
+     - ``logic_bench`` (D2 held at 63 for 1000 conversions leaves g
+       bit-exact, the limits) and ``calibration`` (row
+       ``calibration_overload``, no update through a burst beyond full
+       scale).
+   * - C5
+     - The scaled code could not be formed in the 5 ns between D2's last
+       bit and the output register.
+     - serious
+     - The product is formed over c8 to c12 in radix-4 steps and D is
+       registered at c14 rise of the next frame, with one latency constant
+       in ``rtl/dorsap_pkg.sv`` that the controller, the model, the
+       converter deck and the logic bench take.
+     - ``logic_flow`` (setup slack at the slow and fast corners and at
+       200 MHz typical) and ``logic_bench`` (latency check).

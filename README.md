@@ -1,6 +1,6 @@
 # DORSAP
 
-DORSAP is a 10-bit, 5 MS/s SAR-assisted pipeline ADC on SKY130 for the telemetry path of an optical-link transceiver, where it digitises laser bias, received power and eye-sampling levels. Stage 1 samples the input on its own capacitor array through bootstrapped input gates, resolves 5 bits on that array by successive approximation and hands its residue to a residue amplifier closed at a gain of 8, half the 16 that a 5-bit stage would need. The halved gain nearly doubles the amplifier's feedback factor and leaves one bit of redundancy. Stage 2 resolves the amplified residue to 6 bits on half the reference, and the controller adds the overlapping codes as D = 32 D1 + D2 - 16.
+DORSAP is a 10-bit, 5 MS/s SAR-assisted pipeline ADC on SKY130 for the telemetry path of an optical-link transceiver, where it digitises laser bias, received power and eye-sampling levels. Stage 1 samples the input on its own capacitor array through bootstrapped input gates, resolves 5 bits on that array by successive approximation and hands its residue to a residue amplifier closed at a gain of 8, half the 16 that a 5-bit stage would need. The halved gain nearly doubles the amplifier's feedback factor and leaves one bit of redundancy. Stage 2 resolves the amplified residue to 6 bits on half the reference, and the controller adds the overlapping codes as D = 32 D1 + D2 - 16. A background calibration learns the stage-2 scale g while the converter runs, from a pseudo-random dither of 2 LSB injected in stage 1, so that the stage-1 steps stay seamless when the interstage gain drifts.
 
 ```
               VREFP VCM VREFN (10 ohm, 100 pF)
@@ -9,7 +9,7 @@ INP,INN --100R-- s1sw -- dac1 --top1-- resamp (x8, SC CMFB) --res-- s2sw -- dac2
                   |       |  (Cf)        |   ^ ibias                 |              |
                   |      comp            |   bias                    |            comp
                   |       |              |                           |              |
-CLK, RST_N ---- dorsap_ctrl: sequencer, SAR registers, correction ----------------------> D[9:0] VALID OVR
+CLK, RST_N, CAL_EN -- dorsap_ctrl: sequencer, SAR registers, dither, calibrated correction --> D[9:0] DF[2:0] VALID OVR
 ```
 
 ## Results
@@ -105,17 +105,45 @@ The model, fitted at each corner in the same run, gives these figures for -1 dBF
 
 Its 8 DC codes at tt equal the transistors' codes.
 
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| AVDD (vdd), DVDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| INP, INN | input | differential input, -0.8 to +0.8 V around 0.9 V |
+| VREFP, VCM, VREFN | input | references, 1.3, 0.9 and 0.5 V |
+| CLK | input | 20 times the conversion rate, 100 MHz for 5 MS/s |
+| RST_N | input | asynchronous reset, low active |
+| CAL_EN | input | high runs both dithers and the calibration loop; low removes both dithers and holds g |
+| D[9:0] | output | code, offset binary, the fine code rounded to the nearest LSB |
+| DF[2:0] | output | three bits below D, so that {D, DF} is the fine code in eighths of an LSB plus 4 |
+| VALID | output | high from the first conversion that has passed both stages |
+| OVR | output | stage 2 at code 0 or 63 |
+
+D, DF, VALID and OVR of a conversion change together on the CLK rise 30 cycles after its sampling edge (c4 rise), c14 rise of the following conversion, and hold for 20 cycles. The latency is the constant `LATENCY` in `rtl/dorsap_pkg.sv`. With CAL_EN low and g = 1 the code is exactly 32 D1 + D2 - 16 and DF is 4. `doc/logic_timing.rst` gives every edge.
+
+## Calibration
+
+The P side of dac1 holds one dither cell, a quarter of a unit by count, whose bottom plate sits on VCM through tracking and the SAR. When the last bit is set it moves to VREFN for p = +1 or to VREFP for p = -1, where p comes from a 31-bit LFSR in the controller, so the residue gains 2p LSB. Stage 2 adds its own dither s of 0 to 7/8 of a step in eighths, from three groups of dac2's VCM half moved one-sided, so that a DC input does not bias the loop. The controller forms
+
+    x = D2 - 32 - s,   r = g x - 2p,   {D, DF} = floor(8 (32 D1 + r + 16) + 1/2) + 4
+
+and updates g <- g - mu p r, with mu = 2^-24, only while |r| <= 25 codes and within 0.9 <= g <= 1.1, so an input beyond full scale leaves g where it was. The loop's time constant is 1/(2 mu) conversions, 1.7 s at 5 MS/s. The code's three fraction bits carry the removed dither: rounded to ten bits it would add a second quantization error as large as stage 2's and cost 3 dB of SNDR.
+
+The `calibration` bench runs the model, with the controller's own RTL built at mu = 2^-20, from reset with the residue gain 2 % high and 2 % low. The stage-1 weight error is 32 |g - g_true|, where g_true is the scale that makes the stage-1 steps seamless for the gain that the model was given.
+
 ## Input sampling
 
 Each side's stage-1 input gates are NMOS switches driven from one bootstrapped gate node in `s1sw`. In hold a 0.84 pF MIM capacitor is charged to the supply. While tracking it stands between the input and the gate node, so the gates see about 0.9 of the supply from gate to source at every input level. The gates sit in an isolated p-well that is also the capacitor's bottom plate. The well follows the input while tracking and returns to vss in hold, so no terminal pair of any device sees more than the supply once settled, and the switches' body effect and junction capacitance no longer move with the input. The 16-unit leg's gate measures 0.13 to 0.30 kohm over the corners, and its resistance changes by at most 7 ohm over the 0.5 to 1.3 V range. The model's tracking error is fitted on the charge across the array up to the full-scale Nyquist slope of 12.6 V/us, and `frontend` compares it with what the real stage 1 samples from a 2.44 MHz full-scale sine at 5 MS/s timing.
 
 ## Layout
 
-| resamp (69 x 138 um) | dac1 (104 x 78 um) |
+| resamp (69 x 138 um) | dac1 (65 x 152 um) |
 |---|---|
 | ![resamp](doc/layout/resamp.png) | ![dac1](doc/layout/dac1.png) |
 
-`make core` draws both cells from `layout/resamp.tcl` and `layout/dac1.tcl` with the kit's Magic device generators. resamp keeps the input pair and the replica's input devices in one isolated p-well (deep n-well) whose p-tap ring is the `tail` net. Each matched row holds twelve units in the order A B B A A R R B B A A B, so the common-mode replica (R) sits on the cell's axis at the centroid of both halves. dac1 places both sides' units in one common-centroid array with Cf spread among them and a ring of dummies, and routes the top plates on metal 4 under metal 5 shields on vss. The pictures are made from the built layouts by `make pictures` (`layout/picture.py`) and committed.
+`make core` draws both cells in Magic from `layout/resamp.tcl` and `layout/dac1.tcl`, resamp with the kit's device generators. resamp keeps the input pair and the replica's input devices in one isolated p-well (deep n-well) whose p-tap ring is the `tail` net. Each matched row holds twelve units in the order A B B A A R R B B A A B, so the common-mode replica (R) sits on the cell's axis at the centroid of both halves. dac1 builds every capacitor but the two half units from one 2.5 x 2.5 um MIM cell, four stacked to a unit, so the dither cell is a quarter of a unit by count at every capacitor corner. Its cells are painted rather than generated, because the generator's bottom-plate strip faces the next plate and added 0.5 fF to every plate but the last of a row. Both sides' units lie in one common-centroid array with Cf spread among them, the dither cell and its N-side balance cell mirror each other beside the half units, a ring of dummies surrounds the array, and the top plates run on metal 4 under metal 5 shields on vss. The pictures are made from the built layouts by `make pictures` (`layout/picture.py`) and committed.
 
 ## Use
 
