@@ -195,20 +195,26 @@ def read_cases(folder):
 def plot_calibration(cases, label, output):
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 3.2))
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for name, kind, error, scale, trace in cases:
         if kind == "burst":
             continue
-        style = "-" if kind == "sine" else ":"
-        axes.plot(trace[:, 0] / 1e6, 32 * (trace[:, 1] - scale), style, linewidth=0.7,
-                  label=f"{name.replace('_', ' ')}")
-    for limit in (0.1, -0.1):
-        axes.axhline(limit, color="grey", linewidth=0.5)
-    axes.set_ylim(-0.8, 0.8)
-    axes.set_xlabel("conversions (millions)")
-    axes.set_ylabel("32 (g - g_true) (LSB)")
-    axes.legend(fontsize=6, ncol=4)
-    axes.set_title(f"calibration from reset, residue gain 2 % high and low, model at tt, {label}", fontsize=8)
+        panel = axes[0] if kind == "dc" else axes[1]
+        lines = panel.plot(trace[:, 0] / 1e6, 32 * (trace[:, 1] - scale), linewidth=0.7, label=name.replace("_", " "))
+        if kind == "sine":
+            quarter = trace[:, 0] >= trace[-1, 0] * 3 / 4
+            mean = 32 * (np.mean(trace[quarter, 1]) - scale)
+            panel.plot(trace[quarter, 0][[0, -1]] / 1e6, [mean, mean], color=lines[0].get_color(), linewidth=2)
+    for panel, limit in zip(axes, (0.1, 0.15)):
+        panel.axhline(limit, color="grey", linewidth=0.5)
+        panel.axhline(-limit, color="grey", linewidth=0.5)
+        panel.set_xlabel("conversions (millions)")
+        panel.legend(fontsize=6)
+    axes[0].set_ylim(-0.8, 0.8)
+    axes[0].set_ylabel("32 (g - g_true) (LSB)")
+    axes[0].set_title("DC inputs, g at the end against 0.1 LSB", fontsize=8)
+    axes[1].set_title("-1 dBFS sine, mean of the last quarter against 0.15 LSB", fontsize=8)
+    figure.suptitle(f"calibration from reset with the residue gain 2 % high and low, model at tt, {label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)
