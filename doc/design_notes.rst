@@ -1164,3 +1164,101 @@ Design rules in the redrawn ring
    now runs on to meet those strips. The side dummies' straps above the half
    row started from the half row's own height, 0.04 um above the dummy
    cell's plate (met3.2, capm.11), and now start from the plate.
+
+Background calibration
+----------------------
+
+The model runs the controller's RTL, so the loop, the LFSR and the code
+come from ``rtl/dorsap_ctrl.sv``. Stage 1 adds p times ``dac1_dither``
+(from ``model_array``) to the residue before the amplifier's gain and
+settling error, and stage 2 lowers its DAC level by each dither group whose
+line is high. The groups' sizes come from dac2's MIMs in signoff's netlist
+with the kit's edge term (``model/mim_edge.sp``): 1/2 and 1/4 of a step by
+count, and 0.134 of a step for the 1 x 2 um group at tt (0.139 at cap high,
+0.128 at cap low). The model reads g as ``controller.gain``, which the
+controller registers on the edge that registers D. ``model_sndr`` and the
+converter's model run with CAL_EN high from reset, so g is still near 1 in
+their records.
+
+Model too slow for the calibration's records
+   The model built with ``verilator --binary --timing`` converted 27,000
+   times a CPU second (7.3 s for 200,000 conversions of the 257.6 kHz
+   sine). Verilator's timing scheduler took about 0.3 us on each of the 40
+   clock edges of a conversion, more than the model itself. The clock is now
+   driven from ``model/dorsap_main.cpp``, and for long records the model
+   makes its DC, sine or burst stimulus itself and keeps a trace of g every
+   4096 conversions. It runs 85,000 to 155,000 conversions a CPU second on
+   this machine beside other simulations, of which the controller's RTL
+   alone takes about a quarter. With CAL_EN low the new binary gave the old
+   one's codes and residues bit for bit over those 200,000 conversions.
+
+SNDR lost to the stage-2 dither's removal
+   With CAL_EN high ``model_sndr`` gives 57.57, 57.67, 57.51 and 57.56 dB
+   at tt, ss_cold, ss_hot and ff_cold, where the same fits give 60.60 dB at
+   tt and 60.71 dB at ss_cold with CAL_EN low. An ideal model loses the same
+   3.1 dB (60.95 to 57.82 dB). The code rounds D2 - s to a whole LSB while s
+   comes in eighths of a step, so the rounding adds 0.086 LSB^2 of error to
+   the 0.083 LSB^2 of stage 2's own quantization. The 56 dB rows hold by
+   1.5 dB and the 59 dB stretch row at tt is missed. Not fixed: the model
+   follows the controller, and the remedy (a fractional bit in the code, or
+   a stage-2 dither that the code does not carry) belongs to the plan of
+   the calibration.
+
+Stage-2 dither levels unevenly spaced
+   With the six DC cases of the calibration bench the loop settled up to
+   0.039 LSB (``32 |g - g_true|``, mean of the last quarter of 4 x 10^6
+   conversions at mu = 2^-20, tt fit with a nominal stage-1 dither) from
+   the seamless scale, and at most 0.006 LSB when the smallest group was
+   set to exactly an eighth of a step. The 1 x 2 um group is 0.134 of a step, so
+   the eight levels are not evenly spaced and the quantization of D2 keeps
+   part of the DC bias of review case C3. The calibration rows hold with it.
+   Not changed.
+
+Calibration bench
+   ``calibration`` fits the model at tt, scales the residue gain by 1.02
+   and 0.98, and runs the controller with MU_SHIFT = 20 from reset
+   (``build/model/dorsap_model_mu20``). The loop's time constant is
+   1/(2 mu) conversions, since the 2 LSB dither multiplies the step: 5.2 x
+   10^5 at 2^-20 (5.0 x 10^5 fitted to the DC traces) and 8.4 x 10^6 at
+   the product's 2^-24, 1.7 s at 5 MS/s rather than the plan's 0.6 s. The
+   true scale is g_true = 32 dac2_step / (G w) with G the residue gain less
+   its settling error and w the mean stage-1 step, the sum of the five bit
+   weights over 31.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Record (conversions)
+        - Figure
+        - Noise of the figure
+      * - DC at 0.1, 0.4 and 0.8 of code 592
+        - 2^21, 4 time constants
+        - ``32 |g - g_true|`` at the end
+        - 32 sqrt(mu) r / 2, 0.003 to 0.014 LSB
+      * - -1 dBFS sine at 257.6 kHz
+        - 4 x 10^7
+        - ``32 |mean(g) - g_true|`` over the last 10^7
+        - 0.047 LSB
+      * - 1.2 times full scale
+        - 2^19 of the sine, then 2^17 at +0.96 V (gain high) or -0.96 V (gain low)
+        - conversions in the burst that moved g
+        - none
+
+   r is the rms dither-free residue, 0.18 to 0.88 LSB at code 592, the
+   middle of a stage-1 step. A DC input elsewhere in a step leaves up to
+   16 LSB there, and g at the end of a record then spreads by 0.25 LSB at
+   mu = 2^-20, which is why the DC cases sit mid-step. The sine's residue is
+   9.3 to 9.6 LSB rms, and the mean's noise is that of a first-order process,
+   r / (2 sqrt(N)) once the window N is many time constants. The noise
+   does not change with ``+seed``, since p comes from the LFSR's fixed seed,
+   and both signs see nearly the same realization. Eight sine frequencies
+   from 201 to 221 cycles in 4096, each over 4 x 10^6 conversions, gave
+   0.107 LSB rms against 0.112 LSB from the estimate.
+
+   The run of ``signoff sim signoff/dorsap.toml calibration --corner tt``
+   gave 0.054 LSB for the DC cases (dc_0.1_high), 0.093 LSB for the sine
+   (sine_low) and no update in either burst. It took 18.0 CPU minutes, of
+   which the model's 9.4 x 10^7 conversions took 13.6 at 115,000 a CPU
+   second. That is more than the few minutes the bench was planned at,
+   because the sine's noise needs its window of 10^7 conversions at any mu.
