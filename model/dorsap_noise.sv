@@ -19,31 +19,34 @@ package dorsap_noise;
   endfunction
 
   // xorshift64 with Box-Muller
-  // Each stage owns one state on its own stream, so a run gives the same
-  // draws in any simulator whatever order the stages' events run in. The
-  // state is a variable of the stage, since Verilator locks a mutex on every
-  // evaluation of a design that holds a class object.
-  function automatic logic [63:0] seeded(input int stream);
-    logic [63:0] mixed;
-    mixed = run_seed() + 64'h9e3779b97f4a7c15 * (64'(stream) + 1);
-    mixed = (mixed ^ (mixed >> 30)) * 64'hbf58476d1ce4e5b9;
-    mixed = (mixed ^ (mixed >> 27)) * 64'h94d049bb133111eb;
-    mixed = mixed ^ (mixed >> 31);
-    return mixed == 0 ? 64'h2545f4914f6cdd1d : mixed;
-  endfunction
+  // Each stage owns one source on its own stream, so a run gives the same
+  // draws in any simulator whatever order the stages' events run in.
+  class gaussian_source;
+    local logic [63:0] state;
 
-  function automatic logic [63:0] advance(input logic [63:0] state);
-    state = state ^ (state << 13);
-    state = state ^ (state >> 7);
-    return state ^ (state << 17);
-  endfunction
+    function new(input int stream);
+      logic [63:0] mixed;
+      mixed = run_seed() + 64'h9e3779b97f4a7c15 * (64'(stream) + 1);
+      mixed = (mixed ^ (mixed >> 30)) * 64'hbf58476d1ce4e5b9;
+      mixed = (mixed ^ (mixed >> 27)) * 64'h94d049bb133111eb;
+      state = mixed ^ (mixed >> 31);
+      if (state == 0) state = 64'h2545f4914f6cdd1d;
+    endfunction
 
-  function automatic real uniform(input logic [63:0] state);
-    return (real'(state >> 11) + 1.0) / 9007199254740992.0;
-  endfunction
+    function real uniform();
+      state = state ^ (state << 13);
+      state = state ^ (state >> 7);
+      state = state ^ (state << 17);
+      return (real'(state >> 11) + 1.0) / 9007199254740992.0;
+    endfunction
 
-  function automatic real gaussian(input real first, input real second);
-    return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
-  endfunction
+    function real draw();
+      real first;
+      real second;
+      first  = uniform();
+      second = uniform();
+      return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+    endfunction
+  endclass
 
 endpackage

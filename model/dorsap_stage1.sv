@@ -43,18 +43,10 @@ module dorsap_stage1 (
   // Every event checks that its line reached a known level. Icarus starts the
   // controller's lines at x, and an edge out of x would take a noise draw
   // that a two-state simulator never takes.
-  logic [63:0] state;
-
-  function automatic real draw();
-    real first;
-    state = dorsap_noise::advance(state);
-    first = dorsap_noise::uniform(state);
-    state = dorsap_noise::advance(state);
-    return dorsap_noise::gaussian(first, dorsap_noise::uniform(state));
-  endfunction
+  dorsap_noise::gaussian_source noise;
 
   initial begin
-    state = dorsap_noise::seeded(1);
+    noise = new(1);
     comp1 = 1'b0;
   end
 
@@ -78,7 +70,7 @@ module dorsap_stage1 (
                      + 6 * track_tau6 * u ** 5 + 8 * track_tau8 * u ** 7;
     e_track = track_c0 + track_c1 * u + track_c2 * u ** 2 + track_c3 * u ** 3
               - tau * slope + tau * tau_derivative * slope ** 2;
-    n_ktc   = ktc_noise * draw();
+    n_ktc   = ktc_noise * noise.draw();
     vs      = u + e_track + n_ktc;
   end
 
@@ -102,7 +94,7 @@ module dorsap_stage1 (
   real n1;
 
   always @(posedge clk1) if (clk1 === 1'b1) begin
-    n1    = comp1_noise * draw();
+    n1    = comp1_noise * noise.draw();
     comp1 <= vdac > vs + comp1_offset + n1;
   end
 
@@ -122,7 +114,7 @@ module dorsap_stage1 (
   // shows. The dither settles with the rest of the residue.
   real n_res = 0.0;
 
-  always @(negedge rst) if (rst === 1'b0) n_res = res_noise * draw();
+  always @(negedge rst) if (rst === 1'b0) n_res = res_noise * noise.draw();
 
   always @*
     residue = rst !== 1'b0 ? 0.0

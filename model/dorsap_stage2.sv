@@ -17,18 +17,10 @@ module dorsap_stage2 (
 );
 
   // events from an unknown level are ignored, as in stage 1
-  logic [63:0] state;
-
-  function automatic real draw();
-    real first;
-    state = dorsap_noise::advance(state);
-    first = dorsap_noise::uniform(state);
-    state = dorsap_noise::advance(state);
-    return dorsap_noise::gaussian(first, dorsap_noise::uniform(state));
-  endfunction
+  dorsap_noise::gaussian_source noise;
 
   initial begin
-    state = dorsap_noise::seeded(2);
+    noise = new(2);
     comp2 = 1'b0;
   end
 
@@ -37,7 +29,7 @@ module dorsap_stage2 (
   real vres = 0.0;
 
   always @(negedge sh2) if (sh2 === 1'b0) begin
-    n_ktc2 = ktc2_noise * draw();
+    n_ktc2 = ktc2_noise * noise.draw();
     vres   = residue + n_ktc2;
   end
 
@@ -58,7 +50,7 @@ module dorsap_stage2 (
   real n2;
 
   always @(posedge clk2) if (clk2 === 1'b1) begin
-    n2    = comp2_noise * draw();
+    n2    = comp2_noise * noise.draw();
     comp2 <= vdac2 > vres + comp2_offset + n2;
   end
 
