@@ -1262,3 +1262,16 @@ Calibration bench
    which the model's 9.4 x 10^7 conversions took 13.6 at 115,000 a CPU
    second. That is more than the few minutes the bench was planned at,
    because the sine's noise needs its window of 10^7 conversions at any mu.
+
+Calibration at the product's step
+   ``make calibration`` runs the same cases with MU_SHIFT = 24
+   (``build/model/dorsap_model``), two at a time, in
+   ``build/signoff/calibration``: 2^25 conversions for each DC case (4 time
+   constants), 6.4 x 10^7 for each sine (mean over the last 1.6 x 10^7,
+   noise 0.028 LSB) and the burst after 2^23 conversions of the sine. The
+   run gave 0.056 LSB for the DC cases (dc_0.1_high), 0.013 LSB for the
+   sine (sine_high) and no update in either burst, every row met. The DC
+   figures repeat those at 2^-20 within 0.003 LSB, so they are the loop's
+   bias and not its noise. The model's 3.5 x 10^8 conversions took 47.7 CPU
+   minutes at 121,000 a CPU second, and the run 32 minutes of wall time and
+   52 CPU minutes with the fit.
