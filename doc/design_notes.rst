@@ -1175,8 +1175,9 @@ settling error, and stage 2 lowers its DAC level by each dither group whose
 line is high. The groups' sizes come from dac2's MIMs in signoff's netlist
 with the kit's edge term (``model/mim_edge.sp``): 1/2 and 1/4 of a step by
 count, and 0.134 of a step for the 1 x 2 um group at tt (0.139 at cap high,
-0.128 at cap low). The model reads g as ``controller.gain``, which the
-controller registers on the edge that registers D. ``model_sndr`` and the
+0.128 at cap low). The model reads g as ``controller.gain`` half a frame
+after each code, since the controller writes a conversion's update over the
+cycles after D. ``model_sndr`` and the
 converter's model run with CAL_EN high from reset, so g is still near 1 in
 their records.
 

@@ -7,8 +7,9 @@ module dorsap_model #(
   input logic rst_n
 );
 
-  localparam int LATENCY = dorsap_pkg::LATENCY;
-  localparam int CYCLES  = 20;
+  localparam int LATENCY    = dorsap_pkg::LATENCY;
+  localparam int CYCLES     = 20;
+  localparam int SCALE_READ = LATENCY + CYCLES / 2;
 
   // controller
   logic       comp1;
@@ -336,13 +337,16 @@ module dorsap_model #(
 
   // conversions
   // The code of the conversion sampled at a c4 rise is registered LATENCY
-  // cycles later and read at the following fall. g moves on the edge that
-  // registers D, so the g read with a code holds that conversion's update.
+  // cycles later and read at the following fall. The controller writes that
+  // conversion's update of g over the cycles after D, so g is read half a
+  // frame after the code, before the next conversion's update starts.
   longint cycle_count = 0;
   longint sampled     = 0;
   longint taken       = 0;
   longint converted   = 0;
+  longint scaled      = 0;
   longint due[$];
+  longint scale_due[$];
   bit     sh1_before  = 1'b0;
   bit     complete    = 1'b0;
 
@@ -385,9 +389,7 @@ module dorsap_model #(
     taken++;
   end
 
-  // codes and g
-  real g;
-
+  // codes
   task take_code();
     if (valid !== 1'b1 || $isunknown(d) || $isunknown(ovr))
       $fatal(1, "conversion %0d: no valid code %0d cycles after its sampling edge (valid %b d %b ovr %b)",
@@ -395,26 +397,34 @@ module dorsap_model #(
     if (from_file) begin
       codes.push_back(int'(d));
       overrange.push_back(ovr);
+      complete = converted + 1 == total;
     end else begin
-      g = scale();
       overranged += ovr;
-      if (burst_length != 0) begin
-        if (converted == burst_start) g_before = g_previous;
-        if (converted >= burst_start && converted < burst_start + burst_length) begin
-          if (g != g_previous) burst_changes++;
-          g_after = g;
-        end
-      end
-      if (converted >= quarter) begin
-        g_sum     += g;
-        g_squares += g * g;
-      end
-      if (trace_fd != 0 && (converted % every == 0 || converted == total - 1))
-        $fdisplay(trace_fd, "%0d %.12e", converted, g);
-      g_previous = g;
     end
     converted++;
-    complete = converted == total;
+  endtask
+
+  // g after each conversion's update
+  real g;
+
+  task take_scale();
+    g = scale();
+    if (burst_length != 0) begin
+      if (scaled == burst_start) g_before = g_previous;
+      if (scaled >= burst_start && scaled < burst_start + burst_length) begin
+        if (g != g_previous) burst_changes++;
+        g_after = g;
+      end
+    end
+    if (scaled >= quarter) begin
+      g_sum     += g;
+      g_squares += g * g;
+    end
+    if (trace_fd != 0 && (scaled % every == 0 || scaled == total - 1))
+      $fdisplay(trace_fd, "%0d %.12e", scaled, g);
+    g_previous = g;
+    scaled++;
+    complete = scaled == total;
   endtask
 
   always @(negedge clk) if (rst_n) begin
@@ -422,6 +432,7 @@ module dorsap_model #(
 
     if (sh1_before && sh1 === 1'b0) begin
       due.push_back(cycle_count + longint'(LATENCY));
+      if (!from_file) scale_due.push_back(cycle_count + longint'(SCALE_READ));
       sampled++;
       stimulus(sampled);
     end
@@ -430,6 +441,11 @@ module dorsap_model #(
     if (due.size() != 0 && due[0] == cycle_count) begin
       void'(due.pop_front());
       take_code();
+    end
+
+    if (scale_due.size() != 0 && scale_due[0] == cycle_count) begin
+      void'(scale_due.pop_front());
+      take_scale();
     end
 
     if (cycle_count > CYCLES * (total + 4))
