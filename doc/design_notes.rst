@@ -1253,14 +1253,14 @@ Calibration bench
    9.3 to 9.6 LSB rms, and the mean's noise is that of a first-order process,
    r / (2 sqrt(N)) once the window N is many time constants. The noise
    does not change with ``+seed``, since p comes from the LFSR's fixed seed,
-   and both signs see nearly the same realization. Eight sine frequencies
+   and both signs see nearly the same realization. Seven sine frequencies
    from 201 to 221 cycles in 4096, each over 4 x 10^6 conversions, gave
    0.107 LSB rms against 0.112 LSB from the estimate.
 
    The run of ``signoff sim signoff/dorsap.toml calibration --corner tt``
    gave 0.054 LSB for the DC cases (dc_0.1_high), 0.093 LSB for the sine
-   (sine_low) and no update in either burst. It took 18.0 CPU minutes, of
-   which the model's 9.4 x 10^7 conversions took 13.6 at 115,000 a CPU
+   (sine_low) and no update in either burst. It took 17.9 CPU minutes, of
+   which the model's 9.4 x 10^7 conversions took 14.1 at 111,000 a CPU
    second. That is more than the few minutes the bench was planned at,
    because the sine's noise needs its window of 10^7 conversions at any mu.
 
