@@ -40,13 +40,13 @@ ain [clk rst_n comp1 comp2 cal_en] [clk_d rst_n_d comp1_d comp2_d cal_en_d] brid
 actrl [clk_d rst_n_d comp1_d comp2_d cal_en_d]
 + [sh1_d trk1_d b1_4_d b1_3_d b1_2_d b1_1_d b1_0_d hb_d dp_d dm_d clk1_d rst_d sh2_d trk2_d
 + b2_5_d b2_4_d b2_3_d b2_2_d b2_1_d b2_0_d sd2_d sd1_d sd0_d clk2_d
-+ d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d ovr_d] control
++ d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d df2_d df1_d df0_d valid_d ovr_d] control
 aout [sh1_d trk1_d b1_4_d b1_3_d b1_2_d b1_1_d b1_0_d hb_d dp_d dm_d clk1_d rst_d sh2_d trk2_d
 + b2_5_d b2_4_d b2_3_d b2_2_d b2_1_d b2_0_d sd2_d sd1_d sd0_d clk2_d
-+ d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d ovr_d]
++ d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d df2_d df1_d df0_d valid_d ovr_d]
 + [sh1 trk1 b1_4 b1_3 b1_2 b1_1 b1_0 hb dp dm clk1 rst sh2 trk2
 + b2_5 b2_4 b2_3 b2_2 b2_1 b2_0 sd2 sd1 sd0 clk2
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr] bridge_out
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 df2 df1 df0 valid ovr] bridge_out
 
 .model bridge_in adc_bridge(in_low = {dvdd / 2} in_high = {dvdd / 2} rise_delay = 10p fall_delay = 10p)
 .model control d_cosim(simulation = "build/logic/dorsap_cosim.so" delay = 10p)
@@ -82,7 +82,7 @@ cclk2 clk2 0 5f
 .control
 set num_threads = 1
 option noinit
-save sh1 trk1 clk1 rst trk2 dp dm valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+save sh1 trk1 clk1 rst trk2 dp dm valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 df2 df1 df0
 tran 20p 1100n
 
 * edges of the third conversion, whose c0 rise is at 445 ns
@@ -120,20 +120,25 @@ if dither ne 1
   let failed = 1
 end
 
-* d and valid at c14 + 5 ns of each conversion: (vin + 0.8 V) / 1.5625 mV is
-* 590.976, which the stage-2 dither rounds to 590 or 591
+* d, df and valid at c14 + 5 ns of each conversion
+* (vin + 0.8 V) / 1.5625 mV is 590.976. With the stage-2 dither the fine
+* value lies up to one step below it, 590 to 590.875 ({d, df} 4724 to 4731),
+* and d is 590 or 591.
 let code = (v(d9) gt 0.9) * 512 + (v(d8) gt 0.9) * 256 + (v(d7) gt 0.9) * 128
 + + (v(d6) gt 0.9) * 64 + (v(d5) gt 0.9) * 32 + (v(d4) gt 0.9) * 16
 + + (v(d3) gt 0.9) * 8 + (v(d2) gt 0.9) * 4 + (v(d1) gt 0.9) * 2 + (v(d0) gt 0.9)
+let fine = code * 8 + (v(df2) gt 0.9) * 4 + (v(df1) gt 0.9) * 2 + (v(df0) gt 0.9)
 let valid_level = v(valid) gt 0.9
 let when = 190n
 while when < 1100n
   let dcode = -1
+  let dfine = -1
   let dvalid = -1
   meas tran dcode find code at = $&when
+  meas tran dfine find fine at = $&when
   meas tran dvalid find valid_level at = $&when
-  echo "at $&when s: d = $&dcode, valid = $&dvalid"
-  if when > 300n & ((dcode ne 590 & dcode ne 591) | dvalid ne 1)
+  echo "at $&when s: d = $&dcode, fine code = $&dfine, valid = $&dvalid"
+  if when > 300n & ((dcode ne 590 & dcode ne 591) | dfine < 4724 | dfine > 4731 | dvalid ne 1)
     let failed = 1
   end
   let when = when + 200n

@@ -1,12 +1,12 @@
 // The d_cosim shim reads each port through an int mask, which loses every
-// bit above 31. The outputs are therefore split into two ports of equal
-// width whose names sort in the order they are declared, so the generated
+// bit above 31. The outputs are therefore split into two ports of 32 bits or
+// fewer whose names sort in the order they are declared, so the generated
 // model lists them in that order and the deck's nodes still run from sh1 to
 // ovr.
 module dorsap_cosim (
   input  [4:0]  din,
   output [17:0] dout_high,
-  output [17:0] dout_low
+  output [20:0] dout_low
 );
 
   dorsap_ctrl control (
@@ -25,10 +25,11 @@ module dorsap_cosim (
     .rst    (dout_high[6]),
     .sh2    (dout_high[5]),
     .trk2   (dout_high[4]),
-    .b2     ({dout_high[3:0], dout_low[17:16]}),
-    .sd     (dout_low[15:13]),
-    .clk2   (dout_low[12]),
-    .d      (dout_low[11:2]),
+    .b2     ({dout_high[3:0], dout_low[20:19]}),
+    .sd     (dout_low[18:16]),
+    .clk2   (dout_low[15]),
+    .d      (dout_low[14:5]),
+    .df     (dout_low[4:2]),
     .valid  (dout_low[1]),
     .ovr    (dout_low[0])
   );

@@ -22,6 +22,7 @@ module dorsap_ctrl
   output logic [2:0] sd,
   output logic       clk2,
   output logic [9:0] d,
+  output logic [2:0] df,
   output logic       valid,
   output logic       ovr
 );
@@ -218,7 +219,7 @@ module dorsap_ctrl
   assign dp = hb & dither_plus;
   assign dm = hb & dither_minus;
 
-  // correction, D = floor(32 D1 + g x - 2 p + 16.5) with x = D2 - 32 - s
+  // correction, {D, DF} = floor(8 (32 D1 + g x - 2 p + 16) + 1/2) + 4 with x = D2 - 32 - s
   // g keeps RESIDUE_FRACTION + MU_SHIFT fraction bits, so the update
   // mu p r, with r exact in RESIDUE_FRACTION bits, is added without
   // rounding. The product takes g to SCALE_FRACTION bits. Because the loop
@@ -321,30 +322,31 @@ module dorsap_ctrl
   // output register, and the step of g <- g - mu p r within the gate
   logic signed [TOTAL_WIDTH-1:0] base;
   logic signed [TOTAL_WIDTH-1:0] total;
-  logic signed [TOTAL_WIDTH-1:0] whole;
-  logic [9:0]                    code;
+  logic signed [TOTAL_WIDTH-1:0] eighths;
+  logic [12:0]                   code;
   logic                          update;
   logic [STEP_WIDTH-1:0]         step;
   logic                          step_carry;
 
-  // 32 D1 + 16 + 1/2
-  assign base  = $signed({{(TOTAL_WIDTH - RESIDUE_FRACTION - 10){1'b0}}, held_coarse, 5'b10000,
-                          1'b1, {(RESIDUE_FRACTION - 1){1'b0}}});
-  assign total = base + TOTAL_WIDTH'(residue);
-  assign whole = total >>> RESIDUE_FRACTION;
-  assign code  = whole < 0 ? 10'd0 : whole > 1023 ? 10'd1023 : whole[9:0];
+  // 32 D1 + 16 + 9/16, which adds half an eighth to round and the offset of four eighths
+  assign base    = $signed({{(TOTAL_WIDTH - RESIDUE_FRACTION - 10){1'b0}}, held_coarse, 5'b10000,
+                            4'b1001, {(RESIDUE_FRACTION - 4){1'b0}}});
+  assign total   = base + TOTAL_WIDTH'(residue);
+  assign eighths = total >>> (RESIDUE_FRACTION - 3);
+  assign code    = eighths < 0 ? 13'd0 : eighths > 8191 ? 13'd8191 : eighths[12:0];
 
   assign update = (held_plus | held_minus) && residue >= -LIMIT && residue <= LIMIT;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       d          <= 10'd0;
+      df         <= 3'd0;
       valid      <= 1'b0;
       ovr        <= 1'b0;
       step       <= '0;
       step_carry <= 1'b0;
     end else if (cycle_next == 5'(OUTPUT_CYCLE)) begin
-      d          <= code;
+      {d, df}    <= code;
       valid      <= held_valid;
       ovr        <= held_over;
       step       <= !update ? '0 : held_plus ? ~residue[STEP_WIDTH-1:0] : residue[STEP_WIDTH-1:0];

@@ -8,7 +8,7 @@ ain [clk rst_n comp comp cal_en] [clk_d rst_n_d comp1_d comp2_d cal_en_d] sequen
 actrl [clk_d rst_n_d comp1_d comp2_d cal_en_d]
 + [sh1_d trk1_d b1_4_d b1_3_d b1_2_d b1_1_d b1_0_d hb_d dp_d dm_d clk1_d rst_d sh2_d trk2_d
 + b2_5_d b2_4_d b2_3_d b2_2_d b2_1_d b2_0_d sd2_d sd1_d sd0_d clk2_d
-+ d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d ovr_d] sequence_logic
++ d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d df2_d df1_d df0_d valid_d ovr_d] sequence_logic
 aout [dp_d dm_d sd2_d sd1_d sd0_d] [dp dm sd2 sd1 sd0] sequence_dac
 
 .model sequence_adc adc_bridge(in_low = {dvdd/2} in_high = {dvdd/2} rise_delay = 10p fall_delay = 10p)

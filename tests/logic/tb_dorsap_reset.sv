@@ -12,18 +12,19 @@ module tb_dorsap_reset;
   logic [5:0] b2;
   logic [2:0] sd;
   logic [9:0] d;
+  logic [2:0] df;
 
   dorsap_ctrl dut (.*);
 
   always #5 clk = ~clk;
 
-  logic [35:0] outputs;
-  assign outputs = {sh1, trk1, b1, hb, dp, dm, clk1, rst, sh2, trk2, b2, sd, clk2, d, valid, ovr};
+  logic [38:0] outputs;
+  assign outputs = {sh1, trk1, b1, hb, dp, dm, clk1, rst, sh2, trk2, b2, sd, clk2, d, df, valid, ovr};
 
   // bits that are x or z at a sampling instant
-  function automatic int unknown_bits(logic [35:0] value);
+  function automatic int unknown_bits(logic [38:0] value);
     int count = 0;
-    for (int bit_index = 0; bit_index < 36; bit_index++)
+    for (int bit_index = 0; bit_index < 39; bit_index++)
       if ($isunknown(value[bit_index])) count++;
     return count;
   endfunction

@@ -27,6 +27,7 @@ module tb_logic_bench;
   logic [5:0] b2;
   logic       clk2;
   logic [9:0] d;
+  logic [2:0] df;
   logic       valid;
   logic       ovr;
 
@@ -112,10 +113,22 @@ module tb_logic_bench;
     return clip($rtoi($floor((amplified + 0.4) / 0.0125)), 0, 63);
   endfunction
 
-  function automatic int reference_code(input real v, input real offset);
+  function automatic int unclipped_code(input real v, input real offset);
     int coarse;
     coarse = coarse_code(v, offset);
-    return clip(32 * coarse + fine_code(v, coarse) - 16, 0, 1023);
+    return 32 * coarse + fine_code(v, coarse) - 16;
+  endfunction
+
+  function automatic int reference_code(input real v, input real offset);
+    return clip(unclipped_code(v, offset), 0, 1023);
+  endfunction
+
+  // df is 4 on every unclipped code, since g = 1 and there is no dither,
+  // and 0 or 7 where the fine code clips
+  function automatic int reference_fraction(input real v, input real offset);
+    int code;
+    code = unclipped_code(v, offset);
+    return code < 0 ? 0 : code > 1023 ? 7 : 4;
   endfunction
 
   function automatic bit reference_overrange(input real v, input real offset);
@@ -130,11 +143,13 @@ module tb_logic_bench;
   real     offset_request = 0.0;
   int      code_request   = -1;
   int      expected_code[$];
+  int      expected_fraction[$];
   bit      expected_over[$];
   realtime sample_time[$];
   int      checked_count   = 0;
   int      requested_count = 0;
   int      previous_code   = -1;
+  int      previous_fraction = 4;
   bit      valid_expected  = 1'b0;
   realtime last_change     = 0;
 
@@ -146,6 +161,7 @@ module tb_logic_bench;
       expected_code.push_back(ideal_code(vin));
     else
       expected_code.push_back(reference_code(vin, comp1_offset));
+    expected_fraction.push_back(reference_fraction(vin, comp1_offset));
     expected_over.push_back(reference_overrange(vin, comp1_offset));
     sample_time.push_back($realtime);
   end
@@ -162,6 +178,7 @@ module tb_logic_bench;
     valid_expected = 1'b0;
     previous_code = -1;
     expected_code.delete();
+    expected_fraction.delete();
     expected_over.delete();
     sample_time.delete();
   end
@@ -197,7 +214,7 @@ module tb_logic_bench;
     // Icarus 13 returns 1 from $isunknown on this concatenation with every
     // bit known, so the reduction stands in for it.
     if (settled_reset())
-      check((^{sh1, trk1, b1, hb, dp, dm, clk1, rst, sh2, trk2, b2, sd, clk2, d, valid, ovr}) !== 1'bx,
+      check((^{sh1, trk1, b1, hb, dp, dm, clk1, rst, sh2, trk2, b2, sd, clk2, d, df, valid, ovr}) !== 1'bx,
             "output unknown after reset");
     check({dp, dm, sd} === 5'd0, "dither line high with CAL_EN low");
 
@@ -224,9 +241,11 @@ module tb_logic_bench;
     if (phase == 0 && !high)
       check(b2 === 6'b100000, $sformatf("c0: b2 test code %b", b2));
 
-    // d holds until c7 rise
+    // d and df hold until the output edge
     if (phase == OUTPUT_CYCLE - 1 && !high && previous_code >= 0)
-      check(d == previous_code, $sformatf("d %0d changed before c%0d, expected %0d", d, OUTPUT_CYCLE, previous_code));
+      check(d == previous_code && df == previous_fraction,
+            $sformatf("d %0d df %0d changed before c%0d, expected %0d and %0d",
+                      d, df, OUTPUT_CYCLE, previous_code, previous_fraction));
   endtask
 
   // edge counts per conversion catch extra or missing pulses
@@ -258,6 +277,7 @@ module tb_logic_bench;
   // code, OVR and latency of the conversion sampled one frame earlier
   task automatic check_result();
     int      code;
+    int      fraction;
     bit      over;
     realtime taken;
 
@@ -266,21 +286,24 @@ module tb_logic_bench;
       return;
     end
 
-    code  = expected_code.pop_front();
-    over  = expected_over.pop_front();
-    taken = sample_time.pop_front();
+    code     = expected_code.pop_front();
+    fraction = expected_fraction.pop_front();
+    over     = expected_over.pop_front();
+    taken    = sample_time.pop_front();
     checked_count++;
     valid_expected = 1'b1;
 
     check(valid === 1'b1, "valid low after the first full conversion");
     check(ovr === over, $sformatf("ovr %b, expected %b (code %0d)", ovr, over, code));
     check(d == code, $sformatf("d %0d, expected %0d", d, code));
+    check(df == fraction, $sformatf("df %0d with CAL_EN low, expected %0d (code %0d)", df, fraction, code));
     if (code != previous_code && previous_code >= 0)
       check(last_change - taken > LATENCY * PERIOD - 0.01 &&
             last_change - taken < LATENCY * PERIOD + 0.01,
             $sformatf("d changed %0.1f ns after its sampling edge, expected %0.1f ns",
                       last_change - taken, LATENCY * PERIOD));
     previous_code = code;
+    previous_fraction = fraction;
   endtask
 
   // monitors just after each clock edge
@@ -569,6 +592,7 @@ module calibration_harness #(
   logic [2:0] sd;
   logic       clk2;
   logic [9:0] d;
+  logic [2:0] df;
   logic       valid;
   logic       ovr;
 
@@ -652,6 +676,9 @@ module calibration_harness #(
     int  step;
     int  code;
     bit  over;
+    int  whole;
+    real value;
+    real target;
 
     coarse = pending_coarse.pop_front();
     fine   = pending_fine.pop_front();
@@ -663,10 +690,20 @@ module calibration_harness #(
 
     fine_level = fine + 2.0 * dither_scale * sign + step / 8.0;
     reference(coarse, clip_fine(fine_level), step, sign, code, over);
-    if (band_check && sign != 0 && fine_level >= 0.0 && fine_level < 64.0 && code > 0 && code < 1023)
-      if (code < $floor(32 * coarse + fine - 16 - 0.51) || code > $floor(32 * coarse + fine - 16 + 0.51))
+
+    // D2 takes the dither-free level plus s, so the fine value lies up to one
+    // stage-2 step below that level. d is the fine value rounded.
+    whole  = code >> 3;
+    value  = (code - 4) / 8.0;
+    target = 32 * coarse + fine - 16;
+    if (band_check && sign != 0 && fine_level >= 0.0 && fine_level < 64.0 && whole > 0 && whole < 1023) begin
+      if (whole < $floor(target - 0.51) || whole > $floor(target + 0.51))
         fail($sformatf("code %0d with p %0d and s %0d/8 is not the dither-free %0.3f rounded",
-                       code, sign, step, 32 * coarse + fine - 16));
+                       whole, sign, step, target));
+      if (value < target - 1.08 || value > target + 0.08)
+        fail($sformatf("fine value %0.3f with p %0d and s %0d/8 is not within a step below the dither-free %0.3f",
+                       value, sign, step, target));
+    end
     expected_code.push_back(code);
     expected_over.push_back(over);
     expected_gain.push_back(reference_gain);
@@ -676,22 +713,22 @@ module calibration_harness #(
     return level < 0.0 ? 0 : level >= 63.0 ? 63 : $rtoi($floor(level));
   endfunction
 
-  // correction and update in integers
+  // correction and update in integers, code as {d, df}
   task automatic reference(input int coarse, input int fine, input int step, input int sign,
                            output int code, output bit over);
     longint scale;
     longint residue;
     longint total;
-    longint whole;
+    longint eighths;
     longint limit;
     longint next;
 
     scale   = reference_gain >>> (GAIN_FRACTION - SCALE_FRACTION);
     residue = scale * (8 * (fine - 32) - step) - sign * (longint'(2) <<< RESIDUE_FRACTION);
-    total   = (longint'(32 * coarse + 16) <<< RESIDUE_FRACTION) + (longint'(1) <<< (RESIDUE_FRACTION - 1))
-              + residue;
-    whole   = total >>> RESIDUE_FRACTION;
-    code    = whole < 0 ? 0 : whole > 1023 ? 1023 : int'(whole);
+    total   = (longint'(8 * (32 * coarse + 16)) <<< RESIDUE_FRACTION) + (longint'(1) <<< (RESIDUE_FRACTION - 1))
+              + 8 * residue;
+    eighths = (total >>> RESIDUE_FRACTION) + 4;
+    code    = eighths < 0 ? 0 : eighths > 8191 ? 8191 : int'(eighths);
     over    = fine == 0 || fine == 63;
 
     limit = longint'(25) <<< RESIDUE_FRACTION;
@@ -711,7 +748,9 @@ module calibration_harness #(
 
     #(LATENCY * PERIOD - 1.0);
     if (previous_code >= 0) begin
-      if (d !== 10'(previous_code)) fail($sformatf("d %0d changed before its latency, expected %0d", d, previous_code));
+      if ({d, df} !== 13'(previous_code))
+        fail($sformatf("d %0d df %0d changed before its latency, expected %0d and %0d",
+                       d, df, previous_code >> 3, previous_code & 7));
       check_gain();
     end
     #2.0;
@@ -724,7 +763,8 @@ module calibration_harness #(
     gain = expected_gain.pop_front();
     checked++;
     if (valid !== 1'b1) fail("valid low on a calibrated conversion");
-    if (d !== 10'(code)) fail($sformatf("d %0d, expected %0d", d, code));
+    if (d !== 10'(code >> 3)) fail($sformatf("d %0d, expected %0d", d, code >> 3));
+    if (df !== 3'(code & 7)) fail($sformatf("df %0d, expected %0d", df, code & 7));
     if (ovr !== over) fail($sformatf("ovr %b, expected %b", ovr, over));
     previous_code = code;
     previous_gain = gain;
