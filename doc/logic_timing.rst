@@ -57,12 +57,12 @@ frame n is corrected in frame n+1 while stage 1 works on the next one.
      - r = g x - 2 p
    * - c14 rise
      - n+1
-     - D, VALID and OVR registered, step of g formed
+     - D, DF, VALID and OVR registered, step of g formed
    * - c15 to c18 rise
      - n+1
      - g written: low half, high half, limit test, limit
 
-D, VALID and OVR of a conversion change together on the CLK rise 30 cycles
+D, DF, VALID and OVR of a conversion change together on the CLK rise 30 cycles
 after its sampling edge (``LATENCY`` in ``dorsap_pkg``), which is c14 rise
 of the following frame, and hold for 20 cycles. The first conversion after
 reset starts at the third CLK rise after rst_n is released. VALID stays low
@@ -71,16 +71,25 @@ until that conversion's code is registered.
 Calibration
 -----------
 
-The correction forms
+The correction forms the dither-free residue r = g x - 2 p, with
+x = D2 - 32 - s, where s = sd[2:0] / 8 in stage-2 LSB and p = 0 when the
+conversion has no dither. The corrected value 32 D1 + r + 16 has a fraction
+whenever s is not zero or g is not exactly 1. It leaves the controller as a
+13-bit fine code in eighths of an LSB
 
-    D = floor(32 D1 + g x - 2 p + 16 + 1/2), clipped to 0 ... 1023, with x = D2 - 32 - s
+    {D, DF} = floor(8 (32 D1 + r + 16) + 1/2) + 4, clipped to 0 ... 8191
 
-where s = sd[2:0] / 8 in stage-2 LSB and p = 0 when the conversion has no
-dither. After D is registered, g moves by -mu p r with mu = 2^-MU_SHIFT
+whose value is ({D, DF} - 4) / 8 LSB. D alone is that value rounded to the
+nearest code. DF holds its three fraction bits and must be kept wherever the
+converter's full resolution is needed, because rounding to D adds a second
+quantization error of one LSB to the first. With g = 1 and no dither, D is
+exactly 32 D1 + D2 - 16 and DF is 4. The clip sets DF to 0 below code 0 and
+to 7 above code 1023.
+
+After D and DF are registered, g moves by -mu p r with mu = 2^-MU_SHIFT
 (parameter ``MU_SHIFT`` of ``dorsap_ctrl``, 24 by default). The update is
 made only when the conversion was dithered and r lies within -25 to 25,
-and g is then held within 0.9 to 1.1. With g = 1 and no dither the code is
-exactly 32 D1 + D2 - 16.
+and g is then held within 0.9 to 1.1.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +114,10 @@ exactly 32 D1 + D2 - 16.
      - 27, signed
      - 19 (``RESIDUE_FRACTION``)
      - exact g x - 2 p
+   * - {D, DF}
+     - 13
+     - 3, offset by 4
+     - 0 to 8191
 
 The 16 fraction bits of the scale and the 3 of x give r its 19, so r is
 exact, and g carries 19 + MU_SHIFT fraction bits, so mu p r is added to g
@@ -172,8 +185,8 @@ Port constraints
 
 The comparator clocks clk1 and clk2 leave the block through the same tree as
 the registers, so the ports that the comparators see are timed against the
-clock at those ports. D, VALID and OVR go to the user's logic and are timed
-against CLK at the pin.
+clock at those ports. D, DF, VALID and OVR go to the user's logic and are
+timed against CLK at the pin.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +221,7 @@ against CLK at the pin.
      - 0.0
      - 0.0
      - 10
-   * - d, valid, ovr
+   * - d, df, valid, ovr
      - rise of CLK at the pin
      - 0.6 T
      - 0.0
@@ -263,7 +276,7 @@ is 36349 um2.
 Output timing
 -------------
 
-Clock-to-output delay of D[9:0], VALID and OVR from the CLK rise at the pin,
+Clock-to-output delay of D[9:0], DF[2:0], VALID and OVR from the CLK rise at the pin,
 with 20 fF on each output and the 5 % derate. It includes the clock tree.
 
 .. list-table::

@@ -4,7 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import build, deck, fit, model, package
+from . import build, deck, fit, model
+from .linearity import dither_free, fine_value
 from .post import check_latency, report
 from .record import measured, parse
 
@@ -40,9 +41,9 @@ def residue_lsb(transistor, model):
     return (model - transistor) / INTERSTAGE_GAIN / LSB
 
 
-def stage1_decision(code, residue):
-    """Stage-1 code behind an output code and the residue that stage 2 took, D = 32 D1 + D2 - 16."""
-    return round((code + 16 - (residue + 0.4) / STAGE2_STEP) / 32)
+def stage1_decision(value, residue):
+    """Stage-1 code behind a corrected code in LSB and the dither-free residue, D = 32 D1 + D2 - 16."""
+    return round((value + 16 - (residue + 0.4) / STAGE2_STEP) / 32)
 
 
 def moved_residue(values, residue, decision, target):
@@ -52,32 +53,40 @@ def moved_residue(values, residue, decision, target):
 
 
 def compare(conversions, outputs, values):
-    """Lines of the code and residue comparison, then the two worst figures.
+    """Lines of the fine code and residue comparison, then the two worst figures.
 
-    Next to a stage-1 threshold the transistors and the model may decide
-    differently, and the redundancy gives the same code with residues a whole
-    step apart. The model's residue is then moved to the transistors' decision.
+    Both residues carry the stage-1 dither of the same p, so they are compared
+    as they are, and a conversion whose p or s differs between the two is
+    refused. Next to a stage-1 threshold the transistors and the model may
+    decide differently, and the redundancy gives the same code with residues
+    a whole step apart. The model's residue is then moved to the transistors'
+    decision.
     """
     if len(conversions) != len(outputs):
         raise ValueError(f"{len(outputs)} model conversions for {len(conversions)} measured")
     lines = []
     codes, residues = [], []
     for record, output in zip(conversions, outputs):
-        code, residue = output.code, output.residue
-        decision = stage1_decision(code, residue)
-        target = stage1_decision(record.code, record.vres)
+        if (record.p, record.s) != (output.p, output.s):
+            raise ValueError(
+                f"conversion {record.index}: p {record.p} and s {record.s} on transistors, "
+                f"p {output.p} and s {output.s} in the model"
+            )
+        value, residue = fine_value(output.fine), output.residue
+        decision = stage1_decision(value, dither_free(residue, output.p))
+        target = stage1_decision(record.value, dither_free(record.vres, record.p))
         if not 0 <= target <= 31:
-            raise ValueError(f"code {record.code} with residue {record.vres} V gives stage-1 code {target}")
+            raise ValueError(f"code {record.value:.3f} with residue {record.vres} V gives stage-1 code {target}")
         moved = moved_residue(values, residue, decision, target)
-        codes.append(record.code - code)
+        codes.append(record.value - value)
         residues.append(residue_lsb(record.vres, moved))
         lines.append(
-            f"model {record.vin:.6f} code {record.code} {code} stage1 {target} {decision} "
-            f"residue {record.vres:.6f} {moved:.6f} {residues[-1]:+.3f} LSB"
+            f"model {record.vin:.6f} code {record.value:.3f} {value:.3f} stage1 {target} {decision} "
+            f"residue {record.vres:.6f} {moved:.6f} {residues[-1]:+.3f} LSB p {record.p} s {record.s}"
         )
     _, code_difference = largest(codes)
     _, residue_difference = largest(residues)
-    return lines + [f"model_diff_lsb = {code_difference}", f"model_residue_lsb = {residue_difference:.4f}"]
+    return lines + [f"model_diff_lsb = {code_difference:.3f}", f"model_residue_lsb = {residue_difference:.4f}"]
 
 
 def replay(values, records, folder, root):
@@ -109,8 +118,7 @@ def main(argv=None):
     try:
         build.check(root, build.LOGIC)
         folder = deck.environment("SIGNOFF_DIR")
-        parameters = {"latency": package.latency(root)}
-        text = deck.run(deck.write("run", arguments.deck, folder, root, parameters=parameters), folder, root, timeout=2700)
+        text = deck.run(deck.write("run", arguments.deck, folder, root), folder, root, timeout=2700)
         check_latency(text, root)
         lines = [f"analog_mw = {deck.figures(text, ['analog_mw'], arguments.deck)['analog_mw']}"]
         lines += report(text)

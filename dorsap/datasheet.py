@@ -31,6 +31,7 @@ PINS = [
     ("CLK", "digital in", "100 MHz at 5 MS/s, 200 MHz at 10 MS/s", "20 cycles a conversion"),
     ("RST_N", "digital in", "DVDD levels", "asynchronous reset, active low"),
     ("D[9:0]", "digital out", "0 to 1023", "offset binary, registered on a CLK rise (see Output timing)"),
+    ("DF[2:0]", "digital out", "0 to 7", "fraction of the corrected code below D, registered with D (see Calibration)"),
     ("VALID", "digital out", "DVDD levels", "high from the first conversion through both stages"),
     ("OVR", "digital out", "DVDD levels", "stage-2 code at 0 or 63"),
 ]
@@ -278,7 +279,7 @@ def plot_codes(log, output):
 
     conversions = measured(parse(Path(log).read_text(errors="replace")))
     vins = [record.vin for record in conversions]
-    codes = [record.code for record in conversions]
+    codes = [record.value for record in conversions]
     slope, intercept = fit_line(vins, codes)
     distance = [code - (slope * vin + intercept) for vin, code in zip(vins, codes)]
     figure, axes = plt.subplots(1, 2, figsize=(7, 2.8))
@@ -286,7 +287,7 @@ def plot_codes(log, output):
     line = np.array([-0.8, 0.8])
     axes[0].plot(line, slope * line + intercept, linewidth=0.6)
     axes[0].set_xlabel("input (V)")
-    axes[0].set_ylabel("code")
+    axes[0].set_ylabel("fine code (LSB)")
     axes[1].stem(vins, distance)
     axes[1].set_ylim(-1.5, 1.5)
     axes[1].set_xlabel("input (V)")
@@ -425,14 +426,14 @@ def write(run, core, output, pictures, root, label):
         "",
         "## Output timing",
         "",
-        f"D, VALID and OVR change together on the CLK rise that starts cycle c{output_cycle} of the next "
+        f"D, DF, VALID and OVR change together on the CLK rise that starts cycle c{output_cycle} of the next "
         f"conversion, {latency} cycles after its sampling edge. From the routed controller with a 20 fF load on each "
         "output and the 5 % derate:",
         "",
         "| Figure | Value |",
         "|---|---|",
-        f"| CLK rise to D, VALID, OVR, fast corner | at least {timing['output_delay_min_ns']:.2f} ns |",
-        f"| CLK rise to D, VALID, OVR, slow corner | at most {timing['output_delay_max_ns']:.2f} ns |",
+        f"| CLK rise to D, DF, VALID, OVR, fast corner | at least {timing['output_delay_min_ns']:.2f} ns |",
+        f"| CLK rise to D, DF, VALID, OVR, slow corner | at most {timing['output_delay_max_ns']:.2f} ns |",
         "",
         "VALID is low after reset until the first conversion that has passed both stages. OVR is "
         "high when the stage-2 code is 0 or 63, that is when the residue reached the end of the "
@@ -464,6 +465,11 @@ def write(run, core, output, pictures, root, label):
         "the controller's RTL from reset with the residue gain 2 % high and 2 % low. The curves give "
         "g against its true scale, which makes the stage-1 steps seamless, for the DC and sine cases of "
         "the calibration bench's rows above.",
+        "",
+        "The corrected value has a fraction, since g and s are not whole codes. The controller gives it "
+        "in eighths of an LSB as the 13-bit fine code {D, DF}, whose value is ({D, DF} - 4) / 8 LSB. D "
+        "alone is that value rounded to the nearest code, and with CAL_EN low and g = 1, DF is 4. "
+        "Taking D alone adds a second quantization error, and the SNDR figures are those of the fine code.",
         "",
         f"![calibration convergence]({relative}/calibration.png)",
         "",

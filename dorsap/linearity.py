@@ -9,6 +9,9 @@ RESIDUE_RANGE = 0.4
 DAC1_STEP = 0.05
 DAC2_STEP = 0.0125
 RESIDUE_GAIN = 8
+STAGE1_DITHER = 0.025
+FINE_MAX = 8191
+FINE_OFFSET = 4
 
 
 @dataclass(frozen=True)
@@ -26,17 +29,32 @@ def ideal_code(vin):
     return min(CODE_MAX, max(0, code))
 
 
-def fine_code(vin, vres):
+def fine_value(fine):
+    """Value in LSB of a fine code {d, df}, on the same scale as the codes."""
+    return (fine - FINE_OFFSET) / 8
+
+
+def dither_free(vres, p):
+    """Residue at the amplifier output without the stage-1 dither of sign P."""
+    return vres - p * STAGE1_DITHER
+
+
+def residue_code(vin, vres, p=0):
     """The output code before stage 2 quantises the residue, on the same scale as the codes.
 
-    Stage 1's decision is the only step that keeps the residue within range,
-    since any other lies 50 mV (0.4 V of residue) away, so it is taken from
-    the input and the residue and stays right when stage 2 overranges.
+    VRES is the amplifier's output as measured, with the stage-1 dither of
+    sign P, which is taken off at its nominal 25 mV. Stage 1's decision is
+    the only step that keeps the residue within range, since any other lies
+    50 mV (0.4 V of residue) away, so it is taken from the input and the
+    residue and stays right when stage 2 overranges.
     """
     if not (math.isfinite(vin) and math.isfinite(vres)):
         raise ValueError("an input or residue is not finite")
-    decision = round((vin + FULL_SCALE - DAC1_STEP / 2 - vres / RESIDUE_GAIN) / DAC1_STEP)
-    return 32 * decision + (vres + RESIDUE_RANGE) / DAC2_STEP - 16.5
+    if p not in (-1, 0, 1):
+        raise ValueError(f"dither sign {p} is not -1, 0 or 1")
+    residue = dither_free(vres, p)
+    decision = round((vin + FULL_SCALE - DAC1_STEP / 2 - residue / RESIDUE_GAIN) / DAC1_STEP)
+    return 32 * decision + (residue + RESIDUE_RANGE) / DAC2_STEP - 16.5
 
 
 def fit_line(vins, codes):

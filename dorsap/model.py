@@ -8,7 +8,8 @@ from typing import NamedTuple
 import numpy as np
 
 from . import build, deck, fit
-from .spectrum import CYCLES, POINTS, spectrum
+from .linearity import FINE_MAX, fine_value
+from .spectrum import CYCLES, POINTS, Spectrum, spectrum
 
 RATE = 5e6
 AMPLITUDE = 0.8 * 10 ** (-1 / 20)
@@ -38,6 +39,7 @@ def sine(points=POINTS, cycles=CYCLES, rate=RATE, amplitude=AMPLITUDE):
 
 class Output(NamedTuple):
     code: int
+    fine: int
     overrange: int
     residue: float
     p: int
@@ -45,27 +47,30 @@ class Output(NamedTuple):
 
 
 def read_codes(text, count, name):
-    """Code, overrange flag, stage-1 residue, p and s of each conversion, from the model's codes file."""
+    """Code, fine code, overrange flag, stage-1 residue, p and s of each conversion, from the model's codes file."""
     rows = [line.split() for line in text.splitlines() if line.strip()]
     if len(rows) != count:
         raise ModelError(f"model run {name}: {len(rows)} codes for {count} inputs")
     output = []
     for position, row in enumerate(rows):
         try:
-            if len(row) != 6 or int(row[0]) != position:
+            if len(row) != 7 or int(row[0]) != position:
                 raise ValueError
-            code, overrange, residue, p, s = int(row[1]), int(row[2]), float(row[3]), int(row[4]), int(row[5])
+            code, fine, overrange = int(row[1]), int(row[2]), int(row[3])
+            residue, p, s = float(row[4]), int(row[5]), int(row[6])
         except ValueError:
             raise ModelError(f"model run {name}: line {position + 1} is '{' '.join(row)}'") from None
         if (
             not 0 <= code <= 1023
+            or not 0 <= fine <= FINE_MAX
+            or fine >> 3 != code
             or overrange not in (0, 1)
             or not math.isfinite(residue)
             or p not in (-1, 0, 1)
             or not 0 <= s <= 7
         ):
             raise ModelError(f"model run {name}: line {position + 1} is out of range")
-        output.append(Output(code, overrange, residue, p, s))
+        output.append(Output(code, fine, overrange, residue, p, s))
     return output
 
 
@@ -81,7 +86,7 @@ def _run(binary, arguments, folder, name, timeout=TIMEOUT):
 
 
 def convert(values, vins, slopes, folder, root, name, seed=1, cal_en=True, binary=BINARY):
-    """Code, overrange flag, stage-1 residue, p and s of the model, one for each input, in order."""
+    """Code, fine code, overrange flag, stage-1 residue, p and s of the model, one for each input, in order."""
     folder = Path(folder)
     build.check(root, binary)
     parameters = folder / f"{name}.params"
@@ -171,10 +176,20 @@ def fitted_table(figures):
     return [f"fit {item.name} {item.value:.6e} {item.unit or '-'} {item.source}" for item in figures]
 
 
-def tone(values, cycles, folder, root, name):
-    vins, slopes = sine(cycles=cycles)
-    codes = [output.code for output in convert(values, vins, slopes, folder, root, name)]
-    return codes, spectrum(codes, cycles=cycles)
+class Tone(NamedTuple):
+    values: list
+    result: Spectrum
+    code_result: Spectrum
+
+
+def tone(values, cycles, folder, root, name, vins=None, slopes=None):
+    """Spectrum of the fine codes of a sine, the converter's output with its fraction, and of d alone."""
+    if vins is None:
+        vins, slopes = sine(cycles=cycles)
+    outputs = convert(values, vins, slopes, folder, root, name)
+    fines = [fine_value(output.fine) for output in outputs]
+    codes = [output.code for output in outputs]
+    return Tone(fines, spectrum(fines, cycles=cycles), spectrum(codes, cycles=cycles))
 
 
 def fitted(folder, root):
@@ -191,16 +206,18 @@ def sndr_bench(folder, root):
     figures, values = fitted(folder, root)
     fitted_values = {figure.name: figure.value for figure in figures}
 
-    codes, result = tone(values, CYCLES, folder, root, "sine")
-    np.savetxt(folder / "sine.codes.txt", codes, fmt="%d")
-    codes, nyquist = tone(values, NYQUIST_CYCLES, folder, root, "nyquist")
-    np.savetxt(folder / "nyquist.codes.txt", codes, fmt="%d")
+    main = tone(values, CYCLES, folder, root, "sine")
+    np.savetxt(folder / "sine.codes.txt", main.values, fmt="%.3f")
+    result = main.result
+    high = tone(values, NYQUIST_CYCLES, folder, root, "nyquist")
+    np.savetxt(folder / "nyquist.codes.txt", high.values, fmt="%.3f")
+    nyquist = high.result
 
     # SNDR against frequency, the two tones above reused
     sweep = {CYCLES: result, NYQUIST_CYCLES: nyquist}
     for cycles in SWEEP_CYCLES:
         if cycles not in sweep:
-            sweep[cycles] = tone(values, cycles, folder, root, f"sweep_{cycles}")[1]
+            sweep[cycles] = tone(values, cycles, folder, root, f"sweep_{cycles}").result
     (folder / "sweep.csv").write_text(
         "cycles,frequency_hz,sndr_db,snr_db,sfdr_db\n"
         + "".join(
@@ -213,8 +230,7 @@ def sndr_bench(folder, root):
     vins, slopes = sine()
     cases = {}
     for name, shifted in offset_cases(values, fitted_values["attenuation1"]).items():
-        codes = [output.code for output in convert(shifted, vins, slopes, folder, root, name)]
-        cases[name] = spectrum(codes).sndr_db
+        cases[name] = tone(shifted, CYCLES, folder, root, name, vins, slopes).result.sndr_db
     _, lowest = worst(cases)
 
     lines = fitted_table(figures)
@@ -225,6 +241,7 @@ def sndr_bench(folder, root):
         f"snr_db = {result.snr_db:.3f}",
         f"sfdr_db = {result.sfdr_db:.3f}",
         f"enob = {result.enob:.3f}",
+        f"sndr_code_db = {main.code_result.sndr_db:.3f}",
         f"sndr_offsets_db = {lowest:.3f}",
         f"sndr_nyquist_db = {nyquist.sndr_db:.3f}",
         f"snr_nyquist_db = {nyquist.snr_db:.3f}",

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import build, package
-from .linearity import fine_code, ideal_code, linearity, overrange
+from .linearity import ideal_code, linearity, overrange, residue_code
 from .record import latency, measured, parse
 
 
@@ -25,36 +25,43 @@ def check_latency(text, root):
 def report(text):
     """Figures of the measured conversions.
 
-    The codes sit at mid-code inputs and resolve about half an LSB, so the
-    offset, the gain error and a second line distance are taken from the
-    fine codes, which resolve about 0.01 LSB but leave out stage 2's own
-    offset and steps.
+    The corrected codes are the fine codes, the output with its three
+    fraction bits. They sit at mid-code inputs, and with the stage-2 dither
+    a single conversion still resolves only about one LSB, so the offset,
+    the gain error and a second line distance are taken from the residue
+    codes. These resolve about 0.01 LSB but leave out stage 2's own offset
+    and steps.
     """
     conversions = measured(parse(text))
     vins = [record.vin for record in conversions]
-    codes = [record.code for record in conversions]
-    fines = [fine_code(record.vin, record.vres) for record in conversions]
-    coarse = linearity(vins, codes)
-    fine = linearity(vins, fines)
+    values = [record.value for record in conversions]
+    residues = [residue_code(record.vin, record.vres, record.p) for record in conversions]
+    corrected = linearity(vins, values)
+    amplified = linearity(vins, residues)
     count = overrange([record.vres for record in conversions])
 
-    lines = [f"code {vin:.6f} {code} {ideal_code(vin)} {value:.3f}" for vin, code, value in zip(vins, codes, fines)]
+    lines = [
+        f"code {record.vin:.6f} {record.code} {record.value:.3f} {ideal_code(record.vin)} {residue:.3f} p {record.p} s {record.s}"
+        for record, residue in zip(conversions, residues)
+    ]
     lines += [
-        f"inl_lsb = {_figure(coarse.inl_lsb, 2)}",
-        f"residue_inl_lsb = {_figure(fine.inl_lsb, 2)}",
+        f"inl_lsb = {_figure(corrected.inl_lsb, 2)}",
+        f"residue_inl_lsb = {_figure(amplified.inl_lsb, 2)}",
         f"overrange = {count}",
-        f"offset_lsb = {_figure(fine.offset_lsb, 2)}",
-        f"gain_error_pct = {_figure(fine.gain_error_pct, 3)}",
+        f"offset_lsb = {_figure(amplified.offset_lsb, 2)}",
+        f"gain_error_pct = {_figure(amplified.gain_error_pct, 3)}",
     ]
     return lines
 
 
 def table(text):
     conversions = measured(parse(text))
-    lines = [f"{'input (V)':>10}  {'code':>5}  {'ideal':>5}  {'difference':>10}"]
+    lines = [f"{'input (V)':>10}  {'code':>5}  {'fine':>8}  {'ideal':>5}  {'difference':>10}"]
     for record in conversions:
         ideal = ideal_code(record.vin)
-        lines.append(f"{record.vin:>10.6f}  {record.code:>5}  {ideal:>5}  {record.code - ideal:>+10d}")
+        lines.append(
+            f"{record.vin:>10.6f}  {record.code:>5}  {record.value:>8.3f}  {ideal:>5}  {record.code - ideal:>+10d}"
+        )
     return lines
 
 

@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass
 
+from .linearity import FINE_MAX, fine_value
+
 CODE_MAX = 1023
 
 
@@ -13,10 +15,18 @@ class Record:
     index: int
     vin: float
     code: int | None
+    fine: int | None
     valid: int
     ovr: int
     vres: float
+    p: int
+    s: int
     warmup: bool
+
+    @property
+    def value(self):
+        """The corrected code in LSB with its fraction, from the fine code."""
+        return fine_value(self.fine)
 
 
 def _number(text, name, line):
@@ -71,8 +81,8 @@ def parse(text):
         elif fields[0] == "warmup":
             warmup = _count(fields, line, warmup)
         elif fields[0] == "record":
-            if len(fields) != 7:
-                raise RecordError(f"line {line}: a record has 6 fields, found {len(fields) - 1}")
+            if len(fields) != 10:
+                raise RecordError(f"line {line}: a record has 9 fields, found {len(fields) - 1}")
             rows.append((line, fields[1:]))
 
     if inputs is None:
@@ -93,25 +103,40 @@ def parse(text):
         is_warmup = index < warmup
 
         # a warm-up conversion may come before the first readable code
-        if is_warmup and fields[2].lower() == "nan":
-            code = None
+        if is_warmup and fields[2].lower() == "nan" and fields[3].lower() == "nan":
+            code = fine = None
         else:
             code = _integer(fields[2], "code", line)
             if not 0 <= code <= CODE_MAX:
                 raise RecordError(f"line {line}: code {code} is outside 0..{CODE_MAX}")
+            fine = _integer(fields[3], "fine code", line)
+            if not 0 <= fine <= FINE_MAX:
+                raise RecordError(f"line {line}: fine code {fine} is outside 0..{FINE_MAX}")
+            if fine >> 3 != code:
+                raise RecordError(f"line {line}: fine code {fine} does not hold code {code} in its upper bits")
 
-        valid = _flag(fields[3], "valid", line)
+        valid = _flag(fields[4], "valid", line)
         if not is_warmup and not valid:
             raise RecordError(f"line {line}: measured conversion {index} is not valid")
+
+        p = _integer(fields[7], "p", line)
+        s = _integer(fields[8], "s", line)
+        if p not in (-1, 0, 1):
+            raise RecordError(f"line {line}: p '{fields[7]}' is not -1, 0 or 1")
+        if not 0 <= s <= 7 or (p == 0 and s != 0):
+            raise RecordError(f"line {line}: s {s} with p {p}, expected 0 to 7 with a dither and 0 without")
 
         records.append(
             Record(
                 index=index,
                 vin=_number(fields[1], "vin", line),
                 code=code,
+                fine=fine,
                 valid=valid,
-                ovr=_flag(fields[4], "ovr", line),
-                vres=_number(fields[5], "vres", line),
+                ovr=_flag(fields[5], "ovr", line),
+                vres=_number(fields[6], "vres", line),
+                p=p,
+                s=s,
                 warmup=is_warmup,
             )
         )

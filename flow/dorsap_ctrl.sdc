@@ -14,7 +14,7 @@ set_timing_derate -late 1.05
 # drivers and loads
 set stage1 [get_ports {sh1 trk1 b1[*] hb dp dm rst}]
 set stage2 [get_ports {sh2 trk2 b2[*] sd[*]}]
-set user   [get_ports {d[*] valid ovr}]
+set user   [get_ports {d[*] df[*] valid ovr}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [get_ports {sh1 trk1 b1[*] hb dp dm rst sh2 trk2 b2[*] sd[*] clk1 clk2}]
@@ -70,7 +70,7 @@ foreach port {clk1 clk2} {
 set_false_path -from [get_ports clk] -to [get_ports {clk1 clk2}]
 
 # user outputs
-# D, VALID and OVR come straight from registers and are taken by the user's
+# D, DF, VALID and OVR come straight from registers and are taken by the user's
 # logic on the next CLK rise, which keeps 60 % of the period for its setup
 # and wiring. The controller must deliver them within 40 % of the period
 # after CLK at the pin.

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-USER_PORTS = [f"d[{bit}]" for bit in range(10)] + ["valid", "ovr"]
+USER_PORTS = [f"d[{bit}]" for bit in range(10)] + [f"df[{bit}]" for bit in range(3)] + ["valid", "ovr"]
 # the fast corner (1.95 V) gives the higher power of the two
 POWER_CORNER = "fast"
 FLOW_PERIOD_NS = 10.0
@@ -181,7 +181,7 @@ def main(argv=None):
               f"clock to output {min(low for low, _ in delays):.3f} to {max(high for _, high in delays):.3f} ns")
     load = f"{min(loads.values()):g}" if len(set(loads.values())) == 1 else \
         f"{min(loads.values()):g} to {max(loads.values()):g}"
-    print(f"# output timing from CLK rise at the pin with {load} fF on d, valid and ovr, "
+    print(f"# output timing from CLK rise at the pin with {load} fF on d, df, valid and ovr, "
           f"power at the {POWER_CORNER} corner")
     for name, value in values.items():
         print(f"{name} = {formatted(value)}")

@@ -7,7 +7,7 @@ read_sdc $::env(SDC_FILE)
 read_spef $::env(RESULTS_DIR)/6_final.spef
 set_propagated_clock [all_clocks]
 
-set user_ports [get_ports {d[*] valid ovr}]
+set user_ports [get_ports {d[*] df[*] valid ovr}]
 set period [get_property [get_clocks clk] period]
 set stem $::env(REPORTS_DIR)/$::env(TIMING_REPORT)
 set report [open $stem.rpt w]

@@ -28,6 +28,7 @@ module dorsap_model #(
   logic [2:0] sd;
   logic       clk2;
   logic [9:0] d;
+  logic [2:0] df;
   logic       valid;
   logic       ovr;
 
@@ -336,17 +337,23 @@ module dorsap_model #(
 
   // conversions
   // The code of the conversion sampled at a c4 rise is registered LATENCY
-  // cycles later and read at the following fall. g moves on the edge that
-  // registers D, so the g read with a code holds that conversion's update.
+  // cycles later and read at the following fall. The controller writes the
+  // conversion's update of g over the four rises after that edge, so g is
+  // read four cycles after the code.
+  localparam int GAIN_WRITE = 4;
+
   longint cycle_count = 0;
   longint sampled     = 0;
   longint taken       = 0;
   longint converted   = 0;
+  longint updated     = 0;
   longint due[$];
+  longint written[$];
   bit     sh1_before  = 1'b0;
   bit     complete    = 1'b0;
 
   int  codes[$];
+  int  fine_codes[$];
   bit  overrange[$];
   real residues[$];
   int  dithers[$];
@@ -389,32 +396,39 @@ module dorsap_model #(
   real g;
 
   task take_code();
-    if (valid !== 1'b1 || $isunknown(d) || $isunknown(ovr))
-      $fatal(1, "conversion %0d: no valid code %0d cycles after its sampling edge (valid %b d %b ovr %b)",
-             converted, LATENCY, valid, d, ovr);
+    if (valid !== 1'b1 || $isunknown(d) || $isunknown(df) || $isunknown(ovr))
+      $fatal(1, "conversion %0d: no valid code %0d cycles after its sampling edge (valid %b d %b df %b ovr %b)",
+             converted, LATENCY, valid, d, df, ovr);
     if (from_file) begin
       codes.push_back(int'(d));
+      fine_codes.push_back(int'({d, df}));
       overrange.push_back(ovr);
     end else begin
-      g = scale();
       overranged += ovr;
+    end
+    converted++;
+  endtask
+
+  task take_gain();
+    if (!from_file) begin
+      g = scale();
       if (burst_length != 0) begin
-        if (converted == burst_start) g_before = g_previous;
-        if (converted >= burst_start && converted < burst_start + burst_length) begin
+        if (updated == burst_start) g_before = g_previous;
+        if (updated >= burst_start && updated < burst_start + burst_length) begin
           if (g != g_previous) burst_changes++;
           g_after = g;
         end
       end
-      if (converted >= quarter) begin
+      if (updated >= quarter) begin
         g_sum     += g;
         g_squares += g * g;
       end
-      if (trace_fd != 0 && (converted % every == 0 || converted == total - 1))
-        $fdisplay(trace_fd, "%0d %.12e", converted, g);
+      if (trace_fd != 0 && (updated % every == 0 || updated == total - 1))
+        $fdisplay(trace_fd, "%0d %.12e", updated, g);
       g_previous = g;
     end
-    converted++;
-    complete = converted == total;
+    updated++;
+    complete = updated == total;
   endtask
 
   always @(negedge clk) if (rst_n) begin
@@ -429,7 +443,13 @@ module dorsap_model #(
 
     if (due.size() != 0 && due[0] == cycle_count) begin
       void'(due.pop_front());
+      written.push_back(cycle_count + longint'(GAIN_WRITE));
       take_code();
+    end
+
+    if (written.size() != 0 && written[0] == cycle_count) begin
+      void'(written.pop_front());
+      take_gain();
     end
 
     if (cycle_count > CYCLES * (total + 4))
@@ -450,7 +470,8 @@ module dorsap_model #(
       if (residues.size() < codes.size())
         $fatal(1, "%0d residues for %0d codes", residues.size(), codes.size());
       foreach (codes[i])
-        $fdisplay(codes_fd, "%0d %0d %0d %.9e %0d %0d", i, codes[i], overrange[i], residues[i], dithers[i], steps[i]);
+        $fdisplay(codes_fd, "%0d %0d %0d %0d %.9e %0d %0d", i, codes[i], fine_codes[i], overrange[i], residues[i],
+                  dithers[i], steps[i]);
       $fclose(codes_fd);
     end else begin
       if (r_count == 0) $fatal(1, "no residue in the last quarter of %0d conversions", total);

@@ -86,10 +86,14 @@ def figures(lines):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
 
 
+def same(record, **changes):
+    """The model's output for a measured record, as the transistors gave it."""
+    return Output(record.code, record.fine, record.ovr, record.vres, record.p, record.s)._replace(**changes)
+
+
 def test_identical_model_scores_zero():
     records = conversions()
-    outputs = [Output(record.code, 0, record.vres, 1, 0) for record in records]
-    result = figures(converter.compare(records, outputs, IDEAL))
+    result = figures(converter.compare(records, [same(record) for record in records], IDEAL))
     assert result["model_diff_lsb"] == 0
     assert result["model_residue_lsb"] == 0
 
@@ -98,25 +102,42 @@ def test_identical_model_scores_zero():
 def test_unequal_model_shows_its_worst_difference(sign):
     records = conversions()
     shifts = [0.05, -0.1, 0.3 * sign, 0.0, 0.12, -0.2, 0.0, 0.01]
+    fractions = [0, 3, 0, 0, 16, -5, 0, 0]
     outputs = [
-        Output(record.code + (2 if index == 4 else 0), 0, record.vres + shift * 8 * LSB, -1, 3)
-        for index, (record, shift) in enumerate(zip(records, shifts))
+        same(record, code=(record.fine + fraction) >> 3, fine=record.fine + fraction, residue=record.vres + shift * 8 * LSB)
+        for record, shift, fraction in zip(records, shifts, fractions)
     ]
     result = figures(converter.compare(records, outputs, IDEAL))
     assert result["model_diff_lsb"] == 2
     assert result["model_residue_lsb"] == pytest.approx(0.3, abs=1e-4)
 
 
+def test_fine_codes_are_compared_in_lsb():
+    records = conversions()
+    outputs = [same(record) for record in records]
+    outputs[5] = same(records[5], fine=records[5].fine - 5)
+    assert figures(converter.compare(records, outputs, IDEAL))["model_diff_lsb"] == 0.625
+
+
 def test_other_stage1_decision_is_compared_at_the_transistors_decision():
     records = conversions()
-    outputs = [Output(record.code, 0, record.vres, 1, 0) for record in records]
+    outputs = [same(record) for record in records]
     # the model took one step more at the first input, so its residue is a step lower
-    outputs[0] = Output(records[0].code, 0, records[0].vres - 0.4 + 0.2 * 8 * LSB, 1, 0)
+    outputs[0] = same(records[0], residue=records[0].vres - 0.4 + 0.2 * 8 * LSB)
     result = figures(converter.compare(records, outputs, IDEAL))
     assert result["model_residue_lsb"] == pytest.approx(0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("change", [{"p": -1}, {"s": 5}])
+def test_compare_refuses_a_conversion_with_other_dither_bits(change):
+    records = conversions()
+    outputs = [same(record) for record in records]
+    outputs[2] = same(records[2], **change)
+    with pytest.raises(ValueError, match="in the model"):
+        converter.compare(records, outputs, IDEAL)
 
 
 def test_compare_refuses_a_short_model_run():
     records = conversions()
     with pytest.raises(ValueError, match="7 model conversions"):
-        converter.compare(records, [Output(record.code, 0, record.vres, 1, 0) for record in records[:7]], IDEAL)
+        converter.compare(records, [same(record) for record in records[:7]], IDEAL)

@@ -60,7 +60,10 @@ def transistor_controller(tmp_path, lines, conversions):
 
 def test_model_replays_the_converters_dither_bits(builds, tmp_path):
     lines, warmup, vins = converter_sequence()
-    records = [Record(index, vin, None, 0, 0, 0.0, index < warmup) for index, vin in enumerate(vins)]
+    records = [
+        Record(index=index, vin=vin, code=None, fine=None, valid=0, ovr=0, vres=0.0, p=0, s=0, warmup=index < warmup)
+        for index, vin in enumerate(vins)
+    ]
     model_bits = [(output.p, output.s) for output in converter.replay(ideal(), records, tmp_path, ROOT)]
     logic_bits = transistor_controller(tmp_path, lines, len(vins))[warmup:]
     assert model_bits == logic_bits

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from dorsap.linearity import LSB, fine_code, fit_line, ideal_code, linearity, overrange
+from dorsap.linearity import LSB, fine_value, fit_line, ideal_code, linearity, overrange, residue_code
 
 STEPS = [1, 6, 11, 12, 19, 20, 25, 30]
 POSITIONS = [0.5, 24.5, 8.5, 16.5, 31.5, 4.5, 20.5, 12.5]
@@ -67,33 +67,33 @@ def test_offset_and_gain_definitions():
     assert result.offset_lsb == pytest.approx(0.0, abs=1e-6)
 
 
-# fine codes from the residue
+# codes from the residue
 
-def fine_figures(vins, **fault):
+def residue_figures(vins, **fault):
     codes = [convert(vin, **fault)[0] for vin in vins]
-    fines = [fine_code(vin, convert(vin, **fault)[1]) for vin in vins]
+    fines = [residue_code(vin, convert(vin, **fault)[1]) for vin in vins]
     return linearity(vins, codes), linearity(vins, fines)
 
 
 @pytest.mark.parametrize("vins", [VINS, BENCH_VINS])
-def test_fine_codes_of_ideal_conversions_lie_on_code_centres(vins):
+def test_residue_codes_of_ideal_conversions_lie_on_code_centres(vins):
     centres = [(vin + 0.8) / LSB - 0.5 for vin in vins]
-    fines = [fine_code(vin, convert(vin)[1]) for vin in vins]
+    fines = [residue_code(vin, convert(vin)[1]) for vin in vins]
     assert fines == pytest.approx(centres, abs=1e-9)
     assert fines == pytest.approx(BENCH_IDEAL if vins is BENCH_VINS else IDEAL, abs=1e-9)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_offset_below_a_code_shows_in_fine_codes_only(sign):
-    coarse, fine = fine_figures(BENCH_VINS, offset=sign * 0.3 * LSB)
+def test_offset_below_a_code_shows_in_residue_codes_only(sign):
+    coarse, fine = residue_figures(BENCH_VINS, offset=sign * 0.3 * LSB)
     assert coarse.offset_lsb == pytest.approx(0.0, abs=1e-9)
     assert fine.offset_lsb == pytest.approx(sign * 0.3, abs=1e-6)
     assert fine.inl_lsb < 1e-6
 
 
 @pytest.mark.parametrize("error", [0.001, -0.002])
-def test_gain_error_below_a_code_shows_in_fine_codes(error):
-    _, fine = fine_figures(BENCH_VINS, scale=1 + error)
+def test_gain_error_below_a_code_shows_in_residue_codes(error):
+    _, fine = residue_figures(BENCH_VINS, scale=1 + error)
     assert fine.gain_error_pct == pytest.approx(100 * error, rel=1e-6)
     assert fine.offset_lsb == pytest.approx(0.0, abs=1e-6)
 
@@ -103,19 +103,38 @@ def test_stage1_decision_error_is_undone(vin, decision):
     # comp1 one step off near a threshold: the residue carries the step
     _, residue = convert(vin, decision=decision)
     assert 0.1 < abs(residue) <= 0.4
-    assert fine_code(vin, residue) == pytest.approx((vin + 0.8) / LSB - 0.5, abs=1e-9)
+    assert residue_code(vin, residue) == pytest.approx((vin + 0.8) / LSB - 0.5, abs=1e-9)
 
 
-def test_low_interstage_gain_shows_in_fine_codes():
-    _, fine = fine_figures(BENCH_VINS, gain=6.4)
+def test_low_interstage_gain_shows_in_residue_codes():
+    _, fine = residue_figures(BENCH_VINS, gain=6.4)
     assert fine.inl_lsb > 3.0
 
 
-def test_fine_code_refuses_nan():
+def test_residue_code_refuses_nan():
     with pytest.raises(ValueError):
-        fine_code(0.1, float("nan"))
+        residue_code(0.1, float("nan"))
     with pytest.raises(ValueError):
-        fine_code(float("inf"), 0.1)
+        residue_code(float("inf"), 0.1)
+
+
+@pytest.mark.parametrize("p", [1, -1])
+def test_stage1_dither_is_taken_off_the_residue(p):
+    # the dither raises the amplifier's output by p x 25 mV, 2 p LSB at the input
+    for vin in BENCH_VINS:
+        _, residue = convert(vin)
+        assert residue_code(vin, residue + p * 0.025, p) == pytest.approx(residue_code(vin, residue), abs=1e-9)
+        assert residue_code(vin, residue + p * 0.025) - residue_code(vin, residue) == pytest.approx(2 * p, abs=1e-9)
+
+
+def test_residue_code_refuses_a_dither_sign_of_two():
+    with pytest.raises(ValueError):
+        residue_code(0.1, 0.05, 2)
+
+
+@pytest.mark.parametrize("fine, value", [(0, -0.5), (4, 0.0), (4724, 590.0), (4728, 590.5), (4731, 590.875), (8191, 1023.375)])
+def test_fine_value(fine, value):
+    assert fine_value(fine) == value
 
 
 # faults

@@ -84,10 +84,11 @@ INPUTS = [-0.6123, -0.30071, -0.0317, 0.00911, 0.2577, 0.46333, 0.7021]
 def test_model_follows_the_conversion_equations(binary, tmp_path):
     values = ideal(res_gain=7.95, res_offset=1.1e-3, settle_error=4e-4)
     outputs = model.convert(values, INPUTS, [0.0] * len(INPUTS), tmp_path, ROOT, "dc", cal_en=False)
-    for vin, (code, overrange, residue, p, s) in zip(INPUTS, outputs):
+    for vin, (code, fine, overrange, residue, p, s) in zip(INPUTS, outputs):
         want_code, want_residue = expected(values, vin)
         assert residue == pytest.approx(want_residue, abs=1e-9)
         assert code == want_code
+        assert fine == 8 * code + 4
         assert overrange == 0
         assert (p, s) == (0, 0)
         assert code == pytest.approx((vin + 0.8) / LSB, abs=1.5)
@@ -96,7 +97,7 @@ def test_model_follows_the_conversion_equations(binary, tmp_path):
 def test_model_uses_the_weight_of_each_bit(binary, tmp_path):
     values = ideal(dac1_bit4=0.81, dac1_bit2=0.195, dac1_half=0.0245)
     outputs = model.convert(values, INPUTS, [0.0] * len(INPUTS), tmp_path, ROOT, "weights", cal_en=False)
-    for vin, (code, _, residue, _, _) in zip(INPUTS, outputs):
+    for vin, (code, _, _, residue, _, _) in zip(INPUTS, outputs):
         want_code, want_residue = expected(values, vin)
         assert residue == pytest.approx(want_residue, abs=1e-9)
         assert code == want_code
@@ -106,7 +107,7 @@ def test_model_lags_a_slope(binary, tmp_path):
     values = ideal(track_tau=1.8e-9, track_tau2=-6e-9, track_tau4=8e-9, track_c1=-1e-3)
     vins, slopes = [0.1234, -0.4321], [1.2e7, -0.9e7]
     outputs = model.convert(values, vins, slopes, tmp_path, ROOT, "slope", cal_en=False)
-    for vin, slope, (code, _, residue, _, _) in zip(vins, slopes, outputs):
+    for vin, slope, (code, _, _, residue, _, _) in zip(vins, slopes, outputs):
         want_code, want_residue = expected(values, vin, slope)
         assert residue == pytest.approx(want_residue, abs=1e-9)
         assert code == want_code
@@ -119,14 +120,14 @@ def test_model_samples_when_the_plates_open(binary, tmp_path):
     values = ideal(track_tau=0.6e-9, track_tau2=2e-9, track_delay=0.25e-9)
     vins, slopes = [0.3111, -0.0517], [1.1e7, -1.2e7]
     outputs = model.convert(values, vins, slopes, tmp_path, ROOT, "delay", cal_en=False)
-    for vin, slope, (code, _, residue, _, _) in zip(vins, slopes, outputs):
+    for vin, slope, (code, _, _, residue, _, _) in zip(vins, slopes, outputs):
         want_code, want_residue = expected(values, vin, slope)
         assert residue == pytest.approx(want_residue, abs=1e-9)
         assert code == want_code
     # a delay as long as the lag leaves the sample on the input at its edge
     values = ideal(track_tau=0.6e-9, track_delay=0.6e-9)
     outputs = model.convert(values, vins, slopes, tmp_path, ROOT, "cancel", cal_en=False)
-    for vin, (_, _, residue, _, _) in zip(vins, outputs):
+    for vin, (_, _, _, residue, _, _) in zip(vins, outputs):
         assert residue == pytest.approx(expected(ideal(), vin)[1], abs=1e-9)
 
 
@@ -144,13 +145,15 @@ def test_model_sine_near_nyquist_is_clean_when_ideal(binary, tmp_path):
 @pytest.mark.parametrize(
     "text, message",
     [
-        ("0 512 0 0.1 1\n", "line 1"),
-        ("0 512 0 nan 1 0\n", "out of range"),
-        ("1 512 0 0.1 1 0\n", "line 1"),
-        ("0 1024 0 0.1 1 0\n", "out of range"),
-        ("0 512 0 x 1 0\n", "line 1"),
-        ("0 512 0 0.1 2 0\n", "out of range"),
-        ("0 512 0 0.1 -1 8\n", "out of range"),
+        ("0 512 4100 0 0.1 1\n", "line 1"),
+        ("0 512 4100 0 nan 1 0\n", "out of range"),
+        ("1 512 4100 0 0.1 1 0\n", "line 1"),
+        ("0 1024 8196 0 0.1 1 0\n", "out of range"),
+        ("0 512 4100 0 x 1 0\n", "line 1"),
+        ("0 512 4100 0 0.1 2 0\n", "out of range"),
+        ("0 512 4100 0 0.1 -1 8\n", "out of range"),
+        ("0 512 4095 0 0.1 1 0\n", "out of range"),
+        ("0 512 4100.5 0 0.1 1 0\n", "line 1"),
         ("", "0 codes for 1 inputs"),
     ],
 )
@@ -159,9 +162,9 @@ def test_read_codes_refuses_bad_lines(text, message):
         model.read_codes(text, 1, "case")
 
 
-def test_read_codes_reads_the_residue_and_dither():
-    outputs = model.read_codes("0 512 0 1.5e-1 1 5\n1 3 1 -4e-1 -1 0\n", 2, "case")
-    assert outputs == [(512, 0, 0.15, 1, 5), (3, 1, -0.4, -1, 0)]
+def test_read_codes_reads_the_fine_code_residue_and_dither():
+    outputs = model.read_codes("0 512 4099 0 1.5e-1 1 5\n1 3 24 1 -4e-1 -1 0\n", 2, "case")
+    assert outputs == [(512, 4099, 0, 0.15, 1, 5), (3, 24, 1, -0.4, -1, 0)]
     assert outputs[0].p == 1 and outputs[1].s == 0
 
 
@@ -206,17 +209,25 @@ def stage1_code(values, vin):
     return coarse
 
 
-def dithered_codes(values, vin, output):
-    """Codes that the correction may give for a conversion with its p and s, at g = 1.
+def dithered_value(values, vin, output):
+    """The corrected value in LSB for a conversion with its p and s, at g = 1.
 
     D2 takes the residue with the groups' true size, and the correction
-    removes s in eighths and 2 p. A sum that lands on a code's edge may fall
-    either way, since g has moved by about 1e-6 from 1.
+    removes s in eighths and 2 p, so the value is a whole number of eighths.
     """
     step = values["dac2_step"]
     shift = sum(values[f"dac2_dither{group}"] for group in range(3) if output.s >> group & 1)
     fine = min(max(math.floor((output.residue + 0.4 + shift) / step), 0), 63)
-    total = 32 * stage1_code(values, vin) + fine - 32 - output.s / 8 - 2 * output.p + 16.5
+    return 32 * stage1_code(values, vin) + fine - 32 - output.s / 8 - 2 * output.p + 16
+
+
+def dithered_codes(values, vin, output):
+    """Codes that the correction may give for a conversion with its p and s, at g = 1.
+
+    A value that lands on a code's edge may fall either way, since g has
+    moved by about 1e-6 from 1.
+    """
+    total = dithered_value(values, vin, output) + 0.5
     codes = {math.floor(total)}
     if total == math.floor(total):
         codes.add(math.floor(total) - 1)
@@ -233,6 +244,7 @@ def test_dithers_are_added_and_removed(binary, tmp_path):
         assert output.p in (1, -1)
         assert output.residue == pytest.approx(plain + output.p * gain * values["dac1_dither"], abs=1e-9)
         assert output.code in dithered_codes(values, vin, output)
+        assert output.fine == 8 * dithered_value(values, vin, output) + 4
     assert {output.p for output in outputs} == {1, -1}
     assert len({output.s for output in outputs}) >= 6
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from dorsap import package
+from dorsap.linearity import linearity
 from dorsap.record import RecordError, latency, measured, parse
 
 CASES = Path(__file__).parent / "cases"
@@ -49,9 +50,19 @@ def test_ideal_log_parses():
     records = parse(case("converter_ideal.log"))
     assert len(records) == 10
     assert [record.warmup for record in records] == [True] * 2 + [False] * 8
-    assert records[0].code is None
+    assert records[0].code is None and records[0].fine is None
     assert [record.code for record in measured(records)] == [64, 216, 328, 464, 607, 708, 852, 972]
+    assert [record.value for record in measured(records)] == [64, 216, 328, 464, 607, 708, 852, 972]
+    assert [record.p for record in records] == [1, -1] * 5
+    assert {record.s for record in records} == {0}
     assert all(record.valid == 1 for record in measured(records))
+
+
+def test_fine_code_gives_the_fraction():
+    text = case("converter_ideal.log").replace(" 328 2628 ", " 328 2631 ").replace(" 464 3716 ", " 464 3715 ")
+    values = [record.value for record in measured(parse(text))]
+    assert values[2] == 328.375
+    assert values[3] == 463.875
 
 
 @pytest.mark.parametrize(
@@ -61,7 +72,7 @@ def test_ideal_log_parses():
         ("converter_nan.log", "nan"),
         ("converter_no_inputs.log", "inputs"),
         ("converter_invalid.log", "not valid"),
-        ("converter_garbled.log", "6 fields"),
+        ("converter_garbled.log", "9 fields"),
     ],
 )
 def test_bad_log_raises(name, message):
@@ -81,8 +92,16 @@ def test_record_error_is_value_error():
         ("record 4 -2.867187e-01 328", "record 4 -2.867187e-01 328.5"),
         ("record 4 -2.867187e-01", "record 4 nan"),
         ("record 4 -2.867187e-01", "record 4 x"),
-        ("0 -9.375000e-02", "0 nan"),
-        ("0 -9.375000e-02", "0 inf"),
+        (" 328 2628 ", " 328 8192 "),
+        (" 328 2628 ", " 328 2636 "),
+        (" 328 2628 ", " 328 2623 "),
+        (" 328 2628 ", " 328 nan "),
+        ("0 -6.875000e-02", "0 nan"),
+        ("0 -6.875000e-02", "0 inf"),
+        ("-6.875000e-02 1 0", "-6.875000e-02 2 0"),
+        ("-6.875000e-02 1 0", "-6.875000e-02 0.5 0"),
+        ("-6.875000e-02 1 0", "-6.875000e-02 1 8"),
+        ("-6.875000e-02 1 0", "-6.875000e-02 0 3"),
         ("record 4 ", "record 5 "),
         ("warmup 2", ""),
     ],
@@ -95,7 +114,7 @@ def test_bad_field_raises(old, new):
 
 
 def test_extra_record_raises():
-    text = case("converter_ideal.log") + "record 10 0.0 512 1 0 0.0\n"
+    text = case("converter_ideal.log") + "record 10 0.0 512 4100 1 0 0.0 1 0\n"
     with pytest.raises(RecordError):
         parse(text)
 
@@ -116,8 +135,41 @@ def test_post_prints_figures(tmp_path):
 
     codes = [line.split() for line in result.stdout.splitlines() if line.startswith("code ")]
     assert len(codes) == 8
-    assert all(len(fields) == 5 and fields[2] == fields[3] for fields in codes)
-    assert all(float(fields[4]) == pytest.approx(float(fields[3]), abs=1e-3) for fields in codes)
+    assert all(len(fields) == 10 and fields[2] == fields[4] for fields in codes)
+    assert all(float(fields[3]) == float(fields[4]) for fields in codes)
+    assert all(float(fields[5]) == pytest.approx(float(fields[4]), abs=1e-3) for fields in codes)
+
+
+def test_post_takes_the_fine_code_as_the_corrected_code(tmp_path):
+    # d alone is unchanged, the fraction moves two points off the line
+    (tmp_path / "run.log").write_text(
+        case("converter_ideal.log").replace(" 328 2628 ", " 328 2631 ").replace(" 607 4860 ", " 607 4857 ")
+    )
+    result = post(dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    values = [64, 216, 328.375, 464, 606.625, 708, 852, 972]
+    vins = [record.vin for record in measured(parse(case("converter_ideal.log")))]
+    expected = linearity(vins, values).inl_lsb
+    assert expected > 0.2
+    assert figures(result.stdout)["inl_lsb"] == pytest.approx(expected, abs=0.005)
+    assert figures(result.stdout)["residue_inl_lsb"] == 0
+
+
+def test_post_takes_the_stage1_dither_off_the_residues(tmp_path):
+    # the log's residues carry p x 25 mV, so with each p turned over the
+    # residue codes are 4 LSB off, alternately up and down
+    lines = []
+    for line in case("converter_ideal.log").splitlines():
+        fields = line.split()
+        if fields[:1] == ["record"]:
+            fields[8] = str(-int(fields[8]))
+        lines.append(" ".join(fields))
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    result = post(dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["inl_lsb"] == 0
+    assert values["residue_inl_lsb"] > 3
 
 
 @pytest.mark.parametrize("shift", [0.3, -0.3])
@@ -127,7 +179,7 @@ def test_post_takes_offset_from_residues(tmp_path, shift):
     for line in case("converter_ideal.log").splitlines():
         fields = line.split()
         if fields[:1] == ["record"]:
-            fields[6] = f"{float(fields[6]) + 8 * shift * 1.5625e-3:.7e}"
+            fields[7] = f"{float(fields[7]) + 8 * shift * 1.5625e-3:.7e}"
         lines.append(" ".join(fields))
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     result = post(dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
@@ -193,13 +245,14 @@ def table(tmp_path, text):
 
 
 def test_table_labels_each_column_and_signs_the_difference(tmp_path):
-    text = case("converter_ideal.log").replace(" 464 1 ", " 466 1 ").replace(" 607 1 ", " 605 1 ")
+    text = case("converter_ideal.log").replace(" 464 3716 ", " 466 3732 ").replace(" 607 4860 ", " 605 4845 ")
     result = table(tmp_path, text)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert lines[0].split() == ["input", "(V)", "code", "ideal", "difference"]
+    assert lines[0].split() == ["input", "(V)", "code", "fine", "ideal", "difference"]
     assert len(lines) == 9
-    differences = [line.split()[3] for line in lines[1:]]
+    assert [line.split()[2] for line in lines[1:]][3:5] == ["466.000", "605.125"]
+    differences = [line.split()[4] for line in lines[1:]]
     assert differences == ["+0", "+0", "+0", "+2", "-2", "+0", "+0", "+0"]
 
 
