@@ -1208,3 +1208,67 @@ $isunknown on the longer output list
    passes only the input buffer and one mux2i (0.26 ns at tt) before it is
    taken. The typical-corner slack at 5 ns went from -0.54 to 0.18 ns
    (``logic_flow``).
+
+
+Calibrated output code
+----------------------
+
+Second quantization of the corrected code
+   With CAL_EN high the corrected value 32 D1 + g (D2 - 32 - s) - 2 p + 16
+   carries s in eighths of an LSB, and any g other than 1 adds a further
+   fraction. Rounding it to the ten bits of D added a quantization error as
+   large as the first, and the model's SNDR at tt fell below the 59 dB of
+   ``model_sndr_typical``. The controller now registers the fraction as
+   DF[2:0] with D, and {D, DF} is a 13-bit fine code whose value is
+   ({D, DF} - 4) / 8 LSB. ``model_sndr`` takes its rows on the fine code and
+   prints the SNDR of D alone as ``sndr_code_db``. At tt the fine code gives
+   60.67 dB, D alone 57.79 dB, the offset cases 60.46 dB at worst and the
+   2.44 MHz tone 60.56 dB (``model_sndr``, tt, 5 min).
+
+DF at the clip ends
+   The first logic bench with DF expected 4 on every conversion with CAL_EN
+   low and counted 20 failures at the clipped inputs. The fine code is
+   clipped to 0 ... 8191, so DF is 0 below code 0 and 7 above code 1023.
+   The bench now takes the expected DF from the unclipped reference code.
+
+Fault patches on the moved output register
+   ``unreset_output_register`` and ``calibration_update_sign`` no longer
+   applied once DF joined the output register. Both are rewritten on the
+   new lines, and the first now leaves DF out of the reset as well as D.
+
+Converter codes read at the old latency
+   The converter deck still read each code at c7 of the next conversion,
+   which was right for a latency of 23 cycles, and echoed no latency line,
+   so ``dorsap.post`` refused its log. The deck now sets ``latency`` beside
+   its timing, reads code and fine code at (4 + latency + 0.5) tclk after
+   the start of the conversion's frame, runs half a cycle past the last
+   read and echoes the value for the check against ``dorsap_pkg``.
+
+Stage-1 dither in the measured residue
+   The residue that the converter deck reads at the next c0 rise carries
+   the stage-1 dither, p x 25 mV at the amplifier output, so the codes formed
+   from it were 2 LSB off in the direction of p. The deck now records p from
+   dp and dm and s from sd2..sd0 at that instant. The residue codes
+   (formerly called fine codes), ``residue_inl_lsb``, ``offset_lsb`` and
+   ``gain_error_pct`` take the dither off at its nominal value, which the
+   ``dither`` row holds within 1 %, 0.02 LSB at the input. The model
+   agreement compares residues that carry the same p and refuses a record
+   whose p or s differs from the model's.
+
+Model's scale read before its update
+   ``test_model`` found one change of g during a burst that must leave it
+   alone. Since the controller writes g over the four rises after the edge
+   that registers D, the model read with each code the g of the previous
+   conversion's update. The model now reads g four cycles after the code,
+   so the traces and the burst count of the ``calibration`` bench belong to
+   the conversion they name. That bench has not been rerun since.
+
+Converter at tt with the fine code
+   With CAL_EN high the 8 DC codes move by up to one LSB with s, so
+   ``inl_lsb`` on the fine codes is 0.65 LSB where the undithered codes
+   gave 0. ``residue_inl_lsb`` is 0.09 LSB, the offset 0.13 LSB and the gain
+   error 0.000 %. ``model_diff_lsb`` is 1.000, at its limit. At 0.1992 V,
+   0.8 mV below a stage-1 threshold, the transistors and the model took
+   neighbouring stage-1 codes, and the two residues, equal within 0.04 LSB
+   once moved to one decision, fall on either side of a stage-2 code edge
+   (``converter``, tt, 15 min).

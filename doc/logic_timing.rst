@@ -8,7 +8,7 @@ is placed and routed by the stock OpenROAD flow on sky130hd from
 routed layout with its extracted parasitics and prints the figures below.
 Every figure in this document is read from the reports of
 ``signoff sim signoff/dorsap.toml logic_flow --corner tt`` on commit
-0c20630.
+52fce16.
 
 Conversion schedule
 -------------------
@@ -245,17 +245,17 @@ Results at 100 MHz
      - fast
      - Printed
    * - Setup slack (ns)
-     - 0.240
-     - 1.844
-     - setup_slack_ns = 0.2403
+     - 0.237
+     - 1.812
+     - setup_slack_ns = 0.2374
    * - Hold slack (ns)
-     - 0.661
-     - 0.196
-     - hold_slack_ns = 0.1956
+     - 0.194
+     - 0.137
+     - hold_slack_ns = 0.1368
    * - Total power (uW)
-     - 2340
-     - 3490
-     - power_uw = 3490.0000
+     - 2570
+     - 3830
+     - power_uw = 3830.0000
    * - Detailed-route DRC violations
      -
      -
@@ -263,15 +263,15 @@ Results at 100 MHz
    * - Core area (um2)
      -
      -
-     - core_area_um2 = 34798.4000
+     - core_area_um2 = 33783.7000
 
 The worst setup path at the slow corner is trk1 to its port, 0.24 ns inside
-the quarter-period budget. The worst hold path is the second stage of the
-reset synchronizer at the fast corner. Power is the flow's estimate with its
-default switching activity, which toggles every register at that rate,
-although most of the calibration registers load once a conversion. The core
-holds 15949 um2 of cells (46 % utilization, tap cells included), and the die
-is 36349 um2.
+the quarter-period budget. The worst hold path is the removal check of the
+reset synchronizer's output at an LFSR register (lfsr[18]) at the fast
+corner. Power is the flow's estimate with its default switching activity,
+which toggles every register at that rate, although most of the calibration
+registers load once a conversion. The core holds 16015 um2 of cells (47 %
+utilization, tap cells included), and the die is 35306 um2.
 
 Output timing
 -------------
@@ -286,28 +286,34 @@ with 20 fF on each output and the 5 % derate. It includes the clock tree.
      - Min (ns)
      - Max (ns)
    * - slow
-     - 2.535
-     - 2.902
+     - 2.546
+     - 2.925
    * - typical
-     - 1.249
-     - 1.432
+     - 1.256
+     - 1.446
    * - fast
-     - 0.828
-     - 0.945
+     - 0.833
+     - 0.952
 
-The printed figures are output_delay_min_ns = 0.8282 and
-output_delay_max_ns = 2.9025.
+The printed figures are output_delay_min_ns = 0.8327 and
+output_delay_max_ns = 2.9250.
 
 200 MHz at the typical corner
 -----------------------------
 
 The routed layout is timed with the typical library and a 5 ns clock. The
 port budgets scale with the period, and the comparator keeps its 2.0 ns. The
-setup slack is 0.181 ns (typ_setup_slack_5ns_ns = 0.1814). The worst path
-runs from comp1 to a stage-1 SAR register (sar1[3]) that takes the decision
-on the falling edge, half a cycle after the comparator clock. The bit under
-test is registered on the rising edge before, so the decision passes only
-the input buffer and one multiplexer.
+setup slack is 0.197 ns (typ_setup_slack_5ns_ns = 0.1965). The worst path
+runs from the dither register (dither_minus) through the AND with hb to the
+dm port, which must settle 1.25 ns (a quarter period) before the fall of clk1
+at its port.
+
+The comparator paths follow with 0.20 ns each. comp1 reaches a stage-1 SAR
+register (sar1[1]) that takes the decision on the falling edge, half a cycle
+after the comparator clock. The bit under test is registered on the rising
+edge before, so the decision passes only the input buffer and one
+multiplexer. The steps below were reported by ``report_checks -from comp1``
+on the same routed layout at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -315,12 +321,12 @@ the input buffer and one multiplexer.
    * - Step
      - Time (ns)
    * - clk1 at the port after CLK rise
-     - 0.63
+     - 0.62
    * - comparator decision
      - 2.00
-   * - input buffer and mux2i to sar1[3]
-     - 0.26
+   * - input buffer and mux2i to sar1[1]
+     - 0.25
    * - arrival
-     - 2.89
+     - 2.87
    * - required (fall at 2.50, tree 0.73, setup 0.16)
      - 3.07
