@@ -8,7 +8,7 @@ is placed and routed by the stock OpenROAD flow on sky130hd from
 routed layout with its extracted parasitics and prints the figures below.
 Every figure in this document is read from the reports of
 ``signoff sim signoff/dorsap.toml logic_flow --corner tt`` on commit
-0c20630.
+52fce16.
 
 Conversion schedule
 -------------------
@@ -57,12 +57,12 @@ frame n is corrected in frame n+1 while stage 1 works on the next one.
      - r = g x - 2 p
    * - c14 rise
      - n+1
-     - D, VALID and OVR registered, step of g formed
+     - D, DF, VALID and OVR registered, step of g formed
    * - c15 to c18 rise
      - n+1
      - g written: low half, high half, limit test, limit
 
-D, VALID and OVR of a conversion change together on the CLK rise 30 cycles
+D, DF, VALID and OVR of a conversion change together on the CLK rise 30 cycles
 after its sampling edge (``LATENCY`` in ``dorsap_pkg``), which is c14 rise
 of the following frame, and hold for 20 cycles. The first conversion after
 reset starts at the third CLK rise after rst_n is released. VALID stays low
@@ -71,16 +71,25 @@ until that conversion's code is registered.
 Calibration
 -----------
 
-The correction forms
+The correction forms the dither-free residue r = g x - 2 p, with
+x = D2 - 32 - s, where s = sd[2:0] / 8 in stage-2 LSB and p = 0 when the
+conversion has no dither. The corrected value 32 D1 + r + 16 has a fraction
+whenever s is not zero or g is not exactly 1. It leaves the controller as a
+13-bit fine code in eighths of an LSB
 
-    D = floor(32 D1 + g x - 2 p + 16 + 1/2), clipped to 0 ... 1023, with x = D2 - 32 - s
+    {D, DF} = floor(8 (32 D1 + r + 16) + 1/2) + 4, clipped to 0 ... 8191
 
-where s = sd[2:0] / 8 in stage-2 LSB and p = 0 when the conversion has no
-dither. After D is registered, g moves by -mu p r with mu = 2^-MU_SHIFT
+whose value is ({D, DF} - 4) / 8 LSB. D alone is that value rounded to the
+nearest code. DF holds its three fraction bits and must be kept wherever the
+converter's full resolution is needed, because rounding to D adds a second
+quantization error of one LSB to the first. With g = 1 and no dither, D is
+exactly 32 D1 + D2 - 16 and DF is 4. The clip sets DF to 0 below code 0 and
+to 7 above code 1023.
+
+After D and DF are registered, g moves by -mu p r with mu = 2^-MU_SHIFT
 (parameter ``MU_SHIFT`` of ``dorsap_ctrl``, 24 by default). The update is
 made only when the conversion was dithered and r lies within -25 to 25,
-and g is then held within 0.9 to 1.1. With g = 1 and no dither the code is
-exactly 32 D1 + D2 - 16.
+and g is then held within 0.9 to 1.1.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +114,10 @@ exactly 32 D1 + D2 - 16.
      - 27, signed
      - 19 (``RESIDUE_FRACTION``)
      - exact g x - 2 p
+   * - {D, DF}
+     - 13
+     - 3, offset by 4
+     - 0 to 8191
 
 The 16 fraction bits of the scale and the 3 of x give r its 19, so r is
 exact, and g carries 19 + MU_SHIFT fraction bits, so mu p r is added to g
@@ -172,8 +185,8 @@ Port constraints
 
 The comparator clocks clk1 and clk2 leave the block through the same tree as
 the registers, so the ports that the comparators see are timed against the
-clock at those ports. D, VALID and OVR go to the user's logic and are timed
-against CLK at the pin.
+clock at those ports. D, DF, VALID and OVR go to the user's logic and are
+timed against CLK at the pin.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +221,7 @@ against CLK at the pin.
      - 0.0
      - 0.0
      - 10
-   * - d, valid, ovr
+   * - d, df, valid, ovr
      - rise of CLK at the pin
      - 0.6 T
      - 0.0
@@ -232,17 +245,17 @@ Results at 100 MHz
      - fast
      - Printed
    * - Setup slack (ns)
-     - 0.240
-     - 1.844
-     - setup_slack_ns = 0.2403
+     - 0.237
+     - 1.812
+     - setup_slack_ns = 0.2374
    * - Hold slack (ns)
-     - 0.661
-     - 0.196
-     - hold_slack_ns = 0.1956
+     - 0.194
+     - 0.137
+     - hold_slack_ns = 0.1368
    * - Total power (uW)
-     - 2340
-     - 3490
-     - power_uw = 3490.0000
+     - 2570
+     - 3830
+     - power_uw = 3830.0000
    * - Detailed-route DRC violations
      -
      -
@@ -250,20 +263,20 @@ Results at 100 MHz
    * - Core area (um2)
      -
      -
-     - core_area_um2 = 34798.4000
+     - core_area_um2 = 33783.7000
 
 The worst setup path at the slow corner is trk1 to its port, 0.24 ns inside
-the quarter-period budget. The worst hold path is the second stage of the
-reset synchronizer at the fast corner. Power is the flow's estimate with its
-default switching activity, which toggles every register at that rate,
-although most of the calibration registers load once a conversion. The core
-holds 15949 um2 of cells (46 % utilization, tap cells included), and the die
-is 36349 um2.
+the quarter-period budget. The worst hold path is the removal check of the
+reset synchronizer's output at an LFSR register (lfsr[18]) at the fast
+corner. Power is the flow's estimate with its default switching activity,
+which toggles every register at that rate, although most of the calibration
+registers load once a conversion. The core holds 16015 um2 of cells (47 %
+utilization, tap cells included), and the die is 35306 um2.
 
 Output timing
 -------------
 
-Clock-to-output delay of D[9:0], VALID and OVR from the CLK rise at the pin,
+Clock-to-output delay of D[9:0], DF[2:0], VALID and OVR from the CLK rise at the pin,
 with 20 fF on each output and the 5 % derate. It includes the clock tree.
 
 .. list-table::
@@ -273,28 +286,34 @@ with 20 fF on each output and the 5 % derate. It includes the clock tree.
      - Min (ns)
      - Max (ns)
    * - slow
-     - 2.535
-     - 2.902
+     - 2.546
+     - 2.925
    * - typical
-     - 1.249
-     - 1.432
+     - 1.256
+     - 1.446
    * - fast
-     - 0.828
-     - 0.945
+     - 0.833
+     - 0.952
 
-The printed figures are output_delay_min_ns = 0.8282 and
-output_delay_max_ns = 2.9025.
+The printed figures are output_delay_min_ns = 0.8327 and
+output_delay_max_ns = 2.9250.
 
 200 MHz at the typical corner
 -----------------------------
 
 The routed layout is timed with the typical library and a 5 ns clock. The
 port budgets scale with the period, and the comparator keeps its 2.0 ns. The
-setup slack is 0.181 ns (typ_setup_slack_5ns_ns = 0.1814). The worst path
-runs from comp1 to a stage-1 SAR register (sar1[3]) that takes the decision
-on the falling edge, half a cycle after the comparator clock. The bit under
-test is registered on the rising edge before, so the decision passes only
-the input buffer and one multiplexer.
+setup slack is 0.197 ns (typ_setup_slack_5ns_ns = 0.1965). The worst path
+runs from the dither register (dither_minus) through the AND with hb to the
+dm port, which must settle 1.25 ns (a quarter period) before the fall of clk1
+at its port.
+
+The comparator paths follow with 0.20 ns each. comp1 reaches a stage-1 SAR
+register (sar1[1]) that takes the decision on the falling edge, half a cycle
+after the comparator clock. The bit under test is registered on the rising
+edge before, so the decision passes only the input buffer and one
+multiplexer. The steps below were reported by ``report_checks -from comp1``
+on the same routed layout at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -302,12 +321,12 @@ the input buffer and one multiplexer.
    * - Step
      - Time (ns)
    * - clk1 at the port after CLK rise
-     - 0.63
+     - 0.62
    * - comparator decision
      - 2.00
-   * - input buffer and mux2i to sar1[3]
-     - 0.26
+   * - input buffer and mux2i to sar1[1]
+     - 0.25
    * - arrival
-     - 2.89
+     - 2.87
    * - required (fall at 2.50, tree 0.73, setup 0.16)
      - 3.07
