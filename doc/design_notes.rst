@@ -1118,6 +1118,7 @@ Converter with mismatch
    attempt ran twelve converters beside other simulations, each with about
    40 % of a core, so near the 45-minute time-out that it was stopped. It
    is not part of this record.
+
 Calibration dithers
 -------------------
 
