@@ -30,6 +30,7 @@ PINS = [
     ("VREFN", "analog in", "0.5 V", "bottom reference, 10 ohm and 100 pF at the pin"),
     ("CLK", "digital in", "100 MHz at 5 MS/s, 200 MHz at 10 MS/s", "20 cycles a conversion"),
     ("RST_N", "digital in", "DVDD levels", "asynchronous reset, active low"),
+    ("CAL_EN", "digital in", "DVDD levels", "high runs both dithers and the gain calibration, low removes the dithers and holds g"),
     ("D[9:0]", "digital out", "0 to 1023", "offset binary, registered on a CLK rise (see Output timing)"),
     ("DF[2:0]", "digital out", "0 to 7", "fraction of the corrected code below D, registered with D (see Calibration)"),
     ("VALID", "digital out", "DVDD levels", "high from the first conversion through both stages"),
