@@ -14,96 +14,101 @@ CLK, RST_N, CAL_EN -- dorsap_ctrl: sequencer, SAR registers, dither, calibrated 
 
 ## Results
 
-Both configurations end with SIGNOFF PASS. `signoff/pending` is empty. The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks, among them the bootstrapped input gates in `s1sw`, are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The model rows come from the real-number model fitted at each corner from block decks on the same netlists, and the model's stage-1 residue agrees with the transistors' to 0.042 LSB at tt. One stretch row is missed: the routed controller at 200 MHz at the typical corner, by 0.54 ns, with the comparator's decision budgeted at its slowest corner (see `doc/logic_timing.rst`).
+Both configurations end with SIGNOFF PASS. `signoff/pending` is empty. The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors and dither cell (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks, among them the bootstrapped input gates and the dither switches in `s1sw`, are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The converter runs with CAL_EN high at every corner, so every converter row passes through both dithers and their removal. The model rows come from the real-number model fitted at each corner from block decks on the same netlists, and the model's stage-1 residue agrees with the transistors' to 0.085 LSB at tt. Every stretch row is met.
 
-The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of commit f30d0ea on six cores that is timed below, copied unchanged.
+The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of commit 175df9c on six cores (`taskset -c 2-7`), copied unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Residue amplifier open-loop DC gain, extracted | at least 66 | 72.751 | dB | ss_hot | 72.751 | 76.192 | met on the schematic |
-| Residue settling error at the end of the 5 MS/s amplify phase, 0.4 V differential output step, extracted | at most 0.1 | 0.03305 | % | ss_cold | 5e-05 | 0.03305 | met on the schematic |
+| Residue settling error at the end of the 5 MS/s amplify phase, 0.4 V differential output step, extracted | at most 0.1 | 0.036575 | % | ss_cold | 7.5e-05 | 0.036575 | met on the schematic |
 | Stage-1 comparator offset sigma before trim, fixed-seed mismatch on the schematic | at most 6 | 2.6783 | mV | tt, sigma of 50 samples | 2.6783 | 2.6783 | met on the schematic |
-| Largest distance of the 8 corrected DC codes from their best-fit line, transistors with the extracted core | at most 1.5 | 0.63 | LSB | ff_cold | 0 | 0.63 | met on the schematic |
+| Largest distance of the 8 corrected DC codes from their best-fit line, transistors with the extracted core | at most 1.5 | 0.65 | LSB | tt | 0.24 | 0.65 | met on the schematic |
 | Conversions whose residue overranges stage 2, transistors with the extracted core | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
-| SNDR for a -1 dBFS input at 257.6 kHz, from the model | at least 56 | 60.109 | dB | ff_cold | 60.109 | 60.392 | met on the schematic |
-| Analog supply power at 5 MS/s, on transistors | at most 4 | 1.4145 | mW | tt | 1.4145 | 1.4145 | met on the schematic |
-| Largest difference between model and transistor codes over the 8 DC inputs | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Largest distance of the 8 corrected DC codes from their best-fit line at the typical corner | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Residue amplifier differential loop phase margin at a gain of 8 with its stage-2 load | at least 60 | 87.644 | deg | ff_cold | 87.644 | 94.603 | met on the schematic |
-| Residue amplifier common-mode feedback loop phase margin | at least 45 | 91.707 | deg | ff_cold | 91.707 | 112.98 | met on the schematic |
+| SNDR for a -1 dBFS input at 257.6 kHz, from the model | at least 56 | 60.475 | dB | ss_hot | 60.475 | 60.69 | met on the schematic |
+| Analog supply power at 5 MS/s, on transistors | at most 4 | 1.415 | mW | tt | 1.415 | 1.415 | met on the schematic |
+| Largest difference between model and transistor codes over the 8 DC inputs | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Largest distance of the 8 corrected DC codes from their best-fit line at the typical corner | at most 1.5 | 0.65 | LSB | tt | 0.65 | 0.65 | met on the schematic |
+| Residue amplifier differential loop phase margin at a gain of 8 with its stage-2 load | at least 60 | 87.731 | deg | ff_cold | 87.731 | 94.579 | met on the schematic |
+| Residue amplifier common-mode feedback loop phase margin | at least 45 | 91.686 | deg | ff_cold | 91.686 | 112.46 | met on the schematic |
 | Bias generator start-up: time from the supply reaching its final value to the bias current within 2 % of its final value | at most 10 | 0.37839 | us | ss_cold | 0.14513 | 0.37839 | met on the schematic |
 | Self-checking logic bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs still unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic over the slow and fast corners | at least 0 | 0.585 | ns | tt | 0.585 | 0.585 | met |
-| Worst hold slack of the routed logic over the slow and fast corners | at least 0 | 0.2123 | ns | tt | 0.2123 | 0.2123 | met |
+| Worst setup slack of the routed logic over the slow and fast corners | at least 0 | 0.2374 | ns | tt | 0.2374 | 0.2374 | met |
+| Worst hold slack of the routed logic over the slow and fast corners | at least 0 | 0.1368 | ns | tt | 0.1368 | 0.1368 | met |
 | Routing violations of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| SNDR for a -1 dBFS input at 257.6 kHz at the typical corner, from the model | at least 59 | 60.236 | dB | tt | 60.236 | 60.236 | met on the schematic (stretch) |
-| Largest distance of the 8 corrected DC codes from their best-fit line at 10 MS/s, on transistors | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic (stretch) |
+| SNDR for a -1 dBFS input at 257.6 kHz at the typical corner, from the model | at least 59 | 60.67 | dB | tt | 60.67 | 60.67 | met on the schematic (stretch) |
+| Largest distance of the 8 corrected DC codes from their best-fit line at 10 MS/s, on transistors | at most 1.5 | 0.65 | LSB | tt | 0.65 | 0.65 | met on the schematic (stretch) |
 | Conversions that overrange stage 2 at 10 MS/s, on transistors | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic (stretch) |
-| Converter offset, untrimmed, on transistors | no limit | 0.18 | LSB | tt | -0.13 | 0.51 | measured on the schematic (stretch) |
-| Converter gain error, untrimmed, on transistors | no limit | 0.015 | % | tt | 0.014 | 0.021 | measured on the schematic (stretch) |
-| Input-referred sampling (kT/C) noise, .noise estimate | no limit | 73.534 | uV | tt | 56.084 | 73.534 | measured on the schematic (stretch) |
-| Residue amplifier noise referred to the converter input, .noise estimate | no limit | 55.667 | uV | tt | 48.877 | 60.772 | measured on the schematic (stretch) |
+| Converter offset, untrimmed, on transistors | no limit | 0.13 | LSB | tt | -0.09 | 0.37 | measured on the schematic (stretch) |
+| Converter gain error, untrimmed, on transistors | no limit | 0 | % | tt | 0 | 0.012 | measured on the schematic (stretch) |
+| Input-referred sampling (kT/C) noise, .noise estimate | no limit | 72.099 | uV | tt | 54.279 | 72.099 | measured on the schematic (stretch) |
+| Residue amplifier noise referred to the converter input, .noise estimate | no limit | 55.258 | uV | tt | 48.367 | 60.129 | measured on the schematic (stretch) |
 | Stage-1 comparator input noise, .noise estimate | no limit | 395.3 | uV | tt | 305.65 | 428.85 | measured on the schematic (stretch) |
 | Stage-2 comparator noise referred to the converter input, .noise estimate | no limit | 38.439 | uV | tt | 29.722 | 41.702 | measured on the schematic (stretch) |
 | Residue amplifier layout area | no limit | 9487.5 | um2 | the bounding box of resamp | 9487.5 | 9487.5 | measured (stretch) |
-| Stage-1 DAC and feedback capacitor layout area | no limit | 8055.7 | um2 | the bounding box of dac1 | 8055.7 | 8055.7 | measured (stretch) |
-| Logic core area after routing | no limit | 5675.4 | um2 | tt | 5675.4 | 5675.4 | measured (stretch) |
-| Logic power at 100 MHz from the flow's power report | no limit | 561 | uW | tt | 561 | 561 | measured (stretch) |
+| Stage-1 DAC and feedback capacitor layout area | no limit | 9904.8 | um2 | the bounding box of dac1 | 9904.8 | 9904.8 | measured (stretch) |
+| Logic core area after routing | no limit | 33784 | um2 | tt | 33784 | 33784 | measured (stretch) |
+| Logic power at 100 MHz from the flow's power report | no limit | 3830 | uW | tt | 3830 | 3830 | measured (stretch) |
 | Stage-1 comparator offset sigma at its own inputs, the redundancy budget's figure: 3.5 mV there is 4.7 mV at the converter input through the top-plate attenuation of 0.74 | at most 3.5 | 2.6783 | mV | tt, sigma of 50 samples | 2.6783 | 2.6783 | met on the schematic |
-| Amplifier output common mode against VCM at the end of the amplify phase: 30 mV keeps both outputs within 0.7 to 1.1 V at the 0.4 V residue edge | at most 30 | 7.9558 | mV | ff_cold | 2.4801 | 7.9558 | met on the schematic |
-| Stage-1 residue gain against 8, from two inputs 50 mV apart: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.43085 | % | ss_hot | 0.32274 | 0.43085 | met on the schematic |
-| Stage-1 residue gain against 8 with fast transistors at 85 C and 1.62 V: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.66267 | % | ff_cold dvdd=1.62 temp=85 vdd=1.62 | 0.66267 | 0.66267 | met on the schematic |
-| Largest distance of the 8 corrected DC codes from their best-fit line, in each of 2 fixed-seed mismatch samples; the codes sit at mid-code inputs, so the figure resolves about half an LSB | at most 1.5 | 0.63 | LSB | tt sample 1 | 0 | 0.63 | met on the schematic |
+| Amplifier output common mode against VCM at the end of the amplify phase: 30 mV keeps both outputs within 0.7 to 1.1 V at the 0.4 V residue edge | at most 30 | 8.1945 | mV | ff_cold | 2.5821 | 8.1945 | met on the schematic |
+| Stage-1 residue gain against 8, from two inputs 50 mV apart: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.38591 | % | ss_hot | 0.27873 | 0.38591 | met on the schematic |
+| Stage-1 residue gain against 8 with fast transistors at 85 C and 1.62 V: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.60835 | % | ff_cold dvdd=1.62 temp=85 vdd=1.62 | 0.60835 | 0.60835 | met on the schematic |
+| Largest distance of the 8 corrected DC codes, the 13-bit fine codes {d, df} in LSB, from their best-fit line, in each of 2 fixed-seed mismatch samples; the codes sit at mid-code inputs and carry the stage-2 dither, so the figure resolves about half an LSB | at most 1.5 | 0.65 | LSB | tt sample 1 | 0.24 | 0.65 | met on the schematic |
 | Conversions whose residue overranges stage 2, in each of 2 fixed-seed mismatch samples | at most 0 | 0 | conversions | tt sample 1 | 0 | 0 | met on the schematic |
-| Worst model SNDR with comp1 at plus and minus 3 sigma of the 3.5 mV design row, referred to the input through the top-plate attenuation, and the amplifier's offset at plus and minus the redundancy budget's 7 mV | at least 56 | 60.105 | dB | ff_cold | 60.105 | 60.376 | met on the schematic |
-| Largest difference between the input that stage 1 samples at 5 MS/s timing, from its charge at 8 phases of a 2.44 MHz full-scale sine, and the model's tracking error fitted at the same corner, referred to the input: half an LSB leaves the model a code within one code of the transistors' with half an LSB for the rest of the model, while the model without its slope terms is 1.6 to 22 LSB off over the corners | at most 0.5 | 0.089 | LSB | ss_cold | 0.032 | 0.089 | met on the schematic |
-| Model SNDR for a -1 dBFS input at 1999/4096 x 5 MHz = 2.44 MHz, near the Nyquist frequency, with the tracking fit taken to the full-scale Nyquist slope | at least 56 | 60.172 | dB | ff_cold | 60.172 | 60.424 | met on the schematic |
-| Largest difference between the model's and the transistors' stage-1 residue at the end of the amplify phase over the 8 DC inputs, divided by the interstage gain of 8 | at most 0.25 | 0.0416 | LSB | tt | 0.0416 | 0.0416 | met on the schematic |
-| Worst setup slack of the routed logic at the typical corner with a 5 ns clock, for the 10 MS/s stretch, comparator decisions budgeted at the slowest corner's 2.0 ns | at least 0 | -0.5419 | ns | tt | -0.5419 | -0.5419 | missed (stretch) |
-| Residue left by stage 1 with D1 = 30 at +0.725 V: 8 mV at the amplifier output is 1 mV at the input, the centering unit's share of the redundancy | at most 8 | 6.8763 | mV | ff_cold | 1.2387 | 6.8763 | met on the schematic |
+| Worst model SNDR with comp1 at plus and minus 3 sigma of the 3.5 mV design row, referred to the input through the top-plate attenuation, and the amplifier's offset at plus and minus the redundancy budget's 7 mV | at least 56 | 60.456 | dB | tt | 60.456 | 60.744 | met on the schematic |
+| Largest difference between the input that stage 1 samples at 5 MS/s timing, from its charge at 8 phases of a 2.44 MHz full-scale sine, and the model's tracking error fitted at the same corner, referred to the input: half an LSB leaves the model a code within one code of the transistors' with half an LSB for the rest of the model, while the model without its slope terms is 1.6 to 22 LSB off over the corners | at most 0.5 | 0.115 | LSB | ss_cold | 0.037 | 0.115 | met on the schematic |
+| Model SNDR for a -1 dBFS input at 1999/4096 x 5 MHz = 2.44 MHz, near the Nyquist frequency, with the tracking fit taken to the full-scale Nyquist slope | at least 56 | 60.552 | dB | ss_hot | 60.552 | 60.62 | met on the schematic |
+| Largest difference between the model's and the transistors' stage-1 residue at the end of the amplify phase over the 8 DC inputs, divided by the interstage gain of 8 | at most 0.25 | 0.085 | LSB | tt | 0.085 | 0.085 | met on the schematic |
+| Worst setup slack of the routed logic at the typical corner with a 5 ns clock, for the 10 MS/s stretch, comparator decisions budgeted at the slowest corner's 2.0 ns | at least 0 | 0.1965 | ns | tt | 0.1965 | 0.1965 | met (stretch) |
+| Residue left by stage 1 with D1 = 30 at +0.725 V: 8 mV at the amplifier output is 1 mV at the input, the centering unit's share of the redundancy | at most 8 | 4.544 | mV | ss_hot | 1.2727 | 4.544 | met on the schematic |
 | Stage-1 input gate of the 16-unit leg, 0.5 to 1.3 V, bootstrapped and tracking after a hold: with 100 ohm source and the summing-node switch, tracks 0.8 V to half an LSB in 30 ns | at most 2.5 | 0.30041 | kohm | ss_hot | 0.13124 | 0.30041 | met on the schematic |
 | Spread of the 16-unit leg's input gate resistance over 0.5 to 1.3 V: 36 ohm with the 0.85 pF leg is a 31 ps lag spread, a quarter LSB at the full-scale Nyquist slope of 12.6 V/us | at most 36 | 6.9766 | ohm | ss_hot | 1.3406 | 6.9766 | met on the schematic |
-| Largest voltage between any two terminals of the bootstrap's devices, the input gates and the boost capacitors, over start-up and tracking at 0.3 to 1.5 V, against the corner's supply, edges included: 10 % covers the overshoot that the 100 ps control edges couple into every logic gate | at most 1.1 | 1.0544 | x vdd | ss_hot | 1.0328 | 1.0544 | met on the schematic |
-| Largest voltage between any two terminals of the bootstrap's devices, the input gates and the boost capacitors, at the settled end of every tracking and hold phase at 0.3 to 1.5 V, against the corner's supply: 0.2 % covers the 0.5 to 1.2 mV by which the pass-gate keeper's settled drain-source voltage exceeds the supply in hold, an excess that moves with the solver's tolerance (0.5 mV at ss_cold with the default solver, 1.1 mV with KLU) | at most 1.002 | 1.0005 | x vdd | ss_hot | 1.0003 | 1.0005 | met on the schematic |
+| Largest voltage between any two terminals of the bootstrap's devices, the input gates and the boost capacitors, over start-up and tracking at 0.3 to 1.5 V, against the corner's supply, edges included: 10 % covers the overshoot that the 100 ps control edges couple into every logic gate | at most 1.1 | 1.0541 | x vdd | ss_hot | 1.0328 | 1.0541 | met on the schematic |
+| Largest voltage between any two terminals of the bootstrap's devices, the input gates and the boost capacitors, at the settled end of every tracking and hold phase at 0.3 to 1.5 V, against the corner's supply: 0.2 % covers the 0.5 to 1.2 mV by which the pass-gate keeper's settled drain-source voltage exceeds the supply in hold, an excess that moves with the solver's tolerance (0.5 mV at ss_cold with the default solver, 1.1 mV with KLU) | at most 1.002 | 1.0005 | x vdd | ff_cold | 1.0003 | 1.0005 | met on the schematic |
 | Stage-1 summing-node switch to VCM, in series with the array while tracking | at most 0.6 | 0.52079 | kohm | ss_cold | 0.039859 | 0.52079 | met on the schematic |
 | Stage-2 residue gate of the 32-unit leg, 0.7 to 1.1 V: 2 ns with its 0.3 pF, a fifth of the amplifier's settling time constant | at most 6.6 | 5.0087 | kohm | ss_cold | 0.49412 | 5.0087 | met on the schematic |
 | Stage-2 top-plate switch to VCM: 2 ns with 1.2 pF | at most 1.6 | 1.2449 | kohm | ss_cold | 0.095661 | 1.2449 | met on the schematic |
 | Gate of the VCM half of the stage-2 array: 2 ns with 0.6 pF | at most 3.3 | 2.111 | kohm | ss_cold | 0.1614 | 2.111 | met on the schematic |
 | Amplifier output reset to VCM: 10 time constants with 2 pF within the 100 ns reset | at most 5 | 0.68073 | kohm | ss_cold | 0.15187 | 0.68073 | met on the schematic |
+| Background calibration from reset with the residue gain 2 % high and 2 % low and DC inputs at 0.1, 0.4 and 0.8 of code 592: largest distance of the stage-2 scale g at the end of 2^21 conversions at mu = 2^-20 from the scale that makes the stage-1 steps seamless, times 32, whose noise is 0.003 to 0.014 LSB | at most 0.1 | 0.0544 | LSB | tt | 0.0544 | 0.0544 | met on the schematic |
+| Background calibration from reset with the residue gain 2 % high and 2 % low and a -1 dBFS sine at 257.6 kHz: distance of the mean of g over the last quarter of 4 x 10^7 conversions at mu = 2^-20 from the seamless scale, times 32, on the worse side, whose noise is 0.047 LSB | at most 0.15 | 0.0931 | LSB | tt | 0.0931 | 0.0931 | met on the schematic |
+| Conversions that moved the stage-2 scale g while the input sat at 1.2 times full scale for 2^17 conversions, after 2^19 conversions of the sine, at each end | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic |
+| Stage-1 dither step at the end of the amplify phase for p = +1 and for p = -1, against k = 1/4 times the interstage gain measured in the same deck from two inputs 50 mV apart times 12.5 mV, the worse sign: the calibration takes the step as known, so its error is the learnt scale's | at most 1 | 0.086819 | % | ff_cold | 0.038054 | 0.086819 | met on the schematic |
 
 The drawn core alone (`signoff/core.toml`, extracted, with Magic DRC, the kit's KLayout DRC and netgen LVS clean):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Residue amplifier open-loop DC gain on its extracted layout alone, bias current and load from the bench | at least 66 | 72.44 | dB | ss_hot | 72.44 | 75.794 | met |
-| Drawn stage-1 array, sampling units against Cf: error from the ideal 8 on the worse side. A third of the 0.8 % interstage gain error that moves a code by a quarter LSB at a stage-1 step | at most 0.25 | 0.075338 | % | ff_cold | 0.056786 | 0.075338 | met |
-| Drawn stage-1 array, capacitance of a top plate to everything but its own units: its share of the 0.35 pF summing-node budget, after the input pair, comp1 and the summing-node switch | at most 80 | 61.315 | fF | tt | 61.315 | 61.315 | met |
+| Drawn stage-1 array, sampling units against Cf: error from the ideal 8 on the worse side. A third of the 0.8 % interstage gain error that moves a code by a quarter LSB at a stage-1 step | at most 0.25 | 0.02248 | % | ff_cold | 0.015856 | 0.02248 | met |
+| Drawn stage-1 array, capacitance of a top plate to everything but its own units: its share of the 0.35 pF summing-node budget, after the input pair, comp1 and the summing-node switch | at most 80 | 59.192 | fF | tt | 59.192 | 59.192 | met |
+| Drawn stage-1 array, dither cell against the mean sampling unit: error from the 1/4 that the calibration takes by count. The learnt stage-2 scale is off by the same fraction, so 0.5 % steps each stage-1 transition by 0.16 LSB | at most 0.5 | 0.056582 | % | ff_cold | 0.039908 | 0.056582 | met |
 
-At the typical corner the converter gives these codes in the same run (`make typical` prints the same table):
+At the typical corner the converter gives these codes in the same run (`make typical` prints the same table). The fine code is {D, DF} in LSB, and a DC input's fine code moves by up to one LSB with the stage-2 dither of its conversion.
 
 ```
- input (V)   code  ideal  difference
- -0.749219     32     32          +0
- -0.461719    216    216          +0
- -0.236719    360    360          +0
- -0.174219    400    400          +0
-  0.199219    639    639          +0
-  0.207031    644    644          +0
-  0.482031    820    820          +0
-  0.719531    972    972          +0
+ input (V)   code      fine  ideal  difference
+ -0.749219     32    32.125     32          +0
+ -0.461719    216   216.000    216          +0
+ -0.236719    361   360.500    360          +1
+ -0.174219    400   400.375    400          +0
+  0.199219    639   638.500    639          +0
+  0.207031    644   644.250    644          +0
+  0.482031    820   820.375    820          +0
+  0.719531    972   972.125    972          +0
 ```
 
-The model, fitted at each corner in the same run, gives these figures for -1 dBFS coherent tones. The SNDR stays within 0.15 dB of its 257.6 kHz value up to 2.44 MHz at every corner ([SNDR against frequency](doc/datasheet/sndr_frequency.png)), where the transmission gates of the first release gave 42.9 dB at ss_cold.
+The model, fitted at each corner in the same run, gives these figures for -1 dBFS coherent tones with CAL_EN high, on the fine code. The SNDR stays between 60.4 and 60.9 dB from 257.6 kHz to 2.44 MHz at every corner ([SNDR against frequency](doc/datasheet/sndr_frequency.png)). The 10-bit code D alone gives about 2.9 dB less, because rounding away the removed stage-2 dither adds a second quantization error.
 
-| Corner | SNDR, 257.6 kHz (dB) | SFDR, 257.6 kHz (dB) | SNDR, 2.44 MHz (dB) | SNR, 2.44 MHz (dB) | SFDR, 2.44 MHz (dB) |
-|---|---|---|---|---|---|
-| tt | 60.24 | 73.9 | 60.19 | 60.42 | 74.8 |
-| ss_cold | 60.39 | 75.5 | 60.42 | 60.63 | 75.1 |
-| ss_hot | 60.27 | 75.6 | 60.29 | 60.50 | 75.8 |
-| ff_cold | 60.11 | 72.1 | 60.17 | 60.52 | 72.0 |
+| Corner | SNDR, 257.6 kHz (dB) | SFDR, 257.6 kHz (dB) | SNDR of D alone, 257.6 kHz (dB) | SNDR, 2.44 MHz (dB) | SNR, 2.44 MHz (dB) | SFDR, 2.44 MHz (dB) |
+|---|---|---|---|---|---|---|
+| tt | 60.67 | 79.4 | 57.79 | 60.56 | 60.63 | 80.9 |
+| ss_cold | 60.69 | 83.7 | 57.92 | 60.62 | 60.73 | 79.0 |
+| ss_hot | 60.48 | 78.9 | 57.71 | 60.55 | 60.62 | 80.9 |
+| ff_cold | 60.51 | 77.4 | 57.76 | 60.55 | 60.70 | 77.3 |
 
-Its 8 DC codes at tt equal the transistors' codes.
+At tt the model's residues agree with the transistors' within 0.085 LSB, and its codes differ by one LSB at most. That difference comes from the input at 0.1992 V, which lies 0.8 mV below a stage-1 threshold, so the model and the transistors take neighbouring stage-1 codes and their residues fall on either side of a stage-2 code edge.
 
 ## Ports
 
@@ -129,9 +134,17 @@ The P side of dac1 holds one dither cell, a quarter of a unit by count, whose bo
 
     x = D2 - 32 - s,   r = g x - 2p,   {D, DF} = floor(8 (32 D1 + r + 16) + 1/2) + 4
 
-and updates g <- g - mu p r, with mu = 2^-24, only while |r| <= 25 codes and within 0.9 <= g <= 1.1, so an input beyond full scale leaves g where it was. The loop's time constant is 1/(2 mu) conversions, 1.7 s at 5 MS/s. The code's three fraction bits carry the removed dither: rounded to ten bits it would add a second quantization error as large as stage 2's and cost 3 dB of SNDR.
+and updates g <- g - mu p r, with mu = 2^-24, only while |r| <= 25 codes and within 0.9 <= g <= 1.1, so an input beyond full scale leaves g where it was. The loop's time constant is 1/(2 mu) conversions, 1.7 s at 5 MS/s. The code's three fraction bits carry the removed dither. Rounded to ten bits, the code would add a second quantization error as large as stage 2's and lose about 3 dB of SNDR.
 
-The `calibration` bench runs the model, with the controller's own RTL built at mu = 2^-20, from reset with the residue gain 2 % high and 2 % low. The stage-1 weight error is 32 |g - g_true|, where g_true is the scale that makes the stage-1 steps seamless for the gain that the model was given.
+The `calibration` bench runs the model, with the controller's own RTL built at mu = 2^-20, from reset with the residue gain 2 % high and 2 % low. The stage-1 weight error is 32 |g - g_true|, where g_true is the scale that makes the stage-1 steps seamless for the gain that the model was given. Each figure's own noise at its record length is under a third of its limit. In the run of the tables above it gave:
+
+| Case | Record | Figure | Limit |
+|---|---|---|---|
+| DC at 0.1, 0.4 and 0.8 of code 592, both gain errors | 2^21 conversions | 0.054 LSB at the end of the record, noise 0.014 | 0.1 LSB |
+| -1 dBFS sine at 257.6 kHz, both gain errors | 4 x 10^7 conversions | 0.093 LSB, mean of g over the last quarter, noise 0.048 | 0.15 LSB |
+| 1.2 times full scale, both gain errors | 2^17 conversions after 2^19 of the sine | 0 conversions that moved g | 0 |
+
+The stage-1 dither step on transistors lies within 0.087 % of a quarter unit times the measured interstage gain at every corner (`dither`, against 1 %), and the drawn dither cell is within 0.057 % of a quarter of the mean unit (`core_caps`, against 0.5 %). The smallest stage-2 dither group is a 1 x 2 um MIM, 0.134 of a step at tt rather than an eighth, which leaves part of the DC bias that the dither removes. The bench takes about 18 CPU minutes, most of them in the sine's records, whose noise falls only with the number of conversions in the window. `make calibration` runs the same cases at the product's mu = 2^-24 (see the design notes).
 
 ## Input sampling
 
