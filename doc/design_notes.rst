@@ -404,6 +404,20 @@ CI over its time limit after the input sampling work
    6a8cde6 ended SIGNOFF PASS on both configurations in 1 h 33 min 40 s
    and 170 CPU minutes.
 
+CI time after the calibration
+   The clean-clone run of commit 175df9c on six cores (``taskset -c 2-7``)
+   ended SIGNOFF PASS on both configurations in 68 min 6 s and 240 CPU
+   minutes, 47 more than commit 6a8cde6 took on eight cores. The
+   ``calibration`` bench takes 18 of them, most in the sine's records of
+   4 x 10^7 conversions, whose noise falls only with the window's length.
+   The ``dither`` deck takes about 6 at four corners, the larger controller
+   makes ``logic_flow`` about 4 longer, and the comparator fault's copy now
+   runs ``model_sndr`` at four corners on the redrawn array for 16 minutes
+   of wall time. The two-core run of the same commit, started beside it,
+   was still in its spec checks after 108 minutes, with its faults still to
+   run, so it cannot finish within the 110 minutes planned. The item stands
+   in ``signoff/pending``.
+
 Noise bench on the two-stage netlist
    The ``noise`` deck ran the comparator's 12 ns transient at a 5 ps step
    over the whole two-stage netlist of the stages' .noise runs, 200 to

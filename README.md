@@ -14,7 +14,7 @@ CLK, RST_N, CAL_EN -- dorsap_ctrl: sequencer, SAR registers, dither, calibrated 
 
 ## Results
 
-Both configurations end with SIGNOFF PASS. `signoff/pending` is empty. The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors and dither cell (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks, among them the bootstrapped input gates and the dither switches in `s1sw`, are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The converter runs with CAL_EN high at every corner, so every converter row passes through both dithers and their removal. The model rows come from the real-number model fitted at each corner from block decks on the same netlists, and the model's stage-1 residue agrees with the transistors' to 0.085 LSB at tt. Every stretch row is met.
+Both configurations end with SIGNOFF PASS. `signoff/pending` holds one item of the project's own, the two-core CI time (see Run times). The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors and dither cell (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks, among them the bootstrapped input gates and the dither switches in `s1sw`, are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The converter runs with CAL_EN high at every corner, so every converter row passes through both dithers and their removal. The model rows come from the real-number model fitted at each corner from block decks on the same netlists, and the model's stage-1 residue agrees with the transistors' to 0.085 LSB at tt. Every stretch row is met.
 
 The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of commit 175df9c on six cores (`taskset -c 2-7`), copied unchanged.
 
@@ -212,4 +212,4 @@ The figures come from the run of `.ci/run` on a clean clone of commit 6a8cde6 wi
 | the four faults of `signoff/dorsap.toml` | 16 min 36 s |
 | `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults, `make datasheet`) | 1 h 33 min 40 s of wall time, 170 min of CPU |
 
-Both configurations ended SIGNOFF PASS and the run exited 0, within the 110 minutes planned and the 120 that CI allows. The same commit on all eight cores took 34 min 23 s and 193 min of CPU. The run of f30d0ea before the cuts described in the design notes took 2 h 1 min 22 s and 221 min of CPU on two cores.
+Both configurations ended SIGNOFF PASS and the run exited 0, within the 110 minutes planned and the 120 that CI allows. The same commit on all eight cores took 34 min 23 s and 193 min of CPU. With the calibration the CPU time grew: the clean-clone run of commit 175df9c on six cores (`taskset -c 2-7`) ended SIGNOFF PASS on both configurations in 68 min 6 s and 240 min of CPU, and its two-core run was still in its spec checks after 108 minutes, so the item stands in `signoff/pending`. The run of f30d0ea before the cuts described in the design notes took 2 h 1 min 22 s and 221 min of CPU on two cores.
