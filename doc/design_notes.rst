@@ -1283,7 +1283,8 @@ Calibration bench
 
    The run of ``signoff sim signoff/dorsap.toml calibration --corner tt``
    gave 0.054 LSB for the DC cases (dc_0.1_high), 0.093 LSB for the sine
-   (sine_low) and no update in either burst. It took 17.9 CPU minutes, of
+   (sine_low) and no update in either burst, as did the clean-clone CI run
+   of commit 175df9c. It took 17.9 CPU minutes, of
    which the model's 9.4 x 10^7 conversions took 14.1 at 111,000 a CPU
    second. That is more than the few minutes the bench was planned at,
    because the sine's noise needs its window of 10^7 conversions at any mu.
@@ -1299,7 +1300,12 @@ Calibration at the product's step
    figures repeat those at 2^-20 within 0.003 LSB, so they are the loop's
    bias and not its noise. The model's 3.5 x 10^8 conversions took 47.7 CPU
    minutes at 121,000 a CPU second, and the run 32 minutes of wall time and
-   52 CPU minutes with the fit.
+   52 CPU minutes with the fit. That run used the controller of commit
+   5f6ed5e, which registered D at c10 rise. On commit 175df9c, with D at
+   c14 rise, g written over the four cycles after it and the fine code,
+   ``make calibration`` gave 0.056 LSB for the DC cases, 0.013 LSB for the
+   sine and no update in either burst, every row met, in 44 min 54 s of wall
+   time and 74 CPU minutes beside a two-core CI run.
 
 Calibration controller
 ----------------------
