@@ -413,10 +413,10 @@ CI time after the calibration
    The ``dither`` deck takes about 6 at four corners, the larger controller
    makes ``logic_flow`` about 4 longer, and the comparator fault's copy now
    runs ``model_sndr`` at four corners on the redrawn array for 16 minutes
-   of wall time. The two-core run of the same commit, started beside it,
-   was still in its spec checks after 108 minutes, with its faults still to
-   run, so it cannot finish within the 110 minutes planned. The item stands
-   in ``signoff/pending``.
+   of wall time. In the two-core run of the same commit, started beside it,
+   the spec checks of ``signoff/dorsap.toml`` alone took 1 h 58 min 48 s,
+   all 41 passed, so the run exceeds the 110 minutes planned and the 120
+   that CI allows. The item stands in ``signoff/pending``.
 
 Noise bench on the two-stage netlist
    The ``noise`` deck ran the comparator's 12 ns transient at a 5 ps step

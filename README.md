@@ -212,4 +212,4 @@ The figures come from the run of `.ci/run` on a clean clone of commit 6a8cde6 wi
 | the four faults of `signoff/dorsap.toml` | 16 min 36 s |
 | `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults, `make datasheet`) | 1 h 33 min 40 s of wall time, 170 min of CPU |
 
-Both configurations ended SIGNOFF PASS and the run exited 0, within the 110 minutes planned and the 120 that CI allows. The same commit on all eight cores took 34 min 23 s and 193 min of CPU. With the calibration the CPU time grew: the clean-clone run of commit 175df9c on six cores (`taskset -c 2-7`) ended SIGNOFF PASS on both configurations in 68 min 6 s and 240 min of CPU, and its two-core run was still in its spec checks after 108 minutes, so the item stands in `signoff/pending`. The run of f30d0ea before the cuts described in the design notes took 2 h 1 min 22 s and 221 min of CPU on two cores.
+Both configurations ended SIGNOFF PASS and the run exited 0, within the 110 minutes planned and the 120 that CI allows. The same commit on all eight cores took 34 min 23 s and 193 min of CPU. With the calibration the CPU time grew: the clean-clone run of commit 175df9c on six cores (`taskset -c 2-7`) ended SIGNOFF PASS on both configurations in 68 min 6 s and 240 min of CPU, and in its two-core run the spec checks of `signoff/dorsap.toml` alone took 1 h 58 min 48 s, all passed, so the item stands in `signoff/pending`. The run of f30d0ea before the cuts described in the design notes took 2 h 1 min 22 s and 221 min of CPU on two cores.
