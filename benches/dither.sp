@@ -17,14 +17,24 @@ save v(outp) v(outn)
 * no dither
 tran 0.1n 210n 0 0.5n
 let res = v(outp) - v(outn)
+let res_none = 99
 meas tran res_none find res at=200n
+if res_none > 98
+  echo "res_none: the measure failed"
+  quit 1
+end
 set none = $&res_none
 
 * p = +1: dp rises with the half unit and moves the cell to vrefn
 alter @vdp[pwl] = [ 0 0 95n 0 95.1n $&logic_high ]
 tran 0.1n 210n 0 0.5n
 let res = v(outp) - v(outn)
+let res_plus = 99
 meas tran res_plus find res at=200n
+if res_plus > 98
+  echo "res_plus: the measure failed"
+  quit 1
+end
 set plus = $&res_plus
 
 * p = -1: dm moves it to vrefp
@@ -32,7 +42,12 @@ alter @vdp[pwl] = [ 0 0 95n 0 95.1n 0 ]
 alter @vdm[pwl] = [ 0 0 95n 0 95.1n $&logic_high ]
 tran 0.1n 210n 0 0.5n
 let res = v(outp) - v(outn)
+let res_minus = 99
 meas tran res_minus find res at=200n
+if res_minus > 98
+  echo "res_minus: the measure failed"
+  quit 1
+end
 set minus = $&res_minus
 
 * interstage gain from an input 50 mV higher, without dither
@@ -41,7 +56,12 @@ alter vsp dc=0.9375
 alter vsn dc=0.8625
 tran 0.1n 210n 0 0.5n
 let res = v(outp) - v(outn)
+let res_high = 99
 meas tran res_high find res at=200n
+if res_high > 98
+  echo "res_high: the measure failed"
+  quit 1
+end
 
 * k = 1/4 of a unit moved by half the reference is 3.125 mV at the input
 let gain = (res_high - $none)/0.05
