@@ -22,7 +22,7 @@ typical: logic model-binary core
 
 corners: logic model-binary core
 	for corner in $(CORNERS); do \
-	  for bench in converter $(BLOCK_BENCHES); do \
+	  for bench in converter powerup $(BLOCK_BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done

@@ -29,6 +29,13 @@ def ideal_code(vin):
     return min(CODE_MAX, max(0, code))
 
 
+def ideal_value(vin):
+    """Code centre of VIN in LSB, on the scale of fine_value, clipped to the code range."""
+    if not math.isfinite(vin):
+        raise ValueError("the input is not finite")
+    return min(CODE_MAX, max(0.0, (vin + FULL_SCALE) / LSB - 0.5))
+
+
 def fine_value(fine):
     """Value in LSB of a fine code {d, df}, on the same scale as the codes."""
     return (fine - FINE_OFFSET) / 8

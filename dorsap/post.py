@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import build, package
-from .linearity import ideal_code, linearity, overrange, residue_code
+from .linearity import ideal_code, ideal_value, linearity, overrange, residue_code
 from .record import latency, measured, parse
 
 
@@ -54,6 +54,27 @@ def report(text):
     return lines
 
 
+def powerup(text):
+    """Largest distance of the codes that VALID marks from their code centres.
+
+    A run in which VALID marks none of its conversions has nothing to judge,
+    so it is refused rather than scored zero.
+    """
+    conversions = measured(parse(text, require_valid=False))
+    marked = [record for record in conversions if record.valid]
+    if not marked:
+        raise ValueError(f"VALID marks none of the {len(conversions)} conversions")
+    error = max(abs(record.value - ideal_value(record.vin)) for record in marked)
+
+    lines = [
+        f"code {record.index} {record.vin:.6f} {record.code} {record.value:.3f} {ideal_value(record.vin):.3f} "
+        f"{'marked' if record.valid else 'unmarked'}"
+        for record in conversions
+    ]
+    lines.append(f"code_error_lsb = {_figure(error, 3)}")
+    return lines
+
+
 def table(text):
     conversions = measured(parse(text))
     lines = [f"{'input (V)':>10}  {'code':>5}  {'fine':>8}  {'ideal':>5}  {'difference':>10}"]
@@ -68,7 +89,9 @@ def table(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dorsap.post")
     parser.add_argument("deck", nargs="?", default="dorsap.post", help="deck that wrote the log, named in errors")
-    parser.add_argument("--table", action="store_true", help="print the codes against their ideal values instead of the figures")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--table", action="store_true", help="print the codes against their ideal values instead of the figures")
+    mode.add_argument("--powerup", action="store_true", help="judge the codes that VALID marks against their code centres")
     parser.add_argument("--logic", action="store_true", help="refuse a logic library older than the RTL that the deck ran")
     arguments = parser.parse_args(argv)
     deck = arguments.deck
@@ -85,7 +108,12 @@ def main(argv=None):
             build.check(Path.cwd(), build.LOGIC)
         text = log.read_text(errors="replace")
         check_latency(text, Path.cwd())
-        lines = table(text) if arguments.table else report(text)
+        if arguments.table:
+            lines = table(text)
+        elif arguments.powerup:
+            lines = powerup(text)
+        else:
+            lines = report(text)
     except (OSError, ValueError) as error:
         print(f"{deck}: {log}: {error}", file=sys.stderr)
         return 1

@@ -64,7 +64,13 @@ def _count(fields, line, previous):
     return value
 
 
-def parse(text):
+def parse(text, require_valid=True):
+    """Records of a converter log.
+
+    With REQUIRE_VALID, every measured conversion must be marked valid, as
+    in the converter bench. The power-up bench reads codes that VALID may
+    leave unmarked, and passes False.
+    """
     inputs = None
     warmup = None
     rows = []
@@ -116,7 +122,7 @@ def parse(text):
                 raise RecordError(f"line {line}: fine code {fine} does not hold code {code} in its upper bits")
 
         valid = _flag(fields[4], "valid", line)
-        if not is_warmup and not valid:
+        if require_valid and not is_warmup and not valid:
             raise RecordError(f"line {line}: measured conversion {index} is not valid")
 
         p = _integer(fields[7], "p", line)

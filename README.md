@@ -170,7 +170,7 @@ The two commands that a user of the IP runs first are `make typical`, which conv
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from the whole signoff runs that `make test` leaves under `build/signoff/`. |
 | `make core` | Draws resamp and dac1 in Magic into `build/layout/`. |
 | `make logic-bench`, `make logic-reset`, `make logic-flow` | The controller's self-checking bench around the model, its Icarus reset test, and the stock OpenROAD flow on sky130hd. |
-| `make corners` | The converter and every block bench at every corner. |
+| `make corners` | The converter, its power-up bench with both supply ramps and every block bench at every corner. |
 | `make mismatch` | At every corner, comp_offset with 50 fixed-seed mismatch samples and every other block bench and the converter with 5, then the dac2 group check. The log is `build/mismatch.log`. |
 | `make crossed` | Each block's bench at the crossed corners of `sweeps/offline.toml`. The log is `build/crossed.log`. |
 | `make pictures` | The layout pictures under `doc/layout/`. |
