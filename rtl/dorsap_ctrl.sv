@@ -50,6 +50,9 @@ module dorsap_ctrl
     else          cycle <= cycle_next;
 
   // phase windows on the rising edge
+  // Stage 1 stays in hold through reset, as in c0, because the bootstrapped
+  // input gates charge their boost capacitors only in hold, and the first
+  // sample after power-up needs them charged.
   logic track1_rise;
   logic track2_rise;
   logic reset_rise;
@@ -59,7 +62,7 @@ module dorsap_ctrl
     if (!reset_n) begin
       sh1         <= 1'b1;
       sh2         <= 1'b1;
-      track1_rise <= 1'b1;
+      track1_rise <= 1'b0;
       track2_rise <= 1'b1;
       reset_rise  <= 1'b1;
       hold1_rise  <= 1'b0;

@@ -45,11 +45,12 @@ module tb_dorsap_reset;
     #1 sample("reset asserted");
     repeat (3) @(negedge clk) sample("during reset");
 
-    // reset state: every reset switch closed, comparators idle, no dither, valid low
-    if (sh1 !== 1'b1 || rst !== 1'b1 || clk1 !== 1'b0 || clk2 !== 1'b0 || valid !== 1'b0
-        || {dp, dm, sd} !== 5'd0) begin
-      $display("reset state wrong: sh1 %b rst %b clk1 %b clk2 %b valid %b dp %b dm %b sd %b",
-               sh1, rst, clk1, clk2, valid, dp, dm, sd);
+    // reset state: every reset switch closed, stage 1 in hold, comparators
+    // idle, no dither, valid low
+    if (sh1 !== 1'b1 || rst !== 1'b1 || trk1 !== 1'b0 || hb !== 1'b0 || clk1 !== 1'b0 || clk2 !== 1'b0
+        || valid !== 1'b0 || {dp, dm, sd} !== 5'd0) begin
+      $display("reset state wrong: sh1 %b rst %b trk1 %b hb %b clk1 %b clk2 %b valid %b dp %b dm %b sd %b",
+               sh1, rst, trk1, hb, clk1, clk2, valid, dp, dm, sd);
       reset_errors++;
     end
 

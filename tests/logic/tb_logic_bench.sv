@@ -220,9 +220,10 @@ module tb_logic_bench;
 
     if (!rst_n) begin
       if (settled_reset())
-        check(sh1 === 1'b1 && rst === 1'b1 && clk1 === 1'b0 && clk2 === 1'b0 && valid === 1'b0,
-              $sformatf("reset state: sh1 %b rst %b clk1 %b clk2 %b valid %b",
-                        sh1, rst, clk1, clk2, valid));
+        check(sh1 === 1'b1 && rst === 1'b1 && trk1 === 1'b0 && hb === 1'b0 && clk1 === 1'b0
+              && clk2 === 1'b0 && valid === 1'b0,
+              $sformatf("reset state: sh1 %b rst %b trk1 %b hb %b clk1 %b clk2 %b valid %b",
+                        sh1, rst, trk1, hb, clk1, clk2, valid));
       return;
     end
 
