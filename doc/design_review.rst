@@ -474,3 +474,29 @@ Review of the plan for the calibration
        converter deck and the logic bench take.
      - ``logic_flow`` (setup slack at the slow and fast corners and at
        200 MHz typical) and ``logic_bench`` (latency check).
+
+Review of the power-up
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - After a supply ramp the first code VALID marked was 150 to 180 LSB
+       off, because stage 1 tracked through reset and its boost capacitors
+       charge only in hold.
+     - serious
+     - trk1 low through reset.
+     - ``powerup`` (row ``powerup_codes``) and ``logic_reset``.
+   * - U2
+     - No reset time was stated, and codes taken before the bias generator
+       and the common-mode feedback settled were wrong.
+     - serious
+     - RST_N held low 1 us after the supplies and references settle.
+     - ``powerup`` (release 1 us after the ramp).

@@ -8,7 +8,7 @@ is placed and routed by the stock OpenROAD flow on sky130hd from
 routed layout with its extracted parasitics and prints the figures below.
 Every figure in this document is read from the reports of
 ``signoff sim signoff/dorsap.toml logic_flow --corner tt`` on commit
-52fce16.
+13161ab.
 
 Conversion schedule
 -------------------
@@ -64,9 +64,32 @@ frame n is corrected in frame n+1 while stage 1 works on the next one.
 
 D, DF, VALID and OVR of a conversion change together on the CLK rise 30 cycles
 after its sampling edge (``LATENCY`` in ``dorsap_pkg``), which is c14 rise
-of the following frame, and hold for 20 cycles. The first conversion after
-reset starts at the third CLK rise after rst_n is released. VALID stays low
-until that conversion's code is registered.
+of the following frame, and hold for 20 cycles.
+
+Reset
+-----
+
+While rst_n is low, stage 1 is in hold and stage 2 tracks, with every reset
+switch closed. Stage 1 must not track through reset, because its
+bootstrapped input gates charge their boost capacitors only in hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lines
+     - Level in reset
+   * - sh1, rst, sh2, trk2
+     - high
+   * - trk1, hb, b1, b2, dp, dm, sd, clk1, clk2
+     - low
+   * - D, DF, VALID, OVR
+     - low
+
+rst_n must stay low for at least 1 us after AVDD, DVDD and the references
+reach their values, so that the bias generator and the amplifier's
+common-mode feedback settle before the first sample. The first conversion
+starts at the third CLK rise after rst_n is released, with c0 in hold, and
+tracks from c1 rise. Its code is the first that VALID marks.
 
 Calibration
 -----------
@@ -245,17 +268,17 @@ Results at 100 MHz
      - fast
      - Printed
    * - Setup slack (ns)
-     - 0.237
-     - 1.812
-     - setup_slack_ns = 0.2374
+     - 0.219
+     - 1.792
+     - setup_slack_ns = 0.2193
    * - Hold slack (ns)
-     - 0.194
-     - 0.137
-     - hold_slack_ns = 0.1368
+     - 0.555
+     - 0.205
+     - hold_slack_ns = 0.2051
    * - Total power (uW)
-     - 2570
-     - 3830
-     - power_uw = 3830.0000
+     - 2550
+     - 3800
+     - power_uw = 3800.0000
    * - Detailed-route DRC violations
      -
      -
@@ -265,13 +288,13 @@ Results at 100 MHz
      -
      - core_area_um2 = 33783.7000
 
-The worst setup path at the slow corner is trk1 to its port, 0.24 ns inside
-the quarter-period budget. The worst hold path is the removal check of the
-reset synchronizer's output at an LFSR register (lfsr[18]) at the fast
-corner. Power is the flow's estimate with its default switching activity,
+The worst setup path at the slow corner runs from a falling-edge phase
+register (reset_fall) to the rst port, 0.22 ns inside the quarter-period
+budget. The worst hold path is the removal check of the reset
+synchronizer's output at an LFSR register (lfsr[26]) at the fast corner. Power is the flow's estimate with its default switching activity,
 which toggles every register at that rate, although most of the calibration
-registers load once a conversion. The core holds 16015 um2 of cells (47 %
-utilization, tap cells included), and the die is 35306 um2.
+registers load once a conversion. The core holds 15912 um2 of cells (47 %
+utilization, tap cells included), and the die is 35303 um2.
 
 Output timing
 -------------
@@ -286,30 +309,30 @@ with 20 fF on each output and the 5 % derate. It includes the clock tree.
      - Min (ns)
      - Max (ns)
    * - slow
-     - 2.546
-     - 2.925
+     - 2.520
+     - 2.904
    * - typical
-     - 1.256
-     - 1.446
+     - 1.246
+     - 1.435
    * - fast
-     - 0.833
-     - 0.952
+     - 0.825
+     - 0.945
 
-The printed figures are output_delay_min_ns = 0.8327 and
-output_delay_max_ns = 2.9250.
+The printed figures are output_delay_min_ns = 0.8251 and
+output_delay_max_ns = 2.9036.
 
 200 MHz at the typical corner
 -----------------------------
 
 The routed layout is timed with the typical library and a 5 ns clock. The
 port budgets scale with the period, and the comparator keeps its 2.0 ns. The
-setup slack is 0.197 ns (typ_setup_slack_5ns_ns = 0.1965). The worst path
-runs from the dither register (dither_minus) through the AND with hb to the
-dm port, which must settle 1.25 ns (a quarter period) before the fall of clk1
+setup slack is 0.161 ns (typ_setup_slack_5ns_ns = 0.1613). The worst path
+runs from the dither register (dither_plus) through the AND with hb to the
+dp port, which must settle 1.25 ns (a quarter period) before the fall of clk1
 at its port.
 
-The comparator paths follow with 0.20 ns each. comp1 reaches a stage-1 SAR
-register (sar1[1]) that takes the decision on the falling edge, half a cycle
+The comparator paths follow with 0.22 ns. comp1 reaches a stage-1 SAR
+register (sar1[4]) that takes the decision on the falling edge, half a cycle
 after the comparator clock. The bit under test is registered on the rising
 edge before, so the decision passes only the input buffer and one
 multiplexer. The steps below were reported by ``report_checks -from comp1``
@@ -321,12 +344,12 @@ on the same routed layout at the typical corner.
    * - Step
      - Time (ns)
    * - clk1 at the port after CLK rise
-     - 0.62
+     - 0.60
    * - comparator decision
      - 2.00
-   * - input buffer and mux2i to sar1[1]
+   * - input buffer and mux2i to sar1[4]
      - 0.25
    * - arrival
-     - 2.87
-   * - required (fall at 2.50, tree 0.73, setup 0.16)
-     - 3.07
+     - 2.85
+   * - required (fall at 2.50, tree 0.72, setup 0.16)
+     - 3.06

@@ -29,11 +29,11 @@ PINS = [
     ("VCM", "analog in", "0.9 V", "common mode, 10 ohm and 100 pF at the pin"),
     ("VREFN", "analog in", "0.5 V", "bottom reference, 10 ohm and 100 pF at the pin"),
     ("CLK", "digital in", "100 MHz at 5 MS/s, 200 MHz at 10 MS/s", "20 cycles a conversion"),
-    ("RST_N", "digital in", "DVDD levels", "asynchronous reset, active low"),
+    ("RST_N", "digital in", "DVDD levels", "asynchronous reset, active low, held low for at least 1 us after AVDD, DVDD and the references reach their values"),
     ("CAL_EN", "digital in", "DVDD levels", "high runs both dithers and the gain calibration, low removes the dithers and holds g"),
     ("D[9:0]", "digital out", "0 to 1023", "offset binary, registered on a CLK rise (see Output timing)"),
     ("DF[2:0]", "digital out", "0 to 7", "fraction of the corrected code below D, registered with D (see Calibration)"),
-    ("VALID", "digital out", "DVDD levels", "high from the first conversion through both stages"),
+    ("VALID", "digital out", "DVDD levels", "low in reset, high from the code of the first conversion after it"),
     ("OVR", "digital out", "DVDD levels", "stage-2 code at 0 or 63"),
 ]
 
@@ -442,7 +442,7 @@ def write(run, core, output, pictures, root, label):
         f"| CLK rise to D, DF, VALID, OVR, fast corner | at least {timing['output_delay_min_ns']:.2f} ns |",
         f"| CLK rise to D, DF, VALID, OVR, slow corner | at most {timing['output_delay_max_ns']:.2f} ns |",
         "",
-        "VALID is low after reset until the first conversion that has passed both stages. OVR is "
+        "VALID is low in reset and rises with the code of the first conversion after it. OVR is "
         "high when the stage-2 code is 0 or 63, that is when the residue reached the end of the "
         "stage-2 range.",
         "",

@@ -119,11 +119,11 @@ At tt the model's residues agree with the transistors' within 0.085 LSB, and its
 | INP, INN | input | differential input, -0.8 to +0.8 V around 0.9 V |
 | VREFP, VCM, VREFN | input | references, 1.3, 0.9 and 0.5 V |
 | CLK | input | 20 times the conversion rate, 100 MHz for 5 MS/s |
-| RST_N | input | asynchronous reset, low active |
+| RST_N | input | asynchronous reset, low active, held low for at least 1 us after AVDD, DVDD and the references reach their values |
 | CAL_EN | input | high runs both dithers and the calibration loop; low removes both dithers and holds g |
 | D[9:0] | output | code, offset binary, the fine code rounded to the nearest LSB |
 | DF[2:0] | output | three bits below D, so that {D, DF} is the fine code in eighths of an LSB plus 4 |
-| VALID | output | high from the first conversion that has passed both stages |
+| VALID | output | low in reset, high from the code of the first conversion after it |
 | OVR | output | stage 2 at code 0 or 63 |
 
 D, DF, VALID and OVR of a conversion change together on the CLK rise 30 cycles after its sampling edge (c4 rise), c14 rise of the following conversion, and hold for 20 cycles. The latency is the constant `LATENCY` in `rtl/dorsap_pkg.sv`. With CAL_EN low and g = 1 the code is exactly 32 D1 + D2 - 16 and DF is 4. `doc/logic_timing.rst` gives every edge.
