@@ -418,6 +418,14 @@ CI time after the calibration
    all 41 passed, so the run exceeds the 110 minutes planned and the 120
    that CI allows. The item stands in ``signoff/pending``.
 
+Power-up runs near their time-out
+   In the clean-clone run of commit d512b10 on six cores the four runs of
+   ``powerup`` took 18 min 12 s and 18 min 35 s with the 100 ns ramp and
+   30 min 47 s and 31 min 9 s with the 5 us ramp, against the bench's
+   45 minutes. Two runs with the 5 us ramp at ss_hot and ff_cold, with ten
+   simulations on six cores, stopped at the 45 minutes. The bench now
+   allows 60 minutes.
+
 Noise bench on the two-stage netlist
    The ``noise`` deck ran the comparator's 12 ns transient at a 5 ps step
    over the whole two-stage netlist of the stages' .noise runs, 200 to
@@ -546,6 +554,31 @@ Old stage-1 code for half of c4
 vlnggen reports success on a failed build
    ``ngspice vlnggen`` exits 0 when Verilator fails. The make rule deletes
    the library first and fails when it is missing afterwards.
+
+First code after power-up sampled with uncharged boost capacitors
+   The controller held trk1 high through reset, so stage 1 tracked while
+   RST_N was low. The boost capacitors of the bootstrapped input gates
+   (xbcp, xbcn) charge only in hold, so after a ramp from 0 V the first
+   sample was taken before either had been charged. The converter bench could not show it, because it starts from
+   an operating point, where both capacitors are already charged, and
+   discards a warm-up conversion. The ``powerup`` bench ramps AVDD, DVDD
+   and the references from 0 V over 100 ns or 5 us, releases RST_N 1 us
+   after the ramp and reads the first 8 conversions. On commit f1ffe26 the
+   first code that VALID marked was 185.5 at tt and 211.5 at ss_cold after
+   the 100 ns ramp, and 181.5 and 210.5 after the 5 us ramp, against a
+   centre of 32, while every later code lay within 0.625 LSB. trk1 now
+   resets low, as in c0, so both capacitors charge through the whole
+   reset, and on commit 13161ab every marked code lies within 0.625 LSB at
+   tt and 0.5 LSB at ss_cold with either ramp (``signoff sim`` of
+   ``powerup``, the first code 32.5 in all four runs). At ss_hot and
+   ff_cold, which the row leaves to ``make corners``, the same runs gave
+   0.5 LSB at ss_hot and 0.625 LSB at ff_cold after either ramp, with the
+   first code 32.5. Each run took 13 CPU minutes with the 100 ns ramp and 23
+   with the 5 us ramp, eight of them beside each other on the 8-core
+   machine. With stage 1 in hold through reset, the converter bench's
+   operating point now has the array on the references. Its codes at tt
+   are unchanged in the clean-clone run of d512b10, and
+   ``model_residue_lsb`` fell from 0.085 to 0.039 LSB.
 
 Noise estimates
 ---------------

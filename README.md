@@ -14,9 +14,9 @@ CLK, RST_N, CAL_EN -- dorsap_ctrl: sequencer, SAR registers, dither, calibrated 
 
 ## Results
 
-Both configurations end with SIGNOFF PASS. `signoff/pending` holds one item of the project's own, the two-core CI time (see Run times). The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors and dither cell (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks, among them the bootstrapped input gates and the dither switches in `s1sw`, are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The converter runs with CAL_EN high at every corner, so every converter row passes through both dithers and their removal. The model rows come from the real-number model fitted at each corner from block decks on the same netlists, and the model's stage-1 residue agrees with the transistors' to 0.085 LSB at tt. Every stretch row is met.
+Both configurations end with SIGNOFF PASS. `signoff/pending` holds one item of the project's own, the two-core CI time (see Run times). The residue amplifier (`resamp`) and the stage-1 array with its feedback capacitors and dither cell (`dac1`) are drawn and extracted, and every bench that holds them simulates their extracted netlists. The other blocks, among them the bootstrapped input gates and the dither switches in `s1sw`, are simulated from their schematics with junction areas and estimated wire loads. signoff marks a row "on the schematic" whenever any cell of its bench is undrawn, so the converter rows below say so although their core is extracted; the [datasheet](doc/datasheet.md) names for each row which cells were extracted. The converter runs with CAL_EN high at every corner, so every converter row passes through both dithers and their removal. The model rows come from the real-number model fitted at each corner from block decks on the same netlists, and the model's stage-1 residue agrees with the transistors' to 0.039 LSB at tt. Every stretch row is met.
 
-The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of commit 175df9c on six cores (`taskset -c 2-7`), copied unchanged.
+The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `build/signoff/core/spec/table.md` as written by `signoff run` in the run of `.ci/run` on a clean clone of commit d512b10 on six cores (`taskset -c 2-7`), copied unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,14 +34,14 @@ The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `bui
 | Bias generator start-up: time from the supply reaching its final value to the bias current within 2 % of its final value | at most 10 | 0.37839 | us | ss_cold | 0.14513 | 0.37839 | met on the schematic |
 | Self-checking logic bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs still unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic over the slow and fast corners | at least 0 | 0.2374 | ns | tt | 0.2374 | 0.2374 | met |
-| Worst hold slack of the routed logic over the slow and fast corners | at least 0 | 0.1368 | ns | tt | 0.1368 | 0.1368 | met |
+| Worst setup slack of the routed logic over the slow and fast corners | at least 0 | 0.2193 | ns | tt | 0.2193 | 0.2193 | met |
+| Worst hold slack of the routed logic over the slow and fast corners | at least 0 | 0.2051 | ns | tt | 0.2051 | 0.2051 | met |
 | Routing violations of the logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | SNDR for a -1 dBFS input at 257.6 kHz at the typical corner, from the model | at least 59 | 60.67 | dB | tt | 60.67 | 60.67 | met on the schematic (stretch) |
 | Largest distance of the 8 corrected DC codes from their best-fit line at 10 MS/s, on transistors | at most 1.5 | 0.65 | LSB | tt | 0.65 | 0.65 | met on the schematic (stretch) |
 | Conversions that overrange stage 2 at 10 MS/s, on transistors | at most 0 | 0 | conversions | tt | 0 | 0 | met on the schematic (stretch) |
-| Converter offset, untrimmed, on transistors | no limit | 0.13 | LSB | tt | -0.09 | 0.37 | measured on the schematic (stretch) |
-| Converter gain error, untrimmed, on transistors | no limit | 0 | % | tt | 0 | 0.012 | measured on the schematic (stretch) |
+| Converter offset, untrimmed, on transistors | no limit | 0.12 | LSB | tt | -0.1 | 0.37 | measured on the schematic (stretch) |
+| Converter gain error, untrimmed, on transistors | no limit | 0.004 | % | tt | 0.004 | 0.012 | measured on the schematic (stretch) |
 | Input-referred sampling (kT/C) noise, .noise estimate | no limit | 72.099 | uV | tt | 54.279 | 72.099 | measured on the schematic (stretch) |
 | Residue amplifier noise referred to the converter input, .noise estimate | no limit | 55.258 | uV | tt | 48.367 | 60.129 | measured on the schematic (stretch) |
 | Stage-1 comparator input noise, .noise estimate | no limit | 395.3 | uV | tt | 305.65 | 428.85 | measured on the schematic (stretch) |
@@ -49,7 +49,7 @@ The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `bui
 | Residue amplifier layout area | no limit | 9487.5 | um2 | the bounding box of resamp | 9487.5 | 9487.5 | measured (stretch) |
 | Stage-1 DAC and feedback capacitor layout area | no limit | 9904.8 | um2 | the bounding box of dac1 | 9904.8 | 9904.8 | measured (stretch) |
 | Logic core area after routing | no limit | 33784 | um2 | tt | 33784 | 33784 | measured (stretch) |
-| Logic power at 100 MHz from the flow's power report | no limit | 3830 | uW | tt | 3830 | 3830 | measured (stretch) |
+| Logic power at 100 MHz from the flow's power report | no limit | 3800 | uW | tt | 3800 | 3800 | measured (stretch) |
 | Stage-1 comparator offset sigma at its own inputs, the redundancy budget's figure: 3.5 mV there is 4.7 mV at the converter input through the top-plate attenuation of 0.74 | at most 3.5 | 2.6783 | mV | tt, sigma of 50 samples | 2.6783 | 2.6783 | met on the schematic |
 | Amplifier output common mode against VCM at the end of the amplify phase: 30 mV keeps both outputs within 0.7 to 1.1 V at the 0.4 V residue edge | at most 30 | 8.1945 | mV | ff_cold | 2.5821 | 8.1945 | met on the schematic |
 | Stage-1 residue gain against 8, from two inputs 50 mV apart: 0.8 % moves a code by a quarter LSB at a stage-1 step | at most 0.8 | 0.38591 | % | ss_hot | 0.27873 | 0.38591 | met on the schematic |
@@ -59,8 +59,9 @@ The tables are generated. They are `build/signoff/dorsap/spec/table.md` and `bui
 | Worst model SNDR with comp1 at plus and minus 3 sigma of the 3.5 mV design row, referred to the input through the top-plate attenuation, and the amplifier's offset at plus and minus the redundancy budget's 7 mV | at least 56 | 60.456 | dB | tt | 60.456 | 60.744 | met on the schematic |
 | Largest difference between the input that stage 1 samples at 5 MS/s timing, from its charge at 8 phases of a 2.44 MHz full-scale sine, and the model's tracking error fitted at the same corner, referred to the input: half an LSB leaves the model a code within one code of the transistors' with half an LSB for the rest of the model, while the model without its slope terms is 1.6 to 22 LSB off over the corners | at most 0.5 | 0.115 | LSB | ss_cold | 0.037 | 0.115 | met on the schematic |
 | Model SNDR for a -1 dBFS input at 1999/4096 x 5 MHz = 2.44 MHz, near the Nyquist frequency, with the tracking fit taken to the full-scale Nyquist slope | at least 56 | 60.552 | dB | ss_hot | 60.552 | 60.62 | met on the schematic |
-| Largest difference between the model's and the transistors' stage-1 residue at the end of the amplify phase over the 8 DC inputs, divided by the interstage gain of 8 | at most 0.25 | 0.085 | LSB | tt | 0.085 | 0.085 | met on the schematic |
-| Worst setup slack of the routed logic at the typical corner with a 5 ns clock, for the 10 MS/s stretch, comparator decisions budgeted at the slowest corner's 2.0 ns | at least 0 | 0.1965 | ns | tt | 0.1965 | 0.1965 | met (stretch) |
+| Largest difference between the model's and the transistors' stage-1 residue at the end of the amplify phase over the 8 DC inputs, divided by the interstage gain of 8 | at most 0.25 | 0.0394 | LSB | tt | 0.0394 | 0.0394 | met on the schematic |
+| Worst setup slack of the routed logic at the typical corner with a 5 ns clock, for the 10 MS/s stretch, comparator decisions budgeted at the slowest corner's 2.0 ns | at least 0 | 0.1613 | ns | tt | 0.1613 | 0.1613 | met (stretch) |
+| Largest distance from its code centre of every code that VALID marks among the first 8 conversions after AVDD, DVDD and the references ramp from 0 V over 100 ns and over 5 us and RST_N is released 1 us after the ramp, transistors with the extracted core | at most 1.5 | 0.625 | LSB | tt ramp=100n | 0.5 | 0.625 | met on the schematic |
 | Residue left by stage 1 with D1 = 30 at +0.725 V: 8 mV at the amplifier output is 1 mV at the input, the centering unit's share of the redundancy | at most 8 | 4.544 | mV | ss_hot | 1.2727 | 4.544 | met on the schematic |
 | Stage-1 input gate of the 16-unit leg, 0.5 to 1.3 V, bootstrapped and tracking after a hold: with 100 ohm source and the summing-node switch, tracks 0.8 V to half an LSB in 30 ns | at most 2.5 | 0.30041 | kohm | ss_hot | 0.13124 | 0.30041 | met on the schematic |
 | Spread of the 16-unit leg's input gate resistance over 0.5 to 1.3 V: 36 ohm with the 0.85 pF leg is a 31 ps lag spread, a quarter LSB at the full-scale Nyquist slope of 12.6 V/us | at most 36 | 6.9766 | ohm | ss_hot | 1.3406 | 6.9766 | met on the schematic |
@@ -108,7 +109,7 @@ The model, fitted at each corner in the same run, gives these figures for -1 dBF
 | ss_hot | 60.48 | 78.9 | 57.71 | 60.55 | 60.62 | 80.9 |
 | ff_cold | 60.51 | 77.4 | 57.76 | 60.55 | 60.70 | 77.3 |
 
-At tt the model's residues agree with the transistors' within 0.085 LSB, and its codes differ by one LSB at most. That difference comes from the input at 0.1992 V, which lies 0.8 mV below a stage-1 threshold, so the model and the transistors take neighbouring stage-1 codes and their residues fall on either side of a stage-2 code edge.
+At tt the model's residues agree with the transistors' within 0.039 LSB, and its codes differ by one LSB at most. That difference comes from the input at 0.1992 V, which lies 0.8 mV below a stage-1 threshold, so the model and the transistors take neighbouring stage-1 codes and their residues fall on either side of a stage-2 code edge.
 
 ## Ports
 
