@@ -424,7 +424,12 @@ Power-up runs near their time-out
    30 min 47 s and 31 min 9 s with the 5 us ramp, against the bench's
    45 minutes. Two runs with the 5 us ramp at ss_hot and ff_cold, with ten
    simulations on six cores, stopped at the 45 minutes. The bench now
-   allows 60 minutes.
+   allows 60 minutes. In the two-core clean-clone run of the same commit
+   they took 14 min 52 s and 14 min 5 s with the 100 ns ramp and
+   24 min 30 s and 20 min 53 s with the 5 us ramp. That run ended SIGNOFF
+   PASS on both configurations in 3 h 3 min 35 s and 337 CPU minutes, its
+   spec checks in 2 h 45 min 28 s, 47 minutes more than commit 175df9c,
+   so the two-core CI time stays in ``signoff/pending``.
 
 Noise bench on the two-stage netlist
    The ``noise`` deck ran the comparator's 12 ns transient at a 5 ps step

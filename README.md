@@ -198,19 +198,22 @@ The project needs `signoff`, the sign-off command of this flow, which runs every
 
 ## Run times
 
-The figures come from the run of `.ci/run` on a clean clone of commit 6a8cde6 with an empty HOME, held to two cores of the 8-core machine by `taskset -c 0,1`, as on the smallest CI machine. signoff takes its parallelism from the cores that it may use, so it ran two simulations at once. Other simulations ran on the remaining six cores throughout, which share the memory and caches.
+The figures come from the run of `.ci/run` on a clean clone of commit d512b10 with an empty HOME, held to two cores of the 8-core machine by `taskset -c 0,1`, as on the smallest CI machine. signoff takes its parallelism from the cores that it may use, so it ran two simulations at once. The six-core run of the same commit and other simulations ran on the remaining six cores throughout, which share the memory and caches.
 
 | Run | Wall time |
 |---|---|
-| `converter` at tt, transient and the model's fit and residue comparison | 15 min 25 s |
-| `converter` at ss_cold, ss_hot and ff_cold | 12 min 32 s, 12 min 7 s, 11 min 4 s |
-| `converter` at tt, each of the 2 mismatch samples | 10 min 31 s, 10 min 55 s |
-| `converter_10m` at tt | 9 min 45 s |
-| `comp_offset`, 50 mismatch samples at tt | 5 min 28 s together |
-| `model_sndr` at tt, ss_cold, ss_hot and ff_cold | 2 min 55 s, 3 min 56 s, 4 min 1 s, 5 min 7 s |
-| `logic_flow` | 5 min 16 s |
-| the spec checks of `signoff/dorsap.toml`, whole | 1 h 15 min 23 s |
-| the four faults of `signoff/dorsap.toml` | 16 min 36 s |
-| `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults, `make datasheet`) | 1 h 33 min 40 s of wall time, 170 min of CPU |
+| `converter` at tt, transient and the model's fit and residue comparison | 21 min 13 s |
+| `converter` at ss_cold, ss_hot and ff_cold | 16 min 54 s, 20 min 27 s, 19 min 58 s |
+| `converter` at tt, each of the 2 mismatch samples | 14 min 48 s, 15 min 58 s |
+| `converter_10m` at tt | 14 min 2 s |
+| `powerup` at tt and ss_cold with the 100 ns ramp | 14 min 52 s, 14 min 5 s |
+| `powerup` at tt and ss_cold with the 5 us ramp | 24 min 30 s, 20 min 53 s |
+| `calibration` at tt | 21 min 50 s |
+| `comp_offset`, 50 mismatch samples at tt | 6 min 44 s together |
+| `model_sndr` at tt, ss_cold, ss_hot and ff_cold | 4 min 53 s, 7 min 20 s, 6 min 43 s, 4 min 57 s |
+| `logic_flow` | 14 min 52 s |
+| the spec checks of `signoff/dorsap.toml`, whole | 2 h 45 min 28 s |
+| the five faults of `signoff/dorsap.toml` | 15 min 56 s |
+| `.ci/run` on a clean clone, whole (package installs, pytest, logic and model builds, `make core`, `signoff run` on both configurations with their faults, `make datasheet`) | 3 h 3 min 35 s of wall time, 337 min of CPU |
 
-Both configurations ended SIGNOFF PASS and the run exited 0, within the 110 minutes planned and the 120 that CI allows. The same commit on all eight cores took 34 min 23 s and 193 min of CPU. With the calibration the CPU time grew: the clean-clone run of commit 175df9c on six cores (`taskset -c 2-7`) ended SIGNOFF PASS on both configurations in 68 min 6 s and 240 min of CPU, and in its two-core run the spec checks of `signoff/dorsap.toml` alone took 1 h 58 min 48 s, all passed, so the item stands in `signoff/pending`. The run of f30d0ea before the cuts described in the design notes took 2 h 1 min 22 s and 221 min of CPU on two cores.
+Both configurations ended SIGNOFF PASS and the run exited 0, but it took longer than the 110 minutes planned and the 120 that CI allows, so the item stands in `signoff/pending`. The four `powerup` runs took 74 minutes of the two simulation slots. The six-core run of the same commit (`taskset -c 2-7`) ended SIGNOFF PASS on both configurations in 1 h 48 min 53 s and 407 min of CPU, with two to four other simulations on the machine for about 70 of its minutes. The last two-core run within the limit, of commit 6a8cde6 before the calibration, took 1 h 33 min 40 s and 170 min of CPU.
