@@ -10,10 +10,14 @@
 .param t0 = {6.5*tclk}
 .param tconv = {20*tclk}
 .param latency = 30
+.param warmup = 1
+.param inputs = 8
 .csparam tclk = {tclk}
 .csparam t0 = {t0}
 .csparam tconv = {tconv}
 .csparam latency = {latency}
+.csparam warmup = {warmup}
+.csparam inputs = {inputs}
 .csparam supply = {vdd}
 
 vdd vdd 0 {vdd}
@@ -84,83 +88,41 @@ covr ovr 0 10f
 set num_threads=1
 save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 df2 df1 df0 valid ovr xdut.outp xdut.outn xdut.ibias xdut.x1.cm vdd#branch sp sn
 + xdut.dp xdut.dm xdut.sd2 xdut.sd1 xdut.sd0
-let tstop = t0 + 8*tconv + (4 + latency + 1)*tclk
+let tstop = t0 + (warmup + inputs - 1)*tconv + (4 + latency + 1)*tclk
 tran 0.2n $&tstop 0 0.2n
 
-let code = (v(d9) gt 0.9)*512 + (v(d8) gt 0.9)*256 + (v(d7) gt 0.9)*128 + (v(d6) gt 0.9)*64
-+ + (v(d5) gt 0.9)*32 + (v(d4) gt 0.9)*16 + (v(d3) gt 0.9)*8 + (v(d2) gt 0.9)*4
-+ + (v(d1) gt 0.9)*2 + (v(d0) gt 0.9)
-let fine = code*8 + (v(df2) gt 0.9)*4 + (v(df1) gt 0.9)*2 + (v(df0) gt 0.9)
-let plus = v(xdut.dp) gt 0.9
-let minus = v(xdut.dm) gt 0.9
-let dither2 = (v(xdut.sd2) gt 0.9)*4 + (v(xdut.sd1) gt 0.9)*2 + (v(xdut.sd0) gt 0.9)
-let vld = v(valid) gt 0.9
-let ovf = v(ovr) gt 0.9
-let res = v(xdut.outp) - v(xdut.outn)
-let din = v(sp) - v(sn)
-let ocm = (v(xdut.outp) + v(xdut.outn))/2
-
 * bias and output common mode settled before the first measured input
-let ta = t0 + 19.5*tclk
-let tb = t0 + 8*tconv + 19.5*tclk
+* a failed measure keeps its old value, so each starts from a sentinel
+let ta = t0 + (warmup - 1)*tconv + 19.5*tclk
+let tb = t0 + (warmup + inputs - 1)*tconv + 19.5*tclk
+let bias_a = -1
+let bias_b = -1
+let cmfb_a = -1
+let cmfb_b = -1
 meas tran bias_a find v(xdut.ibias) at=$&ta
 meas tran bias_b find v(xdut.ibias) at=$&tb
 meas tran cmfb_a find v(xdut.x1.cm) at=$&ta
 meas tran cmfb_b find v(xdut.x1.cm) at=$&tb
+if (bias_a < 0) | (bias_b < 0) | (cmfb_a < 0) | (cmfb_b < 0)
+  echo "bias or cmfb measure failed"
+  quit 1
+end
 let drift = max(abs(bias_a - bias_b), abs(cmfb_a - cmfb_b))
 if drift > 5m
   echo "bias or cmfb not settled before the measured inputs: $&drift V"
   quit 1
 end
 
-* analog supply power over the 8 measured conversions
-let tp0 = t0 + 1*tconv
-let tp1 = t0 + 9*tconv
+* analog supply power over the measured conversions
+let tp0 = t0 + warmup*tconv
+let tp1 = t0 + (warmup + inputs)*tconv
+let iavg = 1
 meas tran iavg avg vdd#branch from=$&tp0 to=$&tp1
+if iavg >= 0
+  echo "supply current measure failed or not drawn from vdd"
+  quit 1
+end
 let analog_mw = -iavg*supply*1000
 echo "analog_mw = $&analog_mw"
-
-* one record per conversion: input at its c4 rise, code and fine code half a
-* cycle after the edge that registers them, residue at the next c0 rise with
-* the p and s that stage 2 takes it with
-echo "latency $&latency"
-echo "inputs 8"
-echo "warmup 1"
-let k = 0
-while k < 9
-  let tsample = t0 + k*tconv + 4*tclk
-  let tcode = tsample + (latency + 0.5)*tclk
-  let tres = t0 + (k+1)*tconv + 0.3n
-
-  * a failed measure keeps its old value, so each starts from a sentinel
-  let rcode = -1
-  let rfine = -1
-  let rvalid = -1
-  let rovr = -1
-  let rres = 99
-  let rplus = -1
-  let rminus = -1
-  let rsd = -1
-  let vin = 99
-  meas tran rcode find code at=$&tcode
-  meas tran rfine find fine at=$&tcode
-  meas tran rvalid find vld at=$&tcode
-  meas tran rovr find ovf at=$&tcode
-  meas tran rres find res at=$&tres
-  meas tran rplus find plus at=$&tres
-  meas tran rminus find minus at=$&tres
-  meas tran rsd find dither2 at=$&tres
-  meas tran vin find din at=$&tsample
-  if (rcode < 0) | (rfine < 0) | (rvalid < 0) | (rovr < 0) | (rres > 98) | (rplus < 0) | (rminus < 0) | (rsd < 0) | (vin > 98)
-    echo "record $&k: a measure failed"
-    quit 1
-  end
-  if rplus & rminus
-    echo "record $&k: dp and dm both high"
-    quit 1
-  end
-  let rp = rplus - rminus
-  echo "record $&k $&vin $&rcode $&rfine $&rvalid $&rovr $&rres $&rp $&rsd"
-  let k = k + 1
-end
 .endc
+.include benches/records.inc

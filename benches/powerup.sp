@@ -4,19 +4,22 @@ dorsap power-up from 0 V, the first 8 conversions after reset
 .include spice/dorsap.sp
 
 * AVDD, DVDD and the references ramp together over ramp, and rst_n is released
-* treset after the ramp, between clock edges; ramp + treset must be a whole
-* number of clock periods
+* at least treset after the ramp, 2 ns after a clock fall
 .param ramp = 100n
 .param treset = 1u
 .param tclk = 10n
-.param trel = {ramp + treset + 0.2*tclk}
+.param trel = {ceil((ramp + treset)/tclk - 1e-6)*tclk + 0.2*tclk}
 .param t0 = {trel + 1.3*tclk}
 .param tconv = {20*tclk}
 .param latency = 30
+.param warmup = 0
+.param inputs = 8
 .csparam tclk = {tclk}
 .csparam t0 = {t0}
 .csparam tconv = {tconv}
 .csparam latency = {latency}
+.csparam warmup = {warmup}
+.csparam inputs = {inputs}
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
@@ -91,61 +94,8 @@ covr ovr 0 20f
 set num_threads=1
 save d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 df2 df1 df0 valid ovr xdut.outp xdut.outn sp sn
 + xdut.dp xdut.dm xdut.sd2 xdut.sd1 xdut.sd0
-let tstop = t0 + 7*tconv + (4 + latency + 1)*tclk
+let tstop = t0 + (inputs - 1)*tconv + (4 + latency + 1)*tclk
 tran 0.2n $&tstop 0 0.2n
-
-let code = (v(d9) gt 0.9)*512 + (v(d8) gt 0.9)*256 + (v(d7) gt 0.9)*128 + (v(d6) gt 0.9)*64
-+ + (v(d5) gt 0.9)*32 + (v(d4) gt 0.9)*16 + (v(d3) gt 0.9)*8 + (v(d2) gt 0.9)*4
-+ + (v(d1) gt 0.9)*2 + (v(d0) gt 0.9)
-let fine = code*8 + (v(df2) gt 0.9)*4 + (v(df1) gt 0.9)*2 + (v(df0) gt 0.9)
-let plus = v(xdut.dp) gt 0.9
-let minus = v(xdut.dm) gt 0.9
-let dither2 = (v(xdut.sd2) gt 0.9)*4 + (v(xdut.sd1) gt 0.9)*2 + (v(xdut.sd0) gt 0.9)
-let vld = v(valid) gt 0.9
-let ovf = v(ovr) gt 0.9
-let res = v(xdut.outp) - v(xdut.outn)
-let din = v(sp) - v(sn)
-
-* one record per conversion, read as in the converter bench
-echo "latency $&latency"
-echo "inputs 8"
-echo "warmup 0"
-let k = 0
-while k < 8
-  let tsample = t0 + k*tconv + 4*tclk
-  let tcode = tsample + (latency + 0.5)*tclk
-  let tres = t0 + (k+1)*tconv + 0.3n
-
-  * a failed measure keeps its old value, so each starts from a sentinel
-  let rcode = -1
-  let rfine = -1
-  let rvalid = -1
-  let rovr = -1
-  let rres = 99
-  let rplus = -1
-  let rminus = -1
-  let rsd = -1
-  let vin = 99
-  meas tran rcode find code at=$&tcode
-  meas tran rfine find fine at=$&tcode
-  meas tran rvalid find vld at=$&tcode
-  meas tran rovr find ovf at=$&tcode
-  meas tran rres find res at=$&tres
-  meas tran rplus find plus at=$&tres
-  meas tran rminus find minus at=$&tres
-  meas tran rsd find dither2 at=$&tres
-  meas tran vin find din at=$&tsample
-  if (rcode < 0) | (rfine < 0) | (rvalid < 0) | (rovr < 0) | (rres > 98) | (rplus < 0) | (rminus < 0) | (rsd < 0) | (vin > 98)
-    echo "record $&k: a measure failed"
-    quit 1
-  end
-  if rplus & rminus
-    echo "record $&k: dp and dm both high"
-    quit 1
-  end
-  let rp = rplus - rminus
-  echo "record $&k $&vin $&rcode $&rfine $&rvalid $&rovr $&rres $&rp $&rsd"
-  let k = k + 1
-end
 .endc
+.include benches/records.inc
 .end

@@ -431,6 +431,17 @@ Power-up runs near their time-out
    spec checks in 2 h 45 min 28 s, 47 minutes more than commit 175df9c,
    so the two-core CI time stays in ``signoff/pending``.
 
+Converter deck's settling and power checks on missing measures
+   The converter deck's bias, common-mode and supply-current measures had
+   no starting value. In a small deck run here, a failed ``find`` left its
+   vector undefined and ngspice skipped the settling test with a warning and
+   went on to exit 0, and an average taken past the end of the transient
+   gave 0, which would print ``analog_mw = -0``. Each measure now starts from
+   a sentinel and stops the run if it fails, and the supply current must be
+   drawn from vdd. The records that the converter and ``powerup``
+   decks both print are read by one include, ``benches/records.inc``,
+   which takes the warm-up and measured counts as parameters.
+
 Noise bench on the two-stage netlist
    The ``noise`` deck ran the comparator's 12 ns transient at a 5 ps step
    over the whole two-stage netlist of the stages' .noise runs, 200 to

@@ -21,8 +21,8 @@ def converter_sequence():
     """Timing lines, warm-up count and inputs of the converter deck, in the order it converts them."""
     text = CONVERTER.read_text()
     lines = [line for line in text.splitlines() if TIMING.match(line)]
-    warmup = int(re.search(r'echo "warmup (\d+)"', text).group(1))
-    inputs = int(re.search(r'echo "inputs (\d+)"', text).group(1))
+    warmup = int(re.search(r"^\.param warmup = (\d+)$", text, re.MULTILINE).group(1))
+    inputs = int(re.search(r"^\.param inputs = (\d+)$", text, re.MULTILINE).group(1))
     levels = {int(index): float(value) for index, value in re.findall(r"^\.param v(\d+) = (\S+)$", text, re.MULTILINE)}
     assert sorted(levels) == list(range(warmup + inputs))
     return lines, warmup, [levels[index] for index in range(warmup + inputs)]
